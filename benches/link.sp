@@ -1,0 +1,51 @@
+link from power-down: PRBS7 light at 500 Mb/s, wake-up and bit errors
+
+.include build/receiver.spice
+.include build/pd_prbs7_link.inc
+
+* timing: en rises at 20 ns, fast opens once in_n has settled
+.param ten=20n tfast_on=80n tfast_off=180n
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* controls from the bench, 100 ps edges through 100 ohm
+ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren en_src en 100
+vfast fast_src 0 pwl(0 0 {tfast_on} 0 {tfast_on+100p} {vdd} {tfast_off} {vdd} {tfast_off+100p} 0)
+rfast fast_src fast 100
+* clock rises 1.6 ns into each bit, where the eye at the slicer is open
+vclk clk_src 0 pulse(0 {vdd} 1.55n 50p 50p 0.95n 2n)
+rclk clk_src clk 50
+vinj inj 0 0
+vinj_en inj_en 0 0
+
+* photodiode: PRBS7 from the rise of en, 400 fF
+cpd pd 0 400f
+xpd pd 0 pd_prbs7
+
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+cdout dout 0 10f
+
+.save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] i(vdda)
+
+.control
+tran 10p 520n
+let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
+let itail_ua = @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] * 1e6
+meas tran icor_60ns_ua find icor_ua at=80n
+meas tran icor_100ns_ua find icor_ua at=120n
+meas tran icor_fast_fall_ua find icor_ua at=180n
+meas tran icor_end_ua avg icor_ua from=266n to=520n
+meas tran itail_final_ua avg itail_ua from=400n to=520n
+let itail_low = 0.95 * itail_final_ua
+meas tran t_tail when itail_ua=itail_low rise=1
+let bias_ns = (t_tail - 20e-9) * 1e9
+echo "bias_ns = $&bias_ns"
+* PRBS7 carries 64 ones in 127 bits
+let offset_ua = icor_end_ua - 100 * 64 / 127
+echo "offset_ua = $&offset_ua"
+wrdata link.dat v(clk) v(dout)
+.endc
+.end

@@ -1,0 +1,43 @@
+bias start-up of the receiver after a supply ramp and after enable
+
+.include build/receiver.spice
+
+* supply ramps in 1 us with en high, en drops at 1.5 us and rises again at 1.7 us
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+ven en_src 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.5001u 0 1.7u 0 1.7001u {vdd})
+ren en_src en 100
+vfast fast 0 0
+* clock held low to keep the run short; the bias does not see it
+vclk clk_src 0 0
+rclk clk_src clk 50
+vinj inj 0 0
+vinj_en inj_en 0 0
+
+cpd pd 0 400f
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+cdout dout 0 10f
+
+.save v(vdda) v(en) @n.xrx.xcore.xm5.nsg13_lv_nmos[ids]
+
+.control
+tran 0.5n 2u
+let itail = @n.xrx.xcore.xm5.nsg13_lv_nmos[ids]
+meas tran itail_ramp_final avg itail from=1.4u to=1.5u
+meas tran itail_enable_final avg itail from=1.9u to=2u
+let itail_ramp_ua = itail_ramp_final * 1e6
+echo "itail_ramp_ua = $&itail_ramp_ua"
+
+* last exit from the 5% band
+let outside_ramp = abs(itail / itail_ramp_final - 1) > 0.05
+let outside_enable = abs(itail / itail_enable_final - 1) > 0.05
+meas tran t_ramp when outside_ramp=0.5 fall=last from=0 to=1.5u
+meas tran t_enable when outside_enable=0.5 fall=last from=1.7u to=2u
+let settle_ramp_ns = max(0, (t_ramp - 1u) * 1e9)
+let settle_enable_ns = (t_enable - 1.7u) * 1e9
+let settle_ns = max(settle_ramp_ns, settle_enable_ns)
+echo "settle_ramp_ns = $&settle_ramp_ns"
+echo "settle_enable_ns = $&settle_enable_ns"
+echo "settle_ns = $&settle_ns"
+.endc
+.end

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {type=primitive
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 0 60 0 {}
+L 4 -60 120 60 120 {}
+L 4 -60 0 -60 120 {}
+L 4 60 0 60 120 {}
+L 7 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vssa dir=inout sim_pinnumber=1}
+T {vssa} -55 14 0 0 0.15 0.15 {}
+L 7 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vdda dir=inout sim_pinnumber=2}
+T {vdda} -55 34 0 0 0.15 0.15 {}
+L 7 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=inj dir=inout sim_pinnumber=4}
+T {inj} -55 54 0 0 0.15 0.15 {}
+L 7 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=inj_en dir=inout sim_pinnumber=5}
+T {inj_en} -55 74 0 0 0.15 0.15 {}
+L 7 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ninj dir=inout sim_pinnumber=6}
+T {ninj} -55 94 0 0 0.15 0.15 {}
+L 7 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=pd dir=inout sim_pinnumber=3}
+T {pd} 55 14 0 1 0.15 0.15 {}
+T {@symname} -50 125 0 0 0.2 0.2 {}
+T {@name} -50 -20 0 0 0.2 0.2 {}
