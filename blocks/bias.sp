@@ -18,12 +18,24 @@ xrdegen degen degenfoot vssa rppd w=1u l=45.5u m=1 b=0
 * opens the leak of xmcoredegen in power-down, and adds under 1% to xrdegen when on
 xmdegenon degenfoot en vssa vssa sg13_lv_nmos w=10u l=0.13u ng=2
 
+* start-up latch
+* set while en is low and at power-up, cleared by the running core, so it holds no current once set or cleared
+xmlatchp start startbar vdda vdda sg13_lv_pmos w=0.15u l=2u
+xmlatchn start startbar vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xmlatchbarp startbar start vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xmlatchbarn startbar start vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xmset startbar en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
+* power-up state is start high, held by these two against the latch's own capacitance
+xcpowerup vdda start cap_cmim w=4u l=4u m=1
+xcpowerupbar startbar vssa cap_cmim w=4u l=4u m=1
+* a copy of xmcoren at twice its current, well above the 0.15 um latch pull-up
+xmclear start ngm clearfoot vssa sg13_lv_nmos w=4u l=1u
+* stacked under xmclear so its leak at 125 C does not load the latch in power-down
+xmclearon clearfoot en vssa vssa sg13_lv_nmos w=2u l=0.13u
+
 * start-up kick
-* en rising couples start high, and the running core then discharges it through xmclear
-xcstart en start cap_cmim w=6u l=6u m=1
-xmkick pgm start vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xmclear start ngm vssa vssa sg13_lv_nmos w=2u l=1u
-xmstartoff start en_b vssa vssa sg13_lv_nmos w=0.5u l=0.5u
+xmkick pgm start kickfoot vssa sg13_lv_nmos w=2u l=0.13u
+xmkickon kickfoot en vssa vssa sg13_lv_nmos w=4u l=0.13u
 
 * constant-gm outputs
 xmcopynbias nbias pgm vdda vdda sg13_lv_pmos w=6u l=1u

@@ -1,0 +1,96 @@
+Design review of the receiver plan
+==================================
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan.
+They worked by hand calculation and small nodal models, without circuit simulation. A second reading of
+the plan and the specification added S1 to S3. Each row names the bench or run that now covers the case.
+"Pending" means the covering run does not exist yet and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Every corner. The feedback current leaves casc_p alone, so the output common mode moves by RL/2 per unit
+       of input current and in_n follows it below the divider corner, 1.9 to 2.4 dB of droop against 1 dB.
+     - blocks droop
+     - in_n divider weighted 1:2 toward casc_p (7.5 and 15 kohm), offset loop corner 50 to 150 kHz
+     - ``ac`` at every corner prints droop_db and Zt at 1, 16 and 50 MHz
+   * - R2
+     - Every corner. With the cascode gates at the output level the pair has only Vgs1 - Vgs3 of Vds, which
+       forces weak-inversion cascodes of several pF and a pole of 15 to 330 MHz.
+     - blocks bw
+     - cascode gates fed from vdda through a compensated divider, lifted 0.2 V with a flat coupling of 0.4,
+       cascodes of the pair's length in moderate inversion
+     - ``core`` prints vds1_minus_vdsat1_mv and cascode_gate_ff at every corner and both temperatures, ``ac`` prints bw_mhz
+   * - R3
+     - Every corner. The input resistance is (RF + RL)/(1 + A/2), not RF/(1 + A), so a 700 MHz budget was out of reach.
+     - blocks the budget
+     - bandwidth budget rebased to 550 MHz typical and 420 MHz worst
+     - ``ac`` bw_mhz at every corner
+   * - R4
+     - Fast corner. A constant-gm current scales every rppd drop 2 to 2.7 times from slow to fast, so the core
+       common mode fell to 0.42 to 0.63 V.
+     - blocks fast-corner rows
+     - resistor-loaded stages, the Gm2 tail and the injector take supply-referred V/R currents
+     - ``core`` prints casc_v, tail_v and Vds1 - Vdsat1; ``power`` at typical
+   * - R5
+     - Every corner. A PMOS-input StrongARM rests its outputs low, which a NAND latch reads as its forbidden input.
+     - blocks function and self-test
+     - NOR set-reset latch after the StrongARM
+     - ``link`` checks that dout holds a valid level from 0.5 ns after each rising clock edge to the next one
+   * - R6
+     - Stuck-low dout. A self-synchronising checker fed zeros predicts zeros and reports a pass.
+     - risk
+     - non-zero seed, an all-zero checker register never locks, pass needs exactly 128 ones in 254 bits
+     - Icarus bench ``tests/self_test_tb.sv`` with dout stuck at 0 and at 1; the bench around the model and the
+       circuit fault that cuts the injector tail are pending
+   * - R7
+     - Typical, self-test after a dark wake-up. The loop settles to 0 uA and must then acquire the injector's mean
+       in normal mode, 0.5 to 2 us and about 20 CPU minutes a run.
+     - margin and CI time
+     - the self-test starts with en, inside the fast window, and waits 100 clocks
+     - ``selftest`` prints the correction current at lock (icor_lock_ua) and the run time (done_ns)
+   * - R8
+     - Fast corner, wake-up. A constant-gm preset and sensing after the limiter left the loop 14 to 29 uA off
+       when the fast window closed.
+     - margin, may block wakeup
+     - preset from a fixed fraction of vdda at the Gm2 pair, Gm1 senses the linear TIA output, fast-mode
+       crossover near 3 MHz
+     - ``link`` prints the correction current at 60 and 100 ns after en and at the fall of fast
+   * - R9
+     - Any corner, end of the fast window. PRBS7's running disparity leaves 15 to 24 uA of pattern-dependent
+       error frozen when fast falls.
+     - margin
+     - the correction at the fall of fast must lie within 10 uA of the mean at every PRBS7 phase
+     - ``link`` runs the phase that is worst for the fall of fast; the model sweep over 127 phases is pending
+   * - R10
+     - ff, 1.32 V, 125 C. Wide tails leak 4 to 17 uA in all against a 10 uA budget.
+     - risk to powerdown
+     - an en-driven series switch in every tail stack, gates pulled to the rails
+     - ``pd`` at every corner with per-branch currents
+   * - S1
+     - Wake-up. The tails turn on with in_n at vdda, which looks like about 280 uA of light for tens of ns. With
+       fast already open, the loop integrates it and is still 20 to 30 uA high when fast falls.
+     - margin, may block wakeup
+     - fast opens 60 ns after en, once in_n has settled, and closes at 160 ns; until then the loop runs in normal
+       mode with its preset; the link bench runs the worst PRBS7 phase
+     - ``link`` prints icor_60ns_ua, icor_100ns_ua and icor_fast_fall_ua
+   * - S2
+     - Self-test. The routed logic adds clock latency and output delay, which can move inj onto the slicer's
+       sampling edge and make the logic sample dout after it has changed.
+     - risk to self-test
+     - the logic samples dout on the falling clock edge, inside its valid window; flow constraints on dout and inj
+       and routed delays in the selftest bench are pending with the flow
+     - pending (flow_port_budgets)
+   * - S3
+     - Model. Without in_n settling the model wakes over 30% early against the transistors and its phase sweep
+       sees no in_n transient.
+     - blocks model_wakeup
+     - the model must carry in_n as a state with its measured time constant and an initial value at vdda
+     - pending (model)
