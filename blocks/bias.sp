@@ -3,41 +3,50 @@
 .subckt bias vdda vssa en nbias pbias ncore nfollow ncml ploop ninj
 
 * enable inverter
+* minimum length, since it only drives switch gates
 xmeninvp en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmeninvn en_b en vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 
 * constant-gm core
-* kept apart from the output devices, so its own nodes stay light and start fast
+* kept apart from the outputs, so its nodes stay light and start fast
+* same size and current as the pbias reference
 xmcorep pgm pgm vdda vdda sg13_lv_pmos w=6u l=1u
 xmcoremirror ngm pgm vdda vdda sg13_lv_pmos w=6u l=1u
+* same size and current as the nbias reference
 xmcoren ngm ngm vssa vssa sg13_lv_nmos w=2u l=1u
 * four times the width of xmcoren sets the gm ratio
 xmcoredegen pgm ngm degen vssa sg13_lv_nmos w=8u l=1u
 * sets 10 uA at typical
 xrdegen degen degenfoot vssa rppd w=1u l=45.5u m=1 b=0
-* opens the leak of xmcoredegen in power-down, and adds under 1% to xrdegen when on
+* opens the 125 C leak of xmcoredegen in power-down and adds under 1% to xrdegen
 xmdegenon degenfoot en vssa vssa sg13_lv_nmos w=10u l=0.13u ng=2
 
 * start-up latch
-* set while en is low and at power-up, cleared by the running core, so it holds no current once set or cleared
+* Set while en is low and at power-up, and cleared by the running core. It holds
+* no current in either state, and a slow en edge or a short power-down still starts the core.
+* weak, so that xmclear can pull start down against it
 xmlatchp start startbar vdda vdda sg13_lv_pmos w=0.15u l=2u
 xmlatchn start startbar vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xmlatchbarp startbar start vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xmlatchbarn startbar start vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* three times the width of xmlatchbarp, so it wins while en is low
 xmset startbar en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
-* power-up state is start high, held by these two against the latch's own capacitance
+* bring the latch up with start high when vdda ramps with en already high
 xcpowerup vdda start cap_cmim w=4u l=4u m=1
 xcpowerupbar startbar vssa cap_cmim w=4u l=4u m=1
-* a copy of xmcoren at twice its current, well above the 0.15 um latch pull-up
+* twice the current of xmcoren, well above what xmlatchp can supply
 xmclear start ngm clearfoot vssa sg13_lv_nmos w=4u l=1u
-* stacked under xmclear so its leak at 125 C does not load the latch in power-down
+* stacked under xmclear so its 125 C leak does not load the latch in power-down
 xmclearon clearfoot en vssa vssa sg13_lv_nmos w=2u l=0.13u
 
 * start-up kick
+* minimum length for a low leak at 125 C, and wide enough to pull pgm down in a few ns
 xmkick pgm start kickfoot vssa sg13_lv_nmos w=2u l=0.13u
+* keeps the kick off in power-down, where pgm is held at vdda
 xmkickon kickfoot en vssa vssa sg13_lv_nmos w=4u l=0.13u
 
 * constant-gm outputs
+* copy of xmcoremirror, whose drain sits where nbias does
 xmcopynbias nbias pgm vdda vdda sg13_lv_pmos w=6u l=1u
 xmrefnbias nbias nbias vssa vssa sg13_lv_nmos w=2u l=1u
 * replica of the degenerated core branch, whose drain sits where pgm does
@@ -47,39 +56,43 @@ xmdegenpbiason degenpbiasfoot en vssa vssa sg13_lv_nmos w=10u l=0.13u ng=2
 xmrefpbias pbias pbias vdda vdda sg13_lv_pmos w=6u l=1u
 
 * constant-gm power-down
+* minimum length switches that pull each gate to its rail
 xmpgmoff pgm en vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmngmoff ngm en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
 xmpbiasoff pbias en vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmnbiasoff nbias en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
 
 * quarter-supply reference
-* one unit below and three above give vdda/4 from matched segments
+* four matched 40 kohm segments give vdda/4 for 7.5 uA and settle tap within a few ns
 xrtap1 vdda top1 vssa rppd w=0.5u l=77u m=1 b=0
 xrtap2 top1 top2 vssa rppd w=0.5u l=77u m=1 b=0
 xrtap3 top2 tap vssa rppd w=0.5u l=77u m=1 b=0
 xrtap4 tap tapfoot vssa rppd w=0.5u l=77u m=1 b=0
-* wide enough that its resistance is well under 1% of a segment
+* its resistance is well under 1% of a segment
 xmtapon tapfoot en vssa vssa sg13_lv_nmos w=4u l=0.13u
 
 * V/R amplifier
+* 10 uA tail from the core, at the size of the pbias reference
 xmtail tail pgm vdda vdda sg13_lv_pmos w=6u l=1u
-xminref amploadgate tap tail vdda sg13_lv_pmos w=4u l=1u
+* Bodies on vdda raise the pair's Vsg, which keeps drive below the pair sources at
+* the fast corner. Pair and loads are small to keep the mirror pole well above 40 MHz.
+xminref loadgate tap tail vdda sg13_lv_pmos w=4u l=1u
 xminsense drive sense tail vdda sg13_lv_pmos w=4u l=1u
-xmloadref amploadgate amploadgate vssa vssa sg13_lv_nmos w=1u l=2u
-xmloadout drive amploadgate vssa vssa sg13_lv_nmos w=1u l=2u
+xmloadref loadgate loadgate vssa vssa sg13_lv_nmos w=1u l=2u
+xmloadout drive loadgate vssa vssa sg13_lv_nmos w=1u l=2u
 
 * V/R followers and sense resistor
-* wide fingers for a low Vgs, so drive stays below the amplifier pair sources
-* ploop takes its own follower finger, whose drain sits where the master drain does
+* wide 5 um fingers for a low Vgs, so drive stays below the amplifier pair sources
 xmfollow mirror drive sense vssa sg13_lv_nmos w=40u l=1u ng=8
+* a fifth of the sense current for ploop, with its drain where the master drain sits
 xmfollowloop ploop drive sense vssa sg13_lv_nmos w=10u l=1u ng=2
 * 6 kohm carries 50 uA at vdda/4
 xrsense sense sensefoot vssa rppd w=2u l=44.4u m=1 b=0
-* opens the follower leak in power-down, and sits inside the loop so its drop only adds to xrsense
+* Opens the follower leak in power-down. It sits inside the loop, so its drop only adds to xrsense.
 xmsenseon sensefoot en vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4
 
 * V/R mirror
-* master at 40 uA keeps the slew of the shared gate line short
+* half-length devices and a 40 uA master keep the shared gate line quick to charge
 xmmaster mirror mirror vdda vdda sg13_lv_pmos w=12u l=0.5u ng=4
 xmcopycore ncore mirror vdda vdda sg13_lv_pmos w=12u l=0.5u ng=4
 xmcopyfollow nfollow mirror vdda vdda sg13_lv_pmos w=12u l=0.5u ng=4
@@ -87,6 +100,7 @@ xmcopycml ncml mirror vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2
 xmcopyinj ninj mirror vdda vdda sg13_lv_pmos w=3u l=0.5u
 
 * V/R reference devices
+* sizes and currents of the bias distribution table
 xmrefcore ncore ncore vssa vssa sg13_lv_nmos w=8u l=1u
 xmreffollow nfollow nfollow vssa vssa sg13_lv_nmos w=8u l=1u
 xmrefcml ncml ncml vssa vssa sg13_lv_nmos w=4u l=1u
@@ -94,6 +108,7 @@ xmrefinj ninj ninj vssa vssa sg13_lv_nmos w=2u l=1u
 xmrefloop ploop ploop vdda vdda sg13_lv_pmos w=6u l=1u
 
 * V/R power-down
+* minimum length switches that pull each gate to its rail
 xmdriveoff drive en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
 xmmirroroff mirror en vdda vdda sg13_lv_pmos w=2u l=0.13u
 xmcoreoff ncore en_b vssa vssa sg13_lv_nmos w=2u l=0.13u

@@ -38,8 +38,8 @@ xcref vref vssa cap_cmim w=26u l=26u
 xmpre_n vint en_b vref vssa sg13_lv_nmos w=1u l=0.13u
 xmpre_p vint en vref vdda sg13_lv_pmos w=1u l=0.13u
 
-* Gm2 tail, 12 times the 10 uA ploop reference, range 0 to 120 uA
-xmt3 tail2g_sw ploop vdda vdda sg13_lv_pmos w=72u l=1u ng=8
+* Gm2 tail, 12 fingers of the 10 uA ploop reference, range 0 to 120 uA
+xmt3 tail2g_sw ploop vdda vdda sg13_lv_pmos w=72u l=1u ng=12
 xms3 tail2g en_b tail2g_sw vdda sg13_lv_pmos w=40u l=0.13u ng=4
 * Gm2 pair steers between pd and vssa, sized for 0.2 V of Vds left at pd
 xmg2a pd vint tail2g vdda sg13_lv_pmos w=24u l=0.5u ng=4

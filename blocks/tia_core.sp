@@ -24,17 +24,17 @@ xcbp gate_p casc_n cap_cmim w=8u l=8u
 xctn vdda gate_n cap_cmim w=8u l=8u
 xcbn gate_n casc_p cap_cmim w=8u l=8u
 
-* pair tail, 25 times the 40 uA ncore reference
-xm5 tail_sink ncore vssa vssa sg13_lv_nmos w=200u l=1u ng=20
+* pair tail, 25 fingers of the 40 uA ncore reference
+xm5 tail_sink ncore vssa vssa sg13_lv_nmos w=200u l=1u ng=25
 * series enable switch, cuts tail leakage in power-down
 xm6 tail en tail_sink vssa sg13_lv_nmos w=40u l=0.13u ng=8
 
 * followers, long enough for the lower threshold that keeps tia_p above its sink
 xm7p vdda casc_p tia_p vssa sg13_lv_nmos w=30u l=0.5u ng=6
 xm7n vdda casc_n tia_n vssa sg13_lv_nmos w=30u l=0.5u ng=6
-* follower sinks, 10 times the 40 uA nfollow reference
-xm8p sink_p nfollow vssa vssa sg13_lv_nmos w=80u l=1u ng=8
-xm8n sink_n nfollow vssa vssa sg13_lv_nmos w=80u l=1u ng=8
+* follower sinks, 10 fingers of the 40 uA nfollow reference
+xm8p sink_p nfollow vssa vssa sg13_lv_nmos w=80u l=1u ng=10
+xm8n sink_n nfollow vssa vssa sg13_lv_nmos w=80u l=1u ng=10
 xm9p tia_p en sink_p vssa sg13_lv_nmos w=16u l=0.13u ng=4
 xm9n tia_n en sink_n vssa sg13_lv_nmos w=16u l=0.13u ng=4
 .ends
