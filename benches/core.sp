@@ -26,6 +26,9 @@ echo "vds1_minus_vdsat1_mv = $&vds1_minus_vdsat1_mv"
 echo "cascode_gate_ff = $&cascode_gate_ff"
 echo "casc_v = $&casc_v"
 echo "tail_v = $&tail_v"
+* the kit's MOS subcircuit computes junction areas from w and ng when a netlist leaves them at 0
+let pair_drain_area_pm2 = @n.xcore.xm1p.nsg13_lv_nmos[ad] * 1e12
+echo "pair_drain_area_pm2 = $&pair_drain_area_pm2"
 
 dc vd -0.04 0.04 0.0002
 let out = v(casc_p) - v(casc_n)

@@ -37,7 +37,8 @@ let itail_ua = @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] * 1e6
 meas tran icor_60ns_ua find icor_ua at=80n
 meas tran icor_100ns_ua find icor_ua at=120n
 meas tran icor_fast_fall_ua find icor_ua at=180n
-meas tran icor_end_ua avg icor_ua from=266n to=520n
+* the fast tail has faded by 440 ns
+meas tran icor_end_ua avg icor_ua from=440n to=520n
 meas tran itail_final_ua avg itail_ua from=400n to=520n
 let itail_low = 0.95 * itail_final_ua
 meas tran t_tail when itail_ua=itail_low rise=1
@@ -46,6 +47,8 @@ echo "bias_ns = $&bias_ns"
 * PRBS7 carries 64 ones in 127 bits
 let offset_ua = icor_end_ua - 100 * 64 / 127
 echo "offset_ua = $&offset_ua"
+let icor_error_ua = abs(offset_ua)
+echo "icor_error_ua = $&icor_error_ua"
 wrdata link.dat v(clk) v(dout)
 .endc
 .end

@@ -32,5 +32,27 @@ let analog_mw = -idd * v(vdda)[0] * 1e3
 let logic_uw = -iddd * v(vddd)[0] * 1e6
 echo "analog_mw = $&analog_mw"
 echo "vddd_uw = $&logic_uw"
+
+* Vds - Vdsat of every current-source tail at the last point (300 ns, slicing with fast closed).
+* The slicer tail is a switch, the fast Gm1 tail is off by then, and the injector tail is off
+* outside the self-test, so the selftest bench prints that one.
+let hr_core_tail_mv = (@n.xrx.xcore.xm5.nsg13_lv_nmos[vds] - @n.xrx.xcore.xm5.nsg13_lv_nmos[vdss]) * 1000
+let hr_follow_p_mv = (@n.xrx.xcore.xm8p.nsg13_lv_nmos[vds] - @n.xrx.xcore.xm8p.nsg13_lv_nmos[vdss]) * 1000
+let hr_follow_n_mv = (@n.xrx.xcore.xm8n.nsg13_lv_nmos[vds] - @n.xrx.xcore.xm8n.nsg13_lv_nmos[vdss]) * 1000
+let hr_cml1_mv = (abs(@n.xrx.xpost.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt1.nsg13_lv_pmos[vdss])) * 1000
+let hr_cml2_mv = (abs(@n.xrx.xpost.xmt2.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt2.nsg13_lv_pmos[vdss])) * 1000
+let hr_cml3_mv = (abs(@n.xrx.xpost.xmt3.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt3.nsg13_lv_pmos[vdss])) * 1000
+let hr_gm1_mv = (abs(@n.xrx.xloop.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xrx.xloop.xmt1.nsg13_lv_pmos[vdss])) * 1000
+let hr_gm2_mv = (abs(@n.xrx.xloop.xmt3.nsg13_lv_pmos[vds]) - abs(@n.xrx.xloop.xmt3.nsg13_lv_pmos[vdss])) * 1000
+let hr_bias_amp_mv = (abs(@n.xrx.xbias.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xrx.xbias.xmtail.nsg13_lv_pmos[vdss])) * 1000
+echo "hr_core_tail_mv = $&hr_core_tail_mv"
+echo "hr_follow_p_mv = $&hr_follow_p_mv"
+echo "hr_follow_n_mv = $&hr_follow_n_mv"
+echo "hr_cml1_mv = $&hr_cml1_mv"
+echo "hr_cml2_mv = $&hr_cml2_mv"
+echo "hr_cml3_mv = $&hr_cml3_mv"
+echo "hr_gm1_mv = $&hr_gm1_mv"
+echo "hr_gm2_mv = $&hr_gm2_mv"
+echo "hr_bias_amp_mv = $&hr_bias_amp_mv"
 .endc
 .end

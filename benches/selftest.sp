@@ -39,6 +39,7 @@ xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
 .save v(vddd) v(pass) v(done) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(dout) v(inj) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
++ @n.xrx.xinj.xmtail.nsg13_lv_nmos[vds] @n.xrx.xinj.xmtail.nsg13_lv_nmos[vdss]
 
 .control
 tran 10p 800n
@@ -46,6 +47,11 @@ let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
 * the checker locks 100 clocks after start
 meas tran icor_lock_ua find icor_ua at=220n
 meas tran icor_end_ua avg icor_ua from=500n to=790n
+* Vds - Vdsat of the injector tail while it runs, the one tail that the power bench can't see
+let hr_inj_v = @n.xrx.xinj.xmtail.nsg13_lv_nmos[vds] - @n.xrx.xinj.xmtail.nsg13_lv_nmos[vdss]
+meas tran hr_inj_min_v min hr_inj_v from=400n to=600n
+let hr_inj_mv = hr_inj_min_v * 1000
+echo "hr_inj_mv = $&hr_inj_mv"
 meas tran t_done when v(done)=0.6 rise=1
 let done_ns = (t_done - 20n) * 1e9
 echo "done_ns = $&done_ns"

@@ -13,17 +13,53 @@ xmpdio pgm1 pgm1 vdda vdda sg13_lv_pmos w=6u l=1u
 * holds the PMOS tails off in power-down
 xmpoff pgm1 en vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* Gm1 tails, 1 uA in normal mode and 80 uA more with fast
+* Gm1 tail, 1 uA
 xmt1 tail1_sw pgm1 vdda vdda sg13_lv_pmos w=0.6u l=1u
 xms1 tail1 en_b tail1_sw vdda sg13_lv_pmos w=1u l=0.13u
-xmt2 tail2_sw pgm1 vdda vdda sg13_lv_pmos w=48u l=1u ng=8
-xms2 tail1 fast_b tail2_sw vdda sg13_lv_pmos w=4u l=0.13u
 
-* Gm1 input pair, 40 um^2 for a 0.5 mV offset, wide to stay in weak inversion in fast mode too
+* Gm1 input pair, 40 um^2 for a 0.5 mV offset
 xmg1a mirror tia_n tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
 xmg1b vint tia_p tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
-xmm1 mirror mirror vssa vssa sg13_lv_nmos w=4u l=4u
-xmm2 vint mirror vssa vssa sg13_lv_nmos w=4u l=4u
+* narrow and long, so its Vgs at 0.5 uA sits near vint and the systematic offset stays low
+xmm1 mirror mirror vssa vssa sg13_lv_nmos w=1u l=8u
+xmm2 vint mirror vssa vssa sg13_lv_nmos w=1u l=8u
+
+* fast-settle Gm, 80 uA
+* When fast falls, its tail fades over a few hundred ns instead of stopping, so the loop's corner
+* slides down and the PRBS7 ripple it held at the fall of fast is averaged out.
+xmtf tailf_sw pgmf vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+xmsf tailf en_b tailf_sw vdda sg13_lv_pmos w=4u l=0.13u
+* weak inversion at 40 uA each
+xmg1fa mirrorf tia_n tailf vdda sg13_lv_pmos w=40u l=1u ng=8
+xmg1fb outf tia_p tailf vdda sg13_lv_pmos w=40u l=1u ng=8
+* Vgs near the 0.44 V of vint at 40 uA, which keeps the systematic offset low
+xmm1f mirrorf mirrorf vssa vssa sg13_lv_nmos w=8u l=2u ng=2
+xmm2f outf mirrorf vssa vssa sg13_lv_nmos w=8u l=2u ng=2
+
+* output switch, closed until the fast tail has faded to about 1 uA
+* An eighth of the fast tail against 0.1 uA from nbias. Once the tail is that low, its own leak and
+* offset at 125 C would pull vint more than the normal Gm1 holds it.
+xmholdp hold pgmf vdda vdda sg13_lv_pmos w=6u l=1u
+xmholdn hold nbias vssa vssa sg13_lv_nmos w=0.15u l=8u
+* nbias is off in power-down, so hold is pulled low there to keep its inverter out of the middle
+xmholdoff hold en_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xmholdinv_p hold_b hold vdda vdda sg13_lv_pmos w=1u l=0.13u
+xmholdinv_n hold_b hold vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xmoutf_n vint hold outf vssa sg13_lv_nmos w=2u l=0.13u
+xmoutf_p vint hold_b outf vdda sg13_lv_pmos w=2u l=0.13u
+
+* fast tail bias, a 20 uA diode while fast is high
+xmreff dnf_sw nbias vssa vssa sg13_lv_nmos w=4u l=1u ng=2
+xmrefsw dnf fast dnf_sw vssa sg13_lv_nmos w=2u l=0.13u
+xmdiof dnf pgmf vdda vdda sg13_lv_pmos w=12u l=1u ng=2
+xmdiosw_n pgmf fast dnf vssa sg13_lv_nmos w=2u l=0.13u
+xmdiosw_p pgmf fast_b dnf vdda sg13_lv_pmos w=2u l=0.13u
+* About 0.25 uA into the gate capacitance of xmtf raises pgmf by 0.7 mV/ns once fast falls,
+* one e-fold of the weak-inversion tail current every 50 ns.
+xmbleed bleed_sw pgm1 vdda vdda sg13_lv_pmos w=0.6u l=4u
+xmbleedsw pgmf fast bleed_sw vdda sg13_lv_pmos w=1u l=0.13u
+* holds the fast tail off in power-down
+xmpfoff pgmf en vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * integrator, to vdda because Gm2 works from vdda
 xcint vdda vint cap_cmim w=81.6u l=81.6u
