@@ -13,13 +13,18 @@ xmpdio pgm1 pgm1 vdda vdda sg13_lv_pmos w=6u l=1u
 * holds the PMOS tails off in power-down
 xmpoff pgm1 en vdda vdda sg13_lv_pmos w=1u l=0.13u
 
+* input filter
+* 20 kohm hides the four pair gates from the TIA followers above 14 MHz, where they would cost bandwidth
+xrsp tia_p sense_p vssa rppd w=0.5u l=38u b=0
+xrsn tia_n sense_n vssa rppd w=0.5u l=38u b=0
+
 * Gm1 tail, 1 uA
 xmt1 tail1_sw pgm1 vdda vdda sg13_lv_pmos w=0.6u l=1u
 xms1 tail1 en_b tail1_sw vdda sg13_lv_pmos w=1u l=0.13u
 
 * Gm1 input pair, 40 um^2 for a 0.5 mV offset
-xmg1a mirror tia_n tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
-xmg1b vint tia_p tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
+xmg1a mirror sense_n tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
+xmg1b vint sense_p tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
 * narrow and long, so its Vgs at 0.5 uA sits near vint and the systematic offset stays low
 xmm1 mirror mirror vssa vssa sg13_lv_nmos w=1u l=8u
 xmm2 vint mirror vssa vssa sg13_lv_nmos w=1u l=8u
@@ -30,8 +35,8 @@ xmm2 vint mirror vssa vssa sg13_lv_nmos w=1u l=8u
 xmtf tailf_sw pgmf vdda vdda sg13_lv_pmos w=48u l=1u ng=8
 xmsf tailf en_b tailf_sw vdda sg13_lv_pmos w=4u l=0.13u
 * weak inversion at 40 uA each
-xmg1fa mirrorf tia_n tailf vdda sg13_lv_pmos w=40u l=1u ng=8
-xmg1fb outf tia_p tailf vdda sg13_lv_pmos w=40u l=1u ng=8
+xmg1fa mirrorf sense_n tailf vdda sg13_lv_pmos w=40u l=1u ng=8
+xmg1fb outf sense_p tailf vdda sg13_lv_pmos w=40u l=1u ng=8
 * Vgs near the 0.44 V of vint at 40 uA, which keeps the systematic offset low
 xmm1f mirrorf mirrorf vssa vssa sg13_lv_nmos w=8u l=2u ng=2
 xmm2f outf mirrorf vssa vssa sg13_lv_nmos w=8u l=2u ng=2

@@ -29,22 +29,22 @@ xmf1 foot1 en vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4
 * stage 2
 * same tail as stage 1
 xmt2 cs2 pcml vdda vdda sg13_lv_pmos w=100u l=0.3u ng=25
-* gm/Id near 10.5 gives a gain of 2.45 into 1.1 kohm
-xm2a s2n s1p cs2 cs2 sg13_lv_pmos w=28u l=0.13u ng=8
-xm2b s2p s1n cs2 cs2 sg13_lv_pmos w=28u l=0.13u ng=8
-* 1.1 kohm, same drop as stage 1
-xr2a s2n foot2 vssa rppd w=1e-6 l=4e-6 m=1 b=0
-xr2b s2p foot2 vssa rppd w=1e-6 l=4e-6 m=1 b=0
+* twice the width of stage 3, which cut its share of the residual offset from about 1.0 to 0.7 uA sigma
+xm2a s2n s1p cs2 cs2 sg13_lv_pmos w=56u l=0.13u ng=16
+xm2b s2p s1n cs2 cs2 sg13_lv_pmos w=56u l=0.13u ng=16
+* stage 1's resistors, wider than needed for 1.1 kohm because they set part of the offset
+xr2a s2n foot2 vssa rppd w=2e-6 l=8.2e-6 m=1 b=0
+xr2b s2p foot2 vssa rppd w=2e-6 l=8.2e-6 m=1 b=0
 * same foot switch as stage 1
 xmf2 foot2 en vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4
 
 * stage 3
-* stage 2 again, loaded by the slicer input pair
+* stage 2 at half its width, loaded by the slicer input pair
 xmt3 cs3 pcml vdda vdda sg13_lv_pmos w=100u l=0.3u ng=25
 xm3a amp_n s2p cs3 cs3 sg13_lv_pmos w=28u l=0.13u ng=8
 xm3b amp_p s2n cs3 cs3 sg13_lv_pmos w=28u l=0.13u ng=8
-xr3a amp_n foot3 vssa rppd w=1e-6 l=4e-6 m=1 b=0
-xr3b amp_p foot3 vssa rppd w=1e-6 l=4e-6 m=1 b=0
+xr3a amp_n foot3 vssa rppd w=2e-6 l=8.2e-6 m=1 b=0
+xr3b amp_p foot3 vssa rppd w=2e-6 l=8.2e-6 m=1 b=0
 xmf3 foot3 en vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4
 
 * clock gate

@@ -38,7 +38,8 @@ the plan and the specification added S1 to S3. Each row names the bench or run t
        common mode fell to 0.42 to 0.63 V.
      - blocks fast-corner rows
      - resistor-loaded stages, the Gm2 tail and the injector take supply-referred V/R currents
-     - ``core`` prints casc_v, tail_v and Vds1 - Vdsat1; ``power`` at typical
+     - ``core`` prints casc_v, tail_v and Vds1 - Vdsat1; ``power`` prints Vds - Vdsat of every current-source
+       tail while slicing (hr_*_mv), and ``selftest`` that of the injector tail (hr_inj_mv)
    * - R5
      - Every corner. A PMOS-input StrongARM rests its outputs low, which a NAND latch reads as its forbidden input.
      - blocks function and self-test
@@ -62,13 +63,16 @@ the plan and the specification added S1 to S3. Each row names the bench or run t
      - margin, may block wakeup
      - preset from a fixed fraction of vdda at the Gm2 pair, Gm1 senses the linear TIA output, fast-mode
        crossover near 3 MHz
-     - ``link`` prints the correction current at 60 and 100 ns after en and at the fall of fast
+     - ``link`` prints the correction current at 60 and 100 ns after en and at the fall of fast; ``offset``
+       prints the settled loop's residual offset (rows residual_offset and residual_offset_mismatch)
    * - R9
      - Any corner, end of the fast window. PRBS7's running disparity leaves 15 to 24 uA of pattern-dependent
        error frozen when fast falls.
      - margin
-     - the correction at the fall of fast must lie within 10 uA of the mean at every PRBS7 phase
-     - ``link`` runs the phase that is worst for the fall of fast; the model sweep over 127 phases is pending
+     - the correction at the fall of fast must lie within 10 uA of the mean at every PRBS7 phase; the fast
+       transconductor's tail fades over a few hundred ns after fast falls, which averages the ripple out
+     - ``link`` runs the phase that is worst for the fall of fast and prints icor_error_ua once the tail has
+       faded (row loop_error_after_fast); the model sweep over 127 phases is pending
    * - R10
      - ff, 1.32 V, 125 C. Wide tails leak 4 to 17 uA in all against a 10 uA budget.
      - risk to powerdown
@@ -80,7 +84,8 @@ the plan and the specification added S1 to S3. Each row names the bench or run t
      - margin, may block wakeup
      - fast opens 60 ns after en, once in_n has settled, and closes at 160 ns; until then the loop runs in normal
        mode with its preset; the link bench runs the worst PRBS7 phase
-     - ``link`` prints icor_60ns_ua, icor_100ns_ua and icor_fast_fall_ua
+     - ``link`` prints icor_60ns_ua, icor_100ns_ua and icor_fast_fall_ua, and the row loop_error_after_fast
+       holds the settled correction within 10 uA of the mean at every corner
    * - S2
      - Self-test. The routed logic adds clock latency and output delay, which can move inj onto the slicer's
        sampling edge and make the logic sample dout after it has changed.

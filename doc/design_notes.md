@@ -21,7 +21,8 @@ typical fell to the 3.7 uA of the mid-range divider.
 With a 20u/2u Gm1 pair and 40 uA of fast-mode tail, the offset loop crossed over at 1.2 MHz in fast mode
 (stab bench), a time constant of 130 ns against the 50 ns the wake-up needs. The pair left weak inversion in
 fast mode, so its gm grew far less than its current. A 40u/1u pair and an 80 uA fast tail moved the fast-mode
-crossover to 2.8 MHz, with 145 kHz in normal mode and over 90 degrees of margin in both.
+crossover to 2.8 MHz, with 145 kHz in normal mode and over 90 degrees of margin in both. That change broke
+fast mode at the fast corner (see below).
 
 ## Offset loop cannot reach zero correction
 With no light the loop still sources about 6 uA into pd, because the Gm1 output cannot rise far enough above
@@ -29,10 +30,36 @@ the mid-range reference to turn the pd-side Gm2 device off. Lowering the referen
 helped only a little. Every bench runs with a mean current near 50 uA, where this does not matter, so it stays
 open for the corner work.
 
-## Residual offset of the offset loop
-The link bench at typical ends with the correction current 8 uA above the mean photocurrent (offset_ua). The
-loop's DC gain is only about 20, and Gm1 has a systematic offset from its mirror. Slicing still has 42 uA of
-margin on each side, but the datasheet figure is above the 5 uA budget. It stays open.
+## Fast mode dead at the fast corner
+The first full sign-off run had no fast-mode loop gain at the fast corner (stab: loop gain never above 1), and
+the link there ended with the correction 22 uA below the mean. Gm1 switched its tail from 1 uA to 81 uA, but
+its 4u/4u mirror was sized for 1 uA. At 40 uA per side its diode sat at 0.91 V (ff, 125 C), which left the
+input pair without Vds. The same mirror also had to discharge from 0.7 V to 0.24 V when fast fell, and for
+hundreds of ns it sank more than the pair gave, which pushed the correction up by several uA. Fast mode now
+has its own transconductor, with a mirror (8u/2u) whose Vgs at 40 uA sits near vint, while the 1 uA Gm1 keeps a
+narrow, long mirror (1u/8u) whose Vgs at 0.5 uA does the same. The loop's operating point with 50.4 uA of DC
+light (TIA, loop and bias alone) is now within 1.4 uA of the mean in both modes at all three corners, and the
+fast-mode crossover is 2.1 MHz at the fast corner, 3.0 MHz at typical and 3.4 MHz at the slow corner (stab).
+
+## PRBS7 ripple frozen at the fall of fast
+With a fast-mode time constant near 50 ns the loop follows PRBS7's running disparity. At the phase worst for
+the fall of fast, the correction stood 14 to 17 uA above the mean when fast fell (link at all three corners),
+and normal mode needs microseconds to remove it. A first-order loop model over all 127 phases gave the same
+13 uA. The fast transconductor's tail now fades instead of stopping. When fast falls, its gate is released to
+a 0.25 uA pull-up, so its current drops one e-fold about every 50 ns and the loop's corner slides down over a
+few hundred ns. The same model put the frozen error at 2 to 4 uA for that taper. Once the tail is near 1 uA, a
+small current comparator opens its output switch, because at 125 C its leak and its own offset would otherwise
+pull vint. The link now ends with the correction 3.9 uA (tt), 5.6 uA (fast) and 2.2 uA (slow) from the mean,
+against 9 to 22 uA before.
+
+## Residual offset over mismatch
+The offset bench settles the loop with DC light at the mean and refers the differential voltage at the slicer
+input back to the photodiode. At typical the systematic part is 0.4 uA. Over 30 mismatch samples the spread
+was 1.59 uA sigma, and the worse side of three sigma was 5.3 uA against the plan's 5 uA. About 0.6 uA sigma
+comes from Gm1 and the rest from the post-amplifier, whose offset the loop cannot see. A larger first stage
+would load the TIA outputs, so the second stage was doubled in width (56 um) and the stage 2 and 3 loads got
+stage 1's wider resistors. The spread fell to 1.38 uA sigma and three sigma to 4.7 uA, and the link still slices
+without error at all three corners.
 
 ## Pair in triode when hot
 The core bench at 125 C shows Vds1 - Vdsat1 of -30 mV at the typical process corner, against +43 mV at -40 C.
@@ -46,6 +73,31 @@ light. The benches now open fast 60 ns after en, once in_n has settled, and clos
 opens, the loop runs in normal mode from its preset and moves by only a few uA. At typical the correction was
 56.4 uA at 60 ns, 56.4 uA at 100 ns and 58.7 uA at the fall of fast, against a mean of 50.4 uA (link, worst
 PRBS7 phase for the fall of fast).
+
+## Bandwidth short at the fast corner
+The ac bench gave 395.6 MHz at the fast corner (ff, 1.32 V, 125 C) against 400 MHz, and 388.3 MHz once the
+fast-settle transconductor added a second 40u/1u pair on each TIA output. At 125 C the core pair has -29 mV of
+Vds - Vdsat (core), so the core's gain and the shunt loop's gain fall. A shorter feedback resistor (1.2 kohm)
+gave 406 MHz but left only 0.2 dB on the 60 dBohm row, so it was not taken. Instead 20 kohm in series with each
+loop input hides the four pair gates from the followers above 14 MHz. That gave 404 MHz at the fast corner and
+cost the fast mode about 10 degrees of phase margin (80 degrees at the slow corner). The margin is thin, and
+headroom for the pair when hot is still owed in the corner work.
+
+## Junction areas
+The blocks leave as and ad at 0. The kit's MOS subcircuit then computes them from w and ng. An
+operating-point print of a 60u/0.3u, 12-finger device gave 11.4 pm^2 of drain area against 20.4 pm^2 for a
+single finger of the same width, so the fingering is taken into account. The core bench prints the pair's drain
+area at every corner.
+
+## Findings from building the blocks
+- The post-amplifier's output common mode spreads from 0.24 to 0.35 V over the corners, because its loads are
+  resistors carrying a V/R current. The link slices without error at all three corners across that range.
+- One NAND stage combines clk and en and drives the slicer's reset directly, so reset falls about 35 ps after
+  clk even at the slow corner, and the slicer stays in reset in power-down.
+- The start-up latch of the bias block is set while en is low, so a slow en edge or a short power-down still
+  starts the constant-gm core (startup bench, supply ramp and enable step).
+- A mirror's copy matches its reference only with the same finger width, because the kit's threshold depends on
+  the width of a finger. Every consumer now uses fingers as wide as its reference's.
 
 ## Bench mechanics
 - ngspice's PWL current source takes no td, so the PRBS7 generator writes absolute times from the rise of en.
