@@ -67,6 +67,14 @@ The lift of the cascode gates is a fixed share of vdda - casc, while the pair's 
 so the pair drain drops with it. The core shows no hysteresis there, but the gain and the margin to the
 plan's 50 mV target must be recovered in the corner work (more lift, or a smaller coupling fraction).
 
+## Tails out of saturation
+The power bench prints Vds - Vdsat of every current-source tail while the receiver slices at tt. All are
+saturated except the Gm2 tail of the offset loop, at -17 mV. Its stack from vdda runs through the enable
+switch and the pair to pd, which sits near the cascode level, so little is left. The loop still works because
+the pair steers whatever the tail gives, but the range of the correction shrinks. The injector tail has -33 mV
+at the slow corner while the self-test runs (selftest, hr_inj_mv), so the test current is a little low there,
+and the self-test still passes. Both stay open for the corner work.
+
 ## The fast window and the settling of in_n
 Opening fast at the rise of en lets the loop integrate the in_n transient, which looks like hundreds of uA of
 light. The benches now open fast 60 ns after en, once in_n has settled, and close it at 160 ns. Until fast
