@@ -1,6 +1,5 @@
 residual offset with the offset loop settled, referred to the photodiode current
 
-* the blocks are placed as in the receiver
 .include build/receiver.spice
 
 vdda vdda 0 {vdd}
@@ -12,22 +11,11 @@ rfast fast_src fast 100
 * clock low holds the slicer in reset
 vclk clk_src 0 0
 rclk clk_src clk 50
+vinj inj 0 0
+vinj_en inj_en 0 0
 
-xbias vdda 0 en nbias pbias ncore nfollow ncml ploop ninj bias
-xcore vdda 0 pd in_n casc_p casc_n tia_p tia_n ncore nfollow en tia_core
-xfb casc_p casc_n pd in_n 0 tia_feedback
-xloop vdda 0 tia_p tia_n pd fast en nbias ploop offset_loop
-xpost vdda 0 vddd 0 tia_p tia_n amp_p amp_n clk en dout ncml post_amp
-xinj 0 vdda pd 0 0 ninj injector
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
-
-* wire loads as in the receiver
-cw_pd pd 0 20f
-cw_in_n in_n 0 5f
-cw_casc_p casc_p 0 10f
-cw_casc_n casc_n 0 10f
-cw_tia_p tia_p 0 25f
-cw_tia_n tia_n 0 25f
 
 * photodiode at the mean of the PRBS7 light, with a test signal for the gain
 cpd pd 0 400f
@@ -35,16 +23,16 @@ ipd pd 0 dc {100u * 64 / 127} ac 1
 
 .control
 op
-let amp_op_mv = (v(amp_p) - v(amp_n)) * 1000
-let tia_offset_mv = (v(tia_p) - v(tia_n)) * 1000
-let icor_error_ua = @n.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6 - 100 * 64 / 127
+let amp_op_mv = (v(xrx.amp_p) - v(xrx.amp_n)) * 1000
+let tia_offset_mv = (v(xrx.tia_p) - v(xrx.tia_n)) * 1000
+let icor_error_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6 - 100 * 64 / 127
 set amp_op = "$&amp_op_mv"
 echo "tia_offset_mv = $&tia_offset_mv"
 echo "icor_error_ua = $&icor_error_ua"
 
 * transimpedance to the post-amplifier outputs, above the loop's corner and below the TIA's
 ac lin 1 10meg 10meg
-let gain = real(v(amp_p) - v(amp_n))
+let gain = real(v(xrx.amp_p) - v(xrx.amp_n))
 let gain_kohm = gain / 1000
 echo "gain_kohm = $&gain_kohm"
 * light as much as the offset moves the sliced level
