@@ -4,8 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rx.toml
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := tia_core tia_feedback
 
-all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp
+all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp layout
 
 build:
 	mkdir -p build
@@ -25,6 +27,20 @@ build/self_test_cosim.vvp: rtl/self_test.sv rtl/self_test_cosim.sv | build
 build/self_test_tb.vvp: rtl/self_test.sv tests/self_test_tb.sv | build
 	iverilog -g2012 -o $@ tests/self_test_tb.sv rtl/self_test.sv
 
+# drawn blocks; Magic writes rppd without its EXTBlock layer, which finish_gds.py adds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	$(PYTHON) layout/finish_gds.py $@
+
+# committed pictures of the drawn blocks
+layout-png: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $* $@
+
 # main job: the link from power-down at the typical corner
 link: all
 	$(SIGNOFF) sim $(CONFIG) link --corner tt --samples 0
@@ -38,4 +54,4 @@ test: build/self_test_tb.vvp
 clean:
 	rm -rf build
 
-.PHONY: all link signoff test clean
+.PHONY: all layout layout-png link signoff test clean

@@ -28,12 +28,13 @@ xpd pd 0 pd_prbs7
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] i(vdda)
+.save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] i(vdda)
 
 .control
 tran 10p 520n
 let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
-let itail_ua = @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] * 1e6
+* the core tail's bias, from the bias block, since the drawn core's devices are renumbered
+let itail_ua = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]) * 1e6
 meas tran icor_60ns_ua find icor_ua at=80n
 meas tran icor_100ns_ua find icor_ua at=120n
 meas tran icor_fast_fall_ua find icor_ua at=180n

@@ -15,7 +15,7 @@ cpd pd 0 400f
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save i(vdda) i(vddd) @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] @n.xrx.xcore.xm8p.nsg13_lv_nmos[ids] @n.xrx.xcore.xm8n.nsg13_lv_nmos[ids] @n.xrx.xinj.xmtail.nsg13_lv_nmos[ids]
+.save i(vdda) i(vddd) @n.xrx.xinj.xmtail.nsg13_lv_nmos[ids] @n.xrx.xloop.xmt3.nsg13_lv_pmos[ids] @n.xrx.xpost.xmt1.nsg13_lv_pmos[ids]
 
 .control
 tran 10p 60n
@@ -26,16 +26,15 @@ let iddd_ua = -iddd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "iddd_ua = $&iddd_ua"
 
-* per-branch currents
-meas tran core_tail avg @n.xrx.xcore.xm5.nsg13_lv_nmos[ids] from=20n to=60n
-meas tran follow_p avg @n.xrx.xcore.xm8p.nsg13_lv_nmos[ids] from=20n to=60n
-meas tran follow_n avg @n.xrx.xcore.xm8n.nsg13_lv_nmos[ids] from=20n to=60n
+* per-branch currents of the blocks that are not drawn; the core's devices are renumbered on extraction
 meas tran inj_tail avg @n.xrx.xinj.xmtail.nsg13_lv_nmos[ids] from=20n to=60n
-let core_tail_na = core_tail * 1e9
-let followers_na = (follow_p + follow_n) * 1e9
+meas tran gm2_tail avg @n.xrx.xloop.xmt3.nsg13_lv_pmos[ids] from=20n to=60n
+meas tran cml1_tail avg @n.xrx.xpost.xmt1.nsg13_lv_pmos[ids] from=20n to=60n
 let inj_tail_na = inj_tail * 1e9
-echo "core_tail_na = $&core_tail_na"
-echo "followers_na = $&followers_na"
+let gm2_tail_na = abs(gm2_tail) * 1e9
+let cml1_tail_na = abs(cml1_tail) * 1e9
 echo "inj_tail_na = $&inj_tail_na"
+echo "gm2_tail_na = $&gm2_tail_na"
+echo "cml1_tail_na = $&cml1_tail_na"
 .endc
 .end

@@ -22,7 +22,7 @@ xpd pd 0 pd_prbs7
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save i(vdda) i(vddd) v(vdda) v(vddd)
+.save i(vdda) i(vddd) v(vdda) v(vddd) v(xrx.xcore.tail_sink) v(xrx.xcore.sink_p) v(xrx.xcore.sink_n)
 
 .control
 tran 10p 300n
@@ -36,9 +36,14 @@ echo "vddd_uw = $&logic_uw"
 * Vds - Vdsat of every current-source tail at the last point (300 ns, slicing with fast closed).
 * The slicer tail is a switch, the fast Gm1 tail is off by then, and the injector tail is off
 * outside the self-test, so the selftest bench prints that one.
-let hr_core_tail_mv = (@n.xrx.xcore.xm5.nsg13_lv_nmos[vds] - @n.xrx.xcore.xm5.nsg13_lv_nmos[vdss]) * 1000
-let hr_follow_p_mv = (@n.xrx.xcore.xm8p.nsg13_lv_nmos[vds] - @n.xrx.xcore.xm8p.nsg13_lv_nmos[vdss]) * 1000
-let hr_follow_n_mv = (@n.xrx.xcore.xm8n.nsg13_lv_nmos[vds] - @n.xrx.xcore.xm8n.nsg13_lv_nmos[vdss]) * 1000
+* The core is drawn and its devices are renumbered on extraction, so its tails take Vdsat from their
+* references in the bias block, which have the same finger and the same Vgs.
+meas tran tail_sink_v find v(xrx.xcore.tail_sink) at=299n
+meas tran sink_p_v find v(xrx.xcore.sink_p) at=299n
+meas tran sink_n_v find v(xrx.xcore.sink_n) at=299n
+let hr_core_tail_mv = (tail_sink_v - @n.xrx.xbias.xmrefcore.nsg13_lv_nmos[vdss]) * 1000
+let hr_follow_p_mv = (sink_p_v - @n.xrx.xbias.xmreffollow.nsg13_lv_nmos[vdss]) * 1000
+let hr_follow_n_mv = (sink_n_v - @n.xrx.xbias.xmreffollow.nsg13_lv_nmos[vdss]) * 1000
 let hr_cml1_mv = (abs(@n.xrx.xpost.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt1.nsg13_lv_pmos[vdss])) * 1000
 let hr_cml2_mv = (abs(@n.xrx.xpost.xmt2.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt2.nsg13_lv_pmos[vdss])) * 1000
 let hr_cml3_mv = (abs(@n.xrx.xpost.xmt3.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt3.nsg13_lv_pmos[vdss])) * 1000
@@ -54,5 +59,9 @@ echo "hr_cml3_mv = $&hr_cml3_mv"
 echo "hr_gm1_mv = $&hr_gm1_mv"
 echo "hr_gm2_mv = $&hr_gm2_mv"
 echo "hr_bias_amp_mv = $&hr_bias_amp_mv"
+let hr_min_mv = min(hr_core_tail_mv, min(hr_follow_p_mv, hr_follow_n_mv))
+let hr_min_mv = min(hr_min_mv, min(hr_cml1_mv, min(hr_cml2_mv, hr_cml3_mv)))
+let hr_min_mv = min(hr_min_mv, min(hr_gm1_mv, min(hr_gm2_mv, hr_bias_amp_mv)))
+echo "hr_min_mv = $&hr_min_mv"
 .endc
 .end

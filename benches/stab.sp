@@ -1,4 +1,4 @@
-stability of the shunt-feedback loop and the offset loop, Tian's probe
+stability of the shunt-feedback loop and the offset loop by Tian's probe, and of the bias V/R amplifier
 
 * the blocks are placed as in the receiver, with a probe in each loop
 .include build/receiver.spice
@@ -38,6 +38,12 @@ itia 0 rf_end dc 0 ac 0
 vloop loop_out pd dc 0 ac 0
 iloop 0 loop_out dc 0 ac 0
 
+* The bias block has no port in the V/R loop and keeps its wires, so Blackman's impedance formula
+* at sense stands in for a probe. It needs current into sense and into tap, and assumes that the
+* pair amplifies only the difference of its gate voltages.
+isense 0 xbias.sense dc 0 ac 0
+itap 0 xbias.tap dc 0 ac 0
+
 .control
 set wr_singlescale
 op
@@ -69,6 +75,17 @@ ac dec 40 1 1e10
 alter vloop acmag=0
 alter iloop acmag=1
 ac dec 40 1 1e10
+alter iloop acmag=0
 wrdata stab_loop_fast.dat ac5.v(loop_out) ac5.i(vloop) ac6.v(loop_out) ac6.i(vloop)
+
+* V/R amplifier, offset loop back in normal mode
+alter @vfast[dc] = 0
+alter isense acmag=1
+ac dec 40 1e3 1e10
+alter isense acmag=0
+alter itap acmag=1
+ac dec 40 1e3 1e10
+alter itap acmag=0
+wrdata stab_bias.dat ac7.v(xbias.sense) ac7.v(xbias.tap) ac8.v(xbias.sense) ac8.v(xbias.tap)
 .endc
 .end

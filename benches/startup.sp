@@ -18,11 +18,12 @@ cpd pd 0 400f
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(vdda) v(en) @n.xrx.xcore.xm5.nsg13_lv_nmos[ids]
+.save v(vdda) v(en) @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]
 
 .control
 tran 0.5n 2u
-let itail = @n.xrx.xcore.xm5.nsg13_lv_nmos[ids]
+* the core tail's bias current, at the bias block's output
+let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
 meas tran itail_ramp_final avg itail from=1.4u to=1.5u
 meas tran itail_enable_final avg itail from=1.9u to=2u
 let itail_ramp_ua = itail_ramp_final * 1e6

@@ -101,11 +101,14 @@ xmcopyinj ninj mirror vdda vdda sg13_lv_pmos w=3u l=0.5u
 
 * V/R reference devices
 * sizes and currents of the bias distribution table
-xmrefcore ncore ncore vssa vssa sg13_lv_nmos w=8u l=1u
+* the pair tail's finger, half a micron long
+xmrefcore ncore ncore vssa vssa sg13_lv_nmos w=8u l=0.5u
 xmreffollow nfollow nfollow vssa vssa sg13_lv_nmos w=8u l=1u
 xmrefcml ncml ncml vssa vssa sg13_lv_nmos w=4u l=1u
-xmrefinj ninj ninj vssa vssa sg13_lv_nmos w=2u l=1u
-xmrefloop ploop ploop vdda vdda sg13_lv_pmos w=6u l=1u
+* the injector tail's finger, 2u/0.5u
+xmrefinj ninj ninj vssa vssa sg13_lv_nmos w=2u l=0.5u
+* four fingers of the Gm2 tail's, 6u/0.5u
+xmrefloop ploop ploop vdda vdda sg13_lv_pmos w=24u l=0.5u ng=4
 
 * V/R power-down
 * minimum length switches that pull each gate to its rail

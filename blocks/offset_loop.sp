@@ -69,9 +69,11 @@ xmpfoff pgmf en vdda vdda sg13_lv_pmos w=1u l=0.13u
 * integrator, to vdda because Gm2 works from vdda
 xcint vdda vint cap_cmim w=81.6u l=81.6u
 
-* mid-range reference at 0.37 vdda, on in power-down too so the preset needs no settling
-xrref1 vdda vref vssa rppd w=0.5u l=404u b=0
-xrref2 vref vssa vssa rppd w=0.5u l=237u b=0
+* mid-range reference at 0.34 vdda, on in power-down too so the preset needs no settling
+* It sets the pair's sources, and so splits vdda - pd between the tail and the pair. A lower one left
+* the pd-side device in triode, whose channel capacitance on pd cost 0.5 dB and 20 MHz.
+xrref1 vdda vref vssa rppd w=0.5u l=423u b=0
+xrref2 vref vssa vssa rppd w=0.5u l=218u b=0
 * filters the divider's thermal noise, which reaches pd through Gm2
 xcref vref vssa cap_cmim w=26u l=26u
 
@@ -79,9 +81,11 @@ xcref vref vssa cap_cmim w=26u l=26u
 xmpre_n vint en_b vref vssa sg13_lv_nmos w=1u l=0.13u
 xmpre_p vint en vref vdda sg13_lv_pmos w=1u l=0.13u
 
-* Gm2 tail, 12 fingers of the 10 uA ploop reference, range 0 to 120 uA
-xmt3 tail2g_sw ploop vdda vdda sg13_lv_pmos w=72u l=1u ng=12
-xms3 tail2g en_b tail2g_sw vdda sg13_lv_pmos w=40u l=0.13u ng=4
+* Gm2 tail, 48 fingers against 4 in the ploop reference, range 0 to 120 uA
+* Short and wide for a low Vdsat, because vdda to pd leaves the tail, switch and pair only 0.28 V when cold.
+xmt3 tail2g_sw ploop vdda vdda sg13_lv_pmos w=288u l=0.5u ng=48
+* 5 mV of drop at 120 uA
+xms3 tail2g en_b tail2g_sw vdda sg13_lv_pmos w=80u l=0.13u ng=8
 * Gm2 pair steers between pd and vssa, sized for 0.2 V of Vds left at pd
 xmg2a pd vint tail2g vdda sg13_lv_pmos w=24u l=0.5u ng=4
 xmg2b dump vref tail2g vdda sg13_lv_pmos w=24u l=0.5u ng=4

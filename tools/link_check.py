@@ -133,6 +133,20 @@ def judge(decisions, pattern, start_ns, bit_ns):
     return latency, wake_ns, errors, checked
 
 
+def early_errors(decisions, pattern, start_ns, bit_ns, latency, wake_ns):
+    """Errors from the first of the 16 correct bits up to the deadline, a missing decision counting as one."""
+    errors = 0
+    for edge, bit in decisions:
+        edge_ns = edge * 1e9
+        if edge_ns + VALID_AFTER_NS - start_ns < wake_ns or edge_ns >= start_ns + DEADLINE_NS:
+            continue
+        index = math.floor((edge_ns - start_ns) / bit_ns) - latency
+        if not 0 <= index < len(pattern):
+            raise LinkError(f"no stimulus bit for the decision at {edge_ns:.3f} ns")
+        errors += bit != pattern[index]
+    return errors
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file with v(clk) and v(dout)")
@@ -168,6 +182,11 @@ def main(argv=None):
         print(f"link_check: no run of {RUN_BITS} correct bits after en", file=sys.stderr)
         return 1
     print(f"wake_ns = {wake_ns:.3f}")
+    try:
+        print(f"early_errors = {early_errors(decisions, pattern, start_ns, bit_ns, latency, wake_ns)}")
+    except LinkError as error:
+        print(f"link_check: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -3,6 +3,8 @@
 
 Each file holds, per frequency, v(x) and i(vi) of the run with the voltage probe on, then of the run with the
 current probe on, as written by `wrdata` with wr_singlescale: freq, re, im, re, im, re, im, re, im.
+The V/R amplifier's file holds v(sense) and v(tap) of the run with current into sense, then of the run with
+current into tap, in the same layout.
 """
 
 import argparse
@@ -50,13 +52,32 @@ def tian(vx1, ix1, vx2, ix2):
     return -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 
 
-def phase_margin(rows):
+def blackman(sense1, tap1, sense2, tap2):
+    """Loop gain T of the V/R amplifier by Blackman's impedance formula at sense, T = Z0 / Zcl - 1.
+
+    Shorting sense kills the loop. Zcl is sense1 per ampere into sense. Z0 is the same with the pair's input
+    held: the tap run, scaled so that tap follows sense, is added to the sense run. This assumes that the
+    pair amplifies only the difference of its gate voltages.
+    """
+    scale = (sense1 - tap1) / (tap2 - sense2)
+    return scale * sense2 / sense1
+
+
+def low_frequency_gain_db(rows, gain):
+    """|T| in dB at the lowest frequency, where a negative-feedback loop has T real and positive."""
+    value = gain(*rows[0][1:])
+    if value.real <= 0:
+        raise LoopError(f"loop gain {value:.3g} at {rows[0][0]:g} Hz is not negative feedback")
+    return 20 * math.log10(abs(value))
+
+
+def phase_margin(rows, gain=tian):
     """Crossover frequency and phase margin in degrees, where |T| first falls through 1.
 
     A loop that another loop holds at low frequency can start below 1, so the search begins where |T| first
     exceeds 1. The phase is unwrapped from the lowest frequency on.
     """
-    gains = [(frequency, tian(vx1, ix1, vx2, ix2)) for frequency, vx1, ix1, vx2, ix2 in rows]
+    gains = [(frequency, gain(x1, y1, x2, y2)) for frequency, x1, y1, x2, y2 in rows]
     if all(abs(gain) <= 1 for _, gain in gains):
         raise LoopError("loop gain never exceeds 1")
     phase = math.degrees(cmath.phase(gains[0][1]))
@@ -79,6 +100,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("tia", help="probe file of the shunt-feedback loop")
     parser.add_argument("loops", nargs="+", help="probe files of the offset loop, one per mode")
+    parser.add_argument("--bias", required=True, help="injection file of the V/R amplifier")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", "")
 
@@ -87,6 +109,9 @@ def main(argv=None):
         margins = []
         for path in args.loops:
             margins.append((phase_margin(read_probe(os.path.join(folder, path))), path))
+        bias_rows = read_probe(os.path.join(folder, args.bias))
+        bias_db = low_frequency_gain_db(bias_rows, blackman)
+        bias_hz, bias_pm = phase_margin(bias_rows, blackman)
     except LoopError as error:
         print(f"loop_gain: {error}", file=sys.stderr)
         return 2
@@ -98,6 +123,9 @@ def main(argv=None):
         print(f"{name}_pm_deg = {margin:.2f}")
         print(f"{name}_crossover_khz = {hertz / 1e3:.2f}")
     print(f"loop_pm_deg = {min(margin for (_, margin), _ in margins):.2f}")
+    print(f"bias_loop_gain_db = {bias_db:.2f}")
+    print(f"bias_pm_deg = {bias_pm:.2f}")
+    print(f"bias_crossover_mhz = {bias_hz / 1e6:.2f}")
     return 0
 
 
