@@ -48,10 +48,29 @@ link: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
+# Short benches where the specification's ranges cross, outside CI; make -j4 crossed runs four at a time.
+# A run that misses a row or fails still leaves its log, which the report lists.
+CROSSED_CORNERS := slow ff_low_supply_hot tt_low_supply_hot ss_low_supply_hot ff_hot_high_rc ss_cold_low_rc
+CROSSED_BENCHES := ac noise stab core startup pd
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)@$(corner).log))
+
+crossed: doc/crossed_corners.md
+
+doc/crossed_corners.md: $(CROSSED_LOGS) tools/crossed_corners.py
+	$(PYTHON) tools/crossed_corners.py --commit "$$(git rev-parse --short HEAD)" $(CROSSED_LOGS) > $@.tmp
+	mv $@.tmp $@
+
+build/crossed/%.log: corners/crossed.toml | all
+	mkdir -p build/crossed
+	rm -rf build/crossed/$*
+	$(SIGNOFF) sim corners/crossed.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
+	  --samples 0 --out build/crossed/$* > $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
+	mv $@.tmp $@
+
 test: build/self_test_tb.vvp
 	$(PYTHON) tests/run_tests.py
 
 clean:
 	rm -rf build
 
-.PHONY: all layout layout-png link signoff test clean
+.PHONY: all layout layout-png link signoff crossed test clean
