@@ -3,7 +3,7 @@ Design review of the receiver plan
 
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
 They worked by hand calculation and small nodal models, without circuit simulation. A second reading of
-the plan and the specification added S1 to S3. Each row names the bench or run that now covers the case.
+the plan and the specification added S1 to S3, and the review of the first cut added R11 and S4 to S6. Each row names the bench or run that now covers the case.
 "Pending" means the covering run does not exist yet and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -27,7 +27,8 @@ the plan and the specification added S1 to S3. Each row names the bench or run t
      - blocks bw
      - cascode gates fed from vdda through a compensated divider, lifted 0.2 V with a flat coupling of 0.4,
        cascodes of the pair's length in moderate inversion
-     - ``core`` prints vds1_minus_vdsat1_mv and cascode_gate_ff at every corner and both temperatures, ``ac`` prints bw_mhz
+     - ``core`` prints pair_headroom_mv, cascode_headroom_mv and cascode_gate_ff at every corner, both temperatures
+       and both supply ends (row pair_headroom); ``ac`` prints bw_mhz
    * - R3
      - Every corner. The input resistance is (RF + RL)/(1 + A/2), not RF/(1 + A), so a 700 MHz budget was out of reach.
      - blocks the budget
@@ -38,8 +39,9 @@ the plan and the specification added S1 to S3. Each row names the bench or run t
        common mode fell to 0.42 to 0.63 V.
      - blocks fast-corner rows
      - resistor-loaded stages, the Gm2 tail and the injector take supply-referred V/R currents
-     - ``core`` prints casc_v, tail_v and Vds1 - Vdsat1; ``power`` prints Vds - Vdsat of every current-source
-       tail while slicing (hr_*_mv), and ``selftest`` that of the injector tail (hr_inj_mv)
+     - ``core`` prints casc_v, tail_v and pair_headroom_mv; ``power`` prints Vds - Vdsat of every current-source
+       tail while slicing (hr_*_mv, row tail_headroom), and ``selftest`` that of the injector tail (row
+       injector_headroom)
    * - R5
      - Every corner. A PMOS-input StrongARM rests its outputs low, which a NAND latch reads as its forbidden input.
      - blocks function and self-test
@@ -99,3 +101,33 @@ the plan and the specification added S1 to S3. Each row names the bench or run t
      - blocks model_wakeup
      - the model must carry in_n as a state with its measured time constant and an initial value at vdda
      - pending (model)
+   * - R11
+     - Review of the first cut, crossings of the ranges. The cascode-gate lift is a fixed share of vdda - casc
+       while the pair's Vdsat grows when hot, so at 125 C and 1.14 V the pair sat 12 to 40 mV inside triode and
+       the bandwidth fell to 342 to 372 MHz; Zt was 59.95 dBohm at ff.
+     - blocks bw at the crossings
+     - The pair and its cascode share one Vgs of the pair, so the fix is a 48u/0.13u pair (highest threshold,
+       least gate charge), 60u/0.2u cascodes, a coupling of 0.42, and coupling caps that raise the
+       cross-coupling above 20 MHz; the pair's tail sink got half-micron fingers
+     - rows pair_headroom (both supply ends and temperatures), zt_low_supply_hot and bw_low_supply_hot at
+       1.14 V and 125 C on every process corner; ``make crossed`` at the five crossings, recorded in
+       ``doc/crossed_corners.md``
+   * - S4
+     - Link, any corner. A receiver that slices 16 good bits early and then errs before the deadline passes the
+       wake-up and error rows, since errors are counted after the deadline only.
+     - risk to function
+     - ``link`` also counts errors from the first of the 16 good bits to the deadline
+     - row early_errors at every corner
+   * - S5
+     - Bias, any corner. The V/R amplifier is a feedback amplifier whose stability was never shown.
+     - risk to start-up and every bias current
+     - its loop gain and phase margin are measured by Blackman's impedance formula at its sense node, checked
+       once against a Tian probe in a copy of the block
+     - row bias_stability, ``stab`` at every corner
+   * - S6
+     - ac, every corner. Zt rose 0.5 to 0.7 dB near 2.4 MHz, which the droop row cannot see because it only
+       looks below the 50 MHz value.
+     - hidden flatness
+     - ``ac`` prints flatness_db, the largest departure either way from 1 to 50 MHz; the new coupling caps
+       brought it to 0.2 to 0.5 dB
+     - ``ac`` at every corner and ``make crossed``; reported in the datasheet

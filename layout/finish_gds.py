@@ -1,12 +1,6 @@
-"""Post-step for GDS written by Magic on IHP SG13G2: add the EXTBlock (111/0) that Magic leaves out of poly resistors.
+"""Add the EXTBlock layer (111/0) that Magic leaves out over poly resistors to a GDS, in place.
 
-usage: $PYTHON_EXE layout/finish_gds.py GDS [TOPCELL]
-   or: klayout -zz -r layout/finish_gds.py -rd gds=GDS [-rd top=TOPCELL]
-
-The file is rewritten in place. EXTBlock goes into the top cell (the only top cell unless TOPCELL is given) over
-every poly resistor: each GatPoly shape that touches a PolyRes body (128/0), with the body, grown by 0.18 um
-(Rppd.d / Rhi.e) and closed over gaps under 0.31 um (EXTB.b), the way the kit's PCells and Magic's own cifout
-rule draw it. Running it twice changes nothing: EXTBlock already drawn is kept and merged.
+usage: python3 layout/finish_gds.py GDS [TOPCELL], or klayout -zz -r layout/finish_gds.py -rd gds=GDS
 """
 import sys
 
@@ -16,6 +10,7 @@ except ImportError:
     import klayout.db as kdb
 
 GATPOLY, POLYRES, EXTBLOCK = (5, 0), (128, 0), (111, 0)
+# grown 0.18 um past the body (Rppd.d), with gaps under 0.31 um closed (EXTB.b), as the kit's PCells draw it
 ENCLOSURE_UM, MERGE_UM = 0.18, 0.155
 
 

@@ -1,10 +1,6 @@
-"""Write a PNG picture of one cell of a GDS file (IHP SG13G2 layers), small and readable.
+"""Write a small PNG picture of one cell of a GDS file.
 
-usage: $PYTHON_EXE layout/plot_layout.py GDS CELL PNG [WIDTH_PX]
-   or: klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd cell=CELL -rd png=PNG [-rd width=PX]
-
-Only the layers in STYLE are drawn, each in a flat colour of its own, so that the devices and the routing read
-at a glance; implants, markers and fill are hidden. Port labels (text on the metals) are printed, those of the cells below are not.
+usage: python3 layout/plot_layout.py GDS CELL PNG [WIDTH_PX], or klayout -zz -r with -rd gds= cell= png=
 """
 import sys
 

@@ -1,8 +1,4 @@
-# tia_feedback: shunt feedback resistor, weighted in_n divider and its 2 pF, drawn with the kit's generators.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia_feedback.tcl
-#   $PYTHON_EXE layout/finish_gds.py build/layout/tia_feedback.gds     (adds EXTBlock over the rppd bodies)
-# Writes build/layout/tia_feedback.gds. Ports: casc_p casc_n in_p in_n vssa (blocks/tia_feedback.sp).
+# tia_feedback layout: feedback resistor, weighted in_n divider and its 2 pF, from the kit's Magic generators
 
 # ---- sizes (um) --------------------------------------------------------------------------------
 set w_rf 2.0   ;# xrf, feedback resistor casc_p - in_p

@@ -62,18 +62,66 @@ stage 1's wider resistors. The spread fell to 1.38 uA sigma and three sigma to 4
 without error at all three corners.
 
 ## Pair in triode when hot
-The core bench at 125 C shows Vds1 - Vdsat1 of -30 mV at the typical process corner, against +43 mV at -40 C.
-The lift of the cascode gates is a fixed share of vdda - casc, while the pair's Vgs falls with temperature,
-so the pair drain drops with it. The core shows no hysteresis there, but the gain and the margin to the
-plan's 50 mV target must be recovered in the corner work (more lift, or a smaller coupling fraction).
+The core bench at 125 C showed Vds1 - Vdsat1 of -30 mV at the typical process corner, against +43 mV at
+-40 C, and the receiver's bandwidth fell to 342 to 372 MHz at 1.14 V and 125 C. In the receiver the input
+sits at the cascode outputs' level, because RF and the in_n divider carry no DC current. The pair and its
+cascode therefore share exactly one Vgs of the pair between casc and tail, and the lift of the cascode gates
+only moves that voltage from one device to the other. Vgs1 falls about 180 mV from -40 to 125 C while both
+Vdsat rise, so at ff and 125 C the two devices together had less than zero margin (core and feedback alone,
+ff, 1.32 V: pair +1 mV, cascode -17 mV). Three attempts, each run on the receiver's schematic with the
+ac bench's stimulus at the five crossings and the locked corners (scratch copies of the block files):
+
+1. A smaller coupling fraction in the gate dividers, for more lift. The pair gained what the cascode lost,
+   since the sum is fixed, and no split gave both devices room at ff and 125 C.
+2. A 40u/0.13u pair. The short device has the kit's highest threshold and the least gate charge, so Vgs1 -
+   Vdsat1 at ff, 1.14 V and 125 C rose from 179 to 280 mV, with 5.6 mS against 5.3 mS and 12 fF of gate
+   against 86 fF. The pair then had 66 to 150 mV, but the tail sink lost 90 mV and fell to -9 mV at ss, 1.14 V
+   and 125 C, and the cascode sat at -12 to -22 mV at ff, 1.32 V and 125 C. The sink went to half-micron
+   fingers (with its ncore reference), and its enable switch was doubled to 80 um, 15 mV of drop.
+3. A 48u/0.13u pair, 60u/0.2u cascodes and a coupling fraction of 0.42. The pair keeps 42.7 mV at the worst
+   point (ff, 1.14 V, 125 C) and the cascode 12.5 mV at ff, 1.32 V and 125 C, where the lift is largest
+   because it scales with vdda. The receiver's bandwidth at ss, 1.14 V and 125 C was still only 398 MHz.
+
+The last step came from the compensation caps of the gate dividers. They were equal (8 um squares), so
+their ratio only roughly matched the resistors. Making the cap to the opposite output larger than the
+resistor ratio asks (12 um against 4 um to vdda) raises the cross-coupling above about 20 MHz, which boosts
+the core's gain where the input pole sits. That took ss, 1.14 V, 125 C from 398 to 453 MHz on the schematic
+and left Zt flatter (flatness 0.21 to 0.33 dB against 0.54 to 0.74 dB), with no peaking beyond 0.5 dB up to
+5 GHz. Smaller caps in the resistor ratio went the other way (334 to 366 MHz). The figures of the drawn core
+are in `doc/crossed_corners.md`: with the core and feedback extracted, the pair keeps 42.7 mV or more
+everywhere, the bandwidth at ss, 1.14 V and 125 C is 430 MHz, and Zt is 61.5 dBohm or more.
+
+The cascode's margin at ff, 1.32 V and 125 C is small (12.5 mV, and 1.8 mV with high resistance), because the
+lift is a fixed share of vdda - casc. It is saturated there and the rows hold, so it is printed by `core` and
+left as it is.
 
 ## Tails out of saturation
-The power bench prints Vds - Vdsat of every current-source tail while the receiver slices at tt. All are
-saturated except the Gm2 tail of the offset loop, at -17 mV. Its stack from vdda runs through the enable
-switch and the pair to pd, which sits near the cascode level, so little is left. The loop still works because
-the pair steers whatever the tail gives, but the range of the correction shrinks. The injector tail has -33 mV
-at the slow corner while the self-test runs (selftest, hr_inj_mv), so the test current is a little low there,
-and the self-test still passes. Both stay open for the corner work.
+The power bench printed -17 mV of Vds - Vdsat for the offset loop's Gm2 tail at tt, and the selftest bench
+-33 mV for the injector tail at the slow corner. The Gm2 stack from vdda to pd has 0.29 of vdda, 0.28 V when
+slow and cold, for the tail, its switch and the pair. Its mid-range reference sets the pair's sources and so
+splits that voltage. A reference at 0.31 of vdda with a 144u/0.5u tail gave the tail 31 to 147 mV, but the
+pd-side pair device then sat in triode, and its channel capacitance and lower output resistance on pd cost
+0.55 dB of Zt and 20 MHz at tt. The tail now has 48 fingers of 6u/0.5u against 4 in the ploop reference, its
+switch is 80 um, and the reference is 0.34 of vdda. The tail keeps 42 mV when slow, 71 mV at tt and 133 mV
+when fast (power), and Zt lost 0.2 dB. At ss, 1.14 V and 125 C it has only 20 mV, which stays in the pending
+list, because a lower reference puts the pd-side device into triode.
+
+The injector tail went to half-micron fingers (with its ninj reference), its switch from 4 to 16 um and its
+steering pair from 4 to 10 um in two fingers around a shared drain, which lowers the pair's Vgs. The power
+bench's row `tail_headroom` takes the smallest figure of every tail while slicing, and `injector_headroom`
+takes the injector's lowest point during the self-test.
+
+## Probes inside the drawn core
+The extracted core has renumbered devices, so an `@n.xrx.xcore.xm5...` probe stops the run with an error.
+The benches now probe nets only inside the core. The core bench gets Vdsat of the pair and the cascodes from
+replica devices in the bench, biased from the core's own nets, and a test checks that their sizes equal the
+core's. The power bench takes the Vdsat of the core's tails from their references in the bias block, which
+have the same finger and the same Vgs. The link and startup benches time the bias current at the bias block's
+output. The pd bench lists the leakage of the blocks that are not drawn.
+
+The core bench used to drive its inputs at 0.71 of vdda, which sat 14 to 21 mV above the cascode outputs and
+understated the pair's margin by that much. It now takes the input common mode from the outputs' mean, as
+in the receiver.
 
 ## The fast window and the settling of in_n
 Opening fast at the rise of en lets the loop integrate the in_n transient, which looks like hundreds of uA of
@@ -113,3 +161,25 @@ area at every corner.
   the input. The phase-margin search therefore starts where the loop gain first exceeds 1.
 - Vectors made in one analysis are out of scope after the next; the noise bench carries the transimpedance
   across in a control variable.
+
+## Drawing the core and the feedback network
+- Magic's `cap_cmim` generator limits w and l to 30 um unless it is given `wmax 0 lmax 0`. The kit allows
+  the 36.5 um square of the 2 pF capacitor.
+- A TopVia1 drawn flush with its TopMetal1 fails TV1.d, which needs 0.42 um of TopMetal1 around it.
+- The kit's nmos generator puts its Metal2 gate pads too close to the drain vias at l of 0.42 um and more
+  (M2.b), and a one-finger dummy's pad is under the Metal2 minimum area. The core's gates are wired on
+  Metal1 with `viagate 0`.
+- A TopMetal1 strip that runs past a MIM top-plate contact leaves a sliver under the 1.64 um minimum (TM1.a).
+- Magic extracts each rppd body as a net of its own with about 5 fF, which signoff counts in the wiring
+  figure. The kit's rppd model already holds that capacitance, so the figure is overstated.
+- The divider arms of the feedback network sit in one array (dummy, two units of the casc_n arm, the casc_p
+  unit, dummy), so the 1:2 weighting is made of equal units.
+
+## Stability of the bias amplifier
+The V/R amplifier of the bias block closes its loop through the follower and the sense resistor, with no
+port inside the loop. The stab bench injects current from outside into the flattened nodes `xbias.sense` and
+`xbias.tap` and applies Blackman's impedance formula, which assumes that the pair amplifies only the
+difference of its gate voltages. Against a Tian probe in a scratch copy of the bias block with the loop
+broken, the phase margin agreed within 0.7 degrees and the crossover within 0.6% at tt, slow and fast. The
+low-frequency loop gain reads 1 to 2.8 dB high, because the pair's gain from `tap` is about 1% above its gain
+from `sense`. The margin is 76 to 80 degrees at 39 to 50 MHz (stab, schematic bias).
