@@ -62,9 +62,11 @@ xmngmoff ngm en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
 xmpbiasoff pbias en vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmnbiasoff nbias en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
 
-* quarter-supply reference
-* four matched 40 kohm segments give vdda/4 for 7.5 uA and settle tap within a few ns
-xrtap1 vdda top1 vssa rppd w=0.5u l=77u m=1 b=0
+* fifth-supply reference
+* Five matched 40 kohm segments give vdda/5 for 6 uA and settle tap within a few ns. A fifth rather than
+* a quarter keeps the amplifier's tail 45 mV further from triode at ss, 1.14 V and 125 C.
+xrtap0 vdda top0 vssa rppd w=0.5u l=77u m=1 b=0
+xrtap1 top0 top1 vssa rppd w=0.5u l=77u m=1 b=0
 xrtap2 top1 top2 vssa rppd w=0.5u l=77u m=1 b=0
 xrtap3 top2 tap vssa rppd w=0.5u l=77u m=1 b=0
 xrtap4 tap tapfoot vssa rppd w=0.5u l=77u m=1 b=0
@@ -86,8 +88,8 @@ xmloadout drive loadgate vssa vssa sg13_lv_nmos w=1u l=2u
 xmfollow mirror drive sense vssa sg13_lv_nmos w=40u l=1u ng=8
 * a fifth of the sense current for ploop, with its drain where the master drain sits
 xmfollowloop ploop drive sense vssa sg13_lv_nmos w=10u l=1u ng=2
-* 6 kohm carries 50 uA at vdda/4
-xrsense sense sensefoot vssa rppd w=2u l=44.4u m=1 b=0
+* 4.8 kohm carries 50 uA at vdda/5
+xrsense sense sensefoot vssa rppd w=2u l=35.5u m=1 b=0
 * Opens the follower leak in power-down. It sits inside the loop, so its drop only adds to xrsense.
 xmsenseon sensefoot en vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4
 
