@@ -103,8 +103,14 @@ splits that voltage. A reference at 0.31 of vdda with a 144u/0.5u tail gave the 
 pd-side pair device then sat in triode, and its channel capacitance and lower output resistance on pd cost
 0.55 dB of Zt and 20 MHz at tt. The tail now has 48 fingers of 6u/0.5u against 4 in the ploop reference, its
 switch is 80 um, and the reference is 0.34 of vdda. The tail keeps 42 mV when slow, 71 mV at tt and 133 mV
-when fast (power), and Zt lost 0.2 dB. At ss, 1.14 V and 125 C it has only 20 mV, which stays in the pending
-list, because a lower reference puts the pd-side device into triode.
+when fast (power, schematic core, before the core was drawn), and Zt lost 0.2 dB. At ss, 1.14 V and 125 C
+it has only 14.8 mV (power on the crossed configuration, extracted core), and the tia_p follower sink 23.6 mV
+at the low end of its swing. Both stay in the pending list, because a lower reference puts the pd-side device
+into triode.
+
+The bias block's V/R amplifier tail had 8.7 mV at ss, 1.14 V and 125 C. Its pair sources sit one Vsg above
+the tap, so the tap went from a quarter to a fifth of vdda, with the sense resistor from 6 to 4.8 kohm to keep
+the current. The tail gained 45 mV at every corner (54 mV at that crossing) and the currents moved by 0.5%.
 
 The injector tail went to half-micron fingers (with its ninj reference), its switch from 4 to 16 um and its
 steering pair from 4 to 10 um in two fingers around a shared drain, which lowers the pair's Vgs. The power
