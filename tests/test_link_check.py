@@ -56,6 +56,15 @@ def judge(clock, dout, phase=5):
     return link_check.judge(decisions, pattern, START_NS, BIT_NS)
 
 
+def early_errors(flips):
+    pattern, clock, dout = waveforms(latency=1, wake_ns=20.0, flips=flips)
+    latency, wake_ns, _, _ = judge(clock, dout)
+    decisions = link_check.slice_bits([(t * 1e-9, v) for t, v in clock], [(t * 1e-9, v) for t, v in dout],
+                                      1.2, 1.2, BIT_NS)
+    stretched = [pattern[index % 127] for index in range(300)]
+    return link_check.early_errors(decisions, stretched, START_NS, BIT_NS, latency, wake_ns)
+
+
 class KnownAnswers(unittest.TestCase):
     def test_clean_link(self):
         _, clock, dout = waveforms(latency=1, wake_ns=60.0)
@@ -92,21 +101,11 @@ class KnownAnswers(unittest.TestCase):
 
     def test_early_error_counted(self):
         # bits 60 and 61 are sliced near 142 ns, after the 16-bit run that starts at 41.6 ns and before 220 ns
-        pattern, clock, dout = waveforms(latency=1, wake_ns=20.0, flips=(60, 61))
-        latency, wake_ns, _, _ = judge(clock, dout)
-        decisions = link_check.slice_bits([(t * 1e-9, v) for t, v in clock], [(t * 1e-9, v) for t, v in dout],
-                                          1.2, 1.2, BIT_NS)
-        stretched = [pattern[index % 127] for index in range(300)]
-        self.assertEqual(link_check.early_errors(decisions, stretched, START_NS, BIT_NS, latency, wake_ns), 2)
+        self.assertEqual(early_errors(flips=(60, 61)), 2)
 
     def test_early_errors_stop_at_deadline(self):
         # bit 100 is sliced near 222 ns, after the deadline, and bit 95 near 212 ns, before it
-        pattern, clock, dout = waveforms(latency=1, wake_ns=20.0, flips=(95, 100))
-        latency, wake_ns, _, _ = judge(clock, dout)
-        decisions = link_check.slice_bits([(t * 1e-9, v) for t, v in clock], [(t * 1e-9, v) for t, v in dout],
-                                          1.2, 1.2, BIT_NS)
-        stretched = [pattern[index % 127] for index in range(300)]
-        self.assertEqual(link_check.early_errors(decisions, stretched, START_NS, BIT_NS, latency, wake_ns), 1)
+        self.assertEqual(early_errors(flips=(95, 100)), 1)
 
     def test_stuck_dout_never_wakes(self):
         _, clock, _ = waveforms()

@@ -23,43 +23,59 @@ current and checks the sliced bits.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's
-models in one run of `signoff run signoff/rx.toml` on the design of commit 43a1fc2, at the corner that heads
-its column. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high resistance and capacitance, and
-fast is ff, 1.32 V, 125 C with low resistance and capacitance.
+The core amplifier and its feedback network are drawn in Magic (`layout/`), and every figure below comes from
+their extracted layouts with the other four blocks as schematics, simulated in ngspice 45 with the kit's models
+in the CI run (`.ci/run` on a clean clone) of commit 67ef5c5. The column heads are the locked corners. Typical
+is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high resistance and capacitance, and fast is ff, 1.32 V,
+125 C with low resistance and capacitance. Rows marked 1.14 V, 125 C run each process corner with its
+passives at the lowest supply and the highest temperature.
 
 | row | limit | slow | tt | fast | unit |
 |---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.5 | 63.2 | 60.8 | dBohm |
-| -3 dB bandwidth | at least 400 | 472 | 457 | 402 | MHz |
+| transimpedance at 50 MHz | at least 60 | 64.52 | 63.65 | 62.47 | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.52 | 62.65 | 61.75 | dBohm |
+| -3 dB bandwidth | at least 400 | 509.5 | 540.1 | 539.8 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.7 | 459.9 | 493.4 | MHz |
 | droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
-| input noise (estimate from .noise) | at most 1.5 | 0.26 | 0.29 | 0.35 | uA rms |
-| wake-up from power-down | at most 200 | 44.1 | 40.1 | 40.1 | ns |
+| flatness, 1 to 50 MHz (printed, no limit) | | 0.37 | 0.36 | 0.37 | dB |
+| input noise (estimate from .noise) | at most 1.5 | 0.33 | 0.38 | 0.45 | uA rms |
+| wake-up from power-down | at most 200 | 40.1 | 36.1 | 28.1 | ns |
 | bit errors, 149 bits after 200 ns | 0 | 0 | 0 | 0 | |
+| bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | |
 | self-test pass and errors | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | |
-| analog power | at most 8 | | 4.66 | | mW |
-| power-down current | at most 20 | 3.2 | 3.7 | 6.4 | uA |
-| phase margin, shunt feedback | at least 45 | 108 | 115 | 137 | deg |
-| phase margin, offset loop | at least 45 | 80 | 82 | 90 | deg |
-| core hysteresis at -40 and 125 C | at most 1 | 0 | 0 | 0 | mV |
-| bias start-up | at most 100 | 12.5 | 10.5 | 8.5 | ns |
-| residual offset, settled loop | at most 5 | 0.03 | 0.40 | 1.46 | uA |
-| loop error after fast, worst PRBS7 phase | at most 10 | 2.2 | 3.8 | 5.5 | uA |
+| analog power | at most 8 | | 4.58 | | mW |
+| power-down current | at most 20 | 3.20 | 3.69 | 6.75 | uA |
+| phase margin, shunt feedback | at least 45 | 102.3 | 103.2 | 109.2 | deg |
+| phase margin, offset loop | at least 45 | 81.7 | 83.2 | 87.1 | deg |
+| phase margin, bias V/R amplifier | at least 45 | 77.8 | 79.2 | 81.7 | deg |
+| core hysteresis at -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
+| input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 57.8 | 48.7 | 44.2 | mV |
+| smallest tail Vds - Vdsat while slicing | at least 30 | 42.9 | 72.2 | 100.6 | mV |
+| injector tail Vds - Vdsat during the self-test | at least 30 | 107.3 | 216.7 | 302.5 | mV |
+| bias start-up | at most 100 | 4.2 | 3.6 | 3.0 | ns |
+| residual offset, settled loop | at most 5 | 0.13 | 0.27 | 1.13 | uA |
+| loop error after fast, worst PRBS7 phase | at most 10 | 1.1 | 2.8 | 5.1 | uA |
 
-Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed at 40.1 ns with no bit errors, the core
-(10 samples) showed no hysteresis, and the residual offset (30 samples) stayed within -4.7 to 3.6 uA at three
-sigma. The last two rows of the table are the project's own, from the plan's budgets. `doc/datasheet.md` has
-the figures behind each row.
+Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed between 28.1 and 36.1 ns with no bit
+errors, the core (10 samples at each temperature end) showed no hysteresis, and the residual offset (30
+samples) stayed within -4.41 to 3.65 uA at three sigma. The rows from the pair's headroom down, the early bit
+errors, the bias amplifier's margin and the last two rows are the project's own, from the plan's budgets and its
+reviews. The drawn core is 5057 um^2 and the feedback network 2028 um^2, and both pass DRC, LVS and their own
+rows in their own configurations. At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed`),
+the worst figures are 61.56 dBohm, 430.2 MHz and 44.2 mV of pair headroom, every row that the short benches
+print is met, and two tails keep less than 30 mV, as the pending list says. `doc/datasheet.md` has the figures
+behind each row.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem,
-Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+Magic, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Main job, the link from power-down at the typical corner (builds the netlist and stimuli first):
+Main job, the link from power-down at the typical corner (builds the netlist, the drawn blocks and the
+stimuli first):
 
     make link
 
@@ -67,17 +83,22 @@ Tests of the measurement scripts and the self-test logic:
 
     make test
 
-`make signoff` runs every bench at every corner, which is what CI does after the tests (`.ci/run`).
+`make signoff` runs every bench at every corner, which is what CI does after the tests (`.ci/run`), for the
+receiver and for each drawn block. Two targets run outside CI and their results are committed:
+`make -j4 crossed` runs the short benches at the crossings of the ranges and writes `doc/crossed_corners.md`,
+and `make layout-png` draws the pictures of the drawn blocks in `doc/`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit per block |
+| `layout/` | the Magic scripts of the drawn core and feedback network, the GDS post-step and the picture script |
 | `xschem/` | the top-level schematic `receiver.sch` and a symbol per block |
 | `benches/` | ngspice decks, one per bench of the sign-off |
-| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement and element area sum |
+| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, element area sum and the crossed-corner report |
 | `rtl/` | the self-test logic and its co-simulation wrapper |
-| `tests/` | unit tests of the tools and the Icarus bench of the logic |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design notes and the design review |
+| `tests/` | unit tests of the tools, the Icarus bench of the logic, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `corners/` | the configuration of the crossed corners, outside CI |
+| `doc/` | datasheet, design notes, the design review, the crossed corners and the layout pictures |

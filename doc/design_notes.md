@@ -78,9 +78,10 @@ ac bench's stimulus at the five crossings and the locked corners (scratch copies
    against 86 fF. The pair then had 66 to 150 mV, but the tail sink lost 90 mV and fell to -9 mV at ss, 1.14 V
    and 125 C, and the cascode sat at -12 to -22 mV at ff, 1.32 V and 125 C. The sink went to half-micron
    fingers (with its ncore reference), and its enable switch was doubled to 80 um, 15 mV of drop.
-3. A 48u/0.13u pair, 60u/0.2u cascodes and a coupling fraction of 0.42. The pair keeps 42.7 mV at the worst
-   point (ff, 1.14 V, 125 C) and the cascode 12.5 mV at ff, 1.32 V and 125 C, where the lift is largest
-   because it scales with vdda. The receiver's bandwidth at ss, 1.14 V and 125 C was still only 398 MHz.
+3. A 48u/0.13u pair, 60u/0.2u cascodes and a coupling fraction of 0.42. The pair keeps 41 mV at the worst
+   point (ff, 1.14 V, 125 C) and the cascode 15 mV at ff, 1.32 V and 125 C, where the lift is largest
+   because it scales with vdda (core bench, schematic). The receiver's bandwidth at ss, 1.14 V and 125 C was
+   still only 398 MHz.
 
 The last step came from the compensation caps of the gate dividers. They were equal (8 um squares), so
 their ratio only roughly matched the resistors. Making the cap to the opposite output larger than the
@@ -88,11 +89,13 @@ resistor ratio asks (12 um against 4 um to vdda) raises the cross-coupling above
 the core's gain where the input pole sits. That took ss, 1.14 V, 125 C from 398 to 453 MHz on the schematic
 and left Zt flatter (flatness 0.21 to 0.33 dB against 0.54 to 0.74 dB), with no peaking beyond 0.5 dB up to
 5 GHz. Smaller caps in the resistor ratio went the other way (334 to 366 MHz). The figures of the drawn core
-are in `doc/crossed_corners.md`: with the core and feedback extracted, the pair keeps 42.7 mV or more
-everywhere, the bandwidth at ss, 1.14 V and 125 C is 430 MHz, and Zt is 61.5 dBohm or more.
+are in `doc/crossed_corners.md`: with the core and feedback extracted, the pair keeps 44.2 mV or more
+everywhere, the bandwidth is 430 MHz or more (433.7 MHz at ss, 1.14 V and 125 C), and Zt is 61.56 dBohm or
+more.
 
-The cascode's margin at ff, 1.32 V and 125 C is small (12.5 mV, and 1.8 mV with high resistance), because the
-lift is a fixed share of vdda - casc. It is saturated there and the rows hold, so it is printed by `core` and
+The cascode's margin at ff, 1.32 V and 125 C is small (10.8 mV in the CI run of commit 67ef5c5, and 0.4 mV
+with high resistance and capacitance in `doc/crossed_corners.md`), because the lift is a fixed share of
+vdda - casc. It is saturated there and the rows hold, so it is printed by `core` and
 left as it is.
 
 ## Tails out of saturation
