@@ -181,6 +181,9 @@ area at every corner.
 - A TopMetal1 strip that runs past a MIM top-plate contact leaves a sliver under the 1.64 um minimum (TM1.a).
 - Magic extracts each rppd body as a net of its own with about 5 fF, which signoff counts in the wiring
   figure. The kit's rppd model already holds that capacitance, so the figure is overstated.
+- Every estimated wire load of the top level sits on a net between blocks (pd, in_n, the cascode outputs, the
+  TIA outputs and the bias lines), so all of them stay. The drawn blocks bring their inner wiring from
+  extraction.
 - The divider arms of the feedback network sit in one array (dummy, two units of the casc_n arm, the casc_p
   unit, dummy), so the 1:2 weighting is made of equal units.
 
