@@ -93,6 +93,15 @@ class TwoPoleLoop(unittest.TestCase):
             self.assertEqual(loop_gain.main(argv), 0)
         return dict(line.split(" = ") for line in buffer.getvalue().splitlines())
 
+    def test_missing_or_garbled_file_fails(self):
+        for path in (os.path.join(self.folder, "bias.dat"), os.path.join(HERE, "cases", "loop_shunt_garbled.dat")):
+            with self.subTest(path=path):
+                self.assertNotEqual(loop_gain.main([self.wide, self.wide, "--bias", path]), 0)
+
+    def test_bias_not_given(self):
+        with self.assertRaises(SystemExit):
+            loop_gain.main([self.wide, self.wide])
+
 
 @unittest.skipIf(shutil.which("ngspice") is None, "ngspice is needed")
 class ShuntInjection(unittest.TestCase):
@@ -130,27 +139,6 @@ class ShuntInjection(unittest.TestCase):
     def test_swapped_nodes_miss_the_answer(self):
         rows = [(frequency, tap1, sense1, tap2, sense2) for frequency, sense1, tap1, sense2, tap2 in self.half]
         self.assertGreater(abs(loop_gain.low_frequency_gain_db(rows, loop_gain.blackman) - 20 * math.log10(50)), 3)
-
-
-@unittest.skipIf(shutil.which("ngspice") is None, "ngspice is needed")
-class BadBiasInput(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.mkdtemp()
-        cls.wide = probe_file(cls.folder, 200e6)
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder)
-
-    def test_missing_or_garbled_file_fails(self):
-        for path in (os.path.join(self.folder, "bias.dat"), os.path.join(HERE, "cases", "loop_shunt_garbled.dat")):
-            with self.subTest(path=path):
-                self.assertNotEqual(loop_gain.main([self.wide, self.wide, "--bias", path]), 0)
-
-    def test_bias_not_given(self):
-        with self.assertRaises(SystemExit):
-            loop_gain.main([self.wide, self.wide])
 
 
 class BadInput(unittest.TestCase):
