@@ -31,7 +31,7 @@ cdout dout 0 10f
 .save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] i(vdda)
 
 .control
-tran 10p 520n
+tran 50p 520n
 let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
 * the core tail's bias, from the bias block, since the drawn core's devices are renumbered
 let itail_ua = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]) * 1e6

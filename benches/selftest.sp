@@ -42,7 +42,7 @@ cdout dout 0 10f
 + @n.xrx.xinj.xmtail.nsg13_lv_nmos[vds] @n.xrx.xinj.xmtail.nsg13_lv_nmos[vdss]
 
 .control
-tran 10p 800n
+tran 50p 800n
 let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
 * the checker locks 100 clocks after start
 meas tran icor_lock_ua find icor_ua at=220n

@@ -102,7 +102,7 @@ def slice_bits(clock, dout, clock_high, logic_high, period_ns):
     return decisions
 
 
-def judge(decisions, pattern, start_ns, bit_ns):
+def judge(decisions, pattern, start_ns, bit_ns, deadline_ns=DEADLINE_NS):
     """Latency, wake-up time, errors and bits checked after the deadline."""
     def expected(edge, latency):
         index = math.floor((edge * 1e9 - start_ns) / bit_ns) - latency
@@ -110,7 +110,7 @@ def judge(decisions, pattern, start_ns, bit_ns):
 
     best = None
     for latency in LATENCIES:
-        late = [(bit, expected(edge, latency)) for edge, bit in decisions if edge * 1e9 >= start_ns + DEADLINE_NS]
+        late = [(bit, expected(edge, latency)) for edge, bit in decisions if edge * 1e9 >= start_ns + deadline_ns]
         late = [(bit, want) for bit, want in late if want is not None]
         errors = sum(bit != want for bit, want in late)
         if late and (best is None or errors < best[1]):

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors at one corner: block simulations give the model's
+parameters, a transistor wake-up of its own is the reference, and the model repeats that wake-up.
+
+As a signoff command bench it works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+With --params-only it stops after writing model_params.svh, for the long records on the model.
+"""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import link_check  # noqa: E402
+import model_fit  # noqa: E402
+import prbs7  # noqa: E402
+
+DECKS = os.path.join(ROOT, "benches", "model")
+START_NS = 20.0
+FAST_ON_NS = 80.0
+FAST_OFF_NS = 180.0
+WAKE_STOP_NS = 184.0
+BIT_NS = 2.0
+# bits from here on fix the latency in the short wake-up runs
+SETTLED_NS = 100.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(folder, deck):
+    shutil.copy(os.path.join(DECKS, deck), os.path.join(folder, deck))
+    log = os.path.join(folder, deck.replace(".sp", ".log"))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+        raise BenchError(f"{deck} failed, see {log}")
+    return text
+
+
+def echoed(text, prefix, name):
+    """A value that a deck printed as 'prefix name = number'."""
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == prefix and fields[1] == name and fields[2] == "=":
+            try:
+                value = float(fields[3])
+            except ValueError:
+                break
+            if math.isfinite(value):
+                return value
+            break
+    raise BenchError(f"no number for {prefix} {name}")
+
+
+def write_includes(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    receiver = os.path.join(ROOT, "build", "receiver.spice")
+    for path in (header, netlist, receiver):
+        if not os.path.exists(path):
+            raise BenchError(f"missing {path}")
+    with open(os.path.join(folder, "model_includes.spice"), "w") as handle:
+        handle.write(f"* corner, blocks and top level\n.include {header}\n.include {netlist}\n.include {receiver}\n")
+    # each deck sets its own thread count only through .spiceinit, which signoff gives the folder
+    spiceinit = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(spiceinit):
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        shutil.copy(kit, spiceinit)
+        with open(spiceinit, "a") as handle:
+            handle.write("set num_threads=1\n")
+
+
+def write_stimulus(folder):
+    """The link bench's light: PRBS7 from the rise of en, at the phase worst for the fall of fast."""
+    with open(os.path.join(folder, "pd_prbs7.inc"), "w") as handle:
+        subprocess.run([sys.executable, os.path.join(ROOT, "tools", "prbs7.py"), "--phase", "worst",
+                        "--start-ns", str(START_NS), "--window-end-ns", str(FAST_OFF_NS - START_NS)],
+                       stdout=handle, check=True)
+    pattern, start_ns, bit_ns = link_check.read_stimulus(os.path.join(folder, "pd_prbs7.inc"))
+    with open(os.path.join(folder, "pattern.txt"), "w") as handle:
+        handle.write("".join(f"{bit}\n" for bit in pattern))
+    return pattern, start_ns, bit_ns
+
+
+def block_parameters(folder, vdd):
+    """Every model parameter, from the block decks."""
+    params = {"VddaV": vdd}
+
+    # transimpedance, in_n gain and limiter
+    text = ngspice(folder, "zt.sp")
+    operating = {name: echoed(text, "op", name) for name in ("tia_cm", "pd_v", "vref_v")}
+    params["InNGain"] = echoed(text, "ac", "gain_inn")
+    params["PdPerInN"] = echoed(text, "ac", "pd_per_inn")
+    params["ZinOhm"] = echoed(text, "ac", "zin_ohm")
+    params["PdV"] = operating["pd_v"]
+    freqs, (zt_mag, zt_phase, lim_mag, lim_phase) = model_fit.read_columns(os.path.join(folder, "zt.dat"), 4)
+    z0, f0, q = model_fit.fit_two_pole(freqs, zt_mag, zt_phase, (10e6, 50e6), (10e6, 2e9))
+    params["ZtOhm"], params["ZtPoleHz"], params["ZtQ"] = z0, f0, q
+    params["LimiterGain"] = model_fit.interpolate(freqs, lim_mag, 10e6)
+    params["LimiterPoleHz"] = model_fit.bandwidth(freqs, lim_mag, params["LimiterGain"])
+
+    with open(os.path.join(folder, "operating_point.spice"), "w") as handle:
+        handle.write("* operating point of the receiver from zt.sp\n")
+        handle.write("".join(f".param {name}={value:.6g}\n" for name, value in operating.items()))
+
+    # offset loop and injector
+    text = ngspice(folder, "loop.sp")
+    params["CintF"] = echoed(text, "ac", "cint_f")
+    params["InjectA"] = echoed(text, "op", "inject_a")
+    sense, (normal,) = model_fit.read_columns(os.path.join(folder, "loop_normal.dat"), 1)
+    _, (fast,) = model_fit.read_columns(os.path.join(folder, "loop_fast.dat"), 1)
+    gm_normal = model_fit.slope_at(sense, normal, 0.0, 2e-3)
+    gm_total = model_fit.slope_at(sense, fast, 0.0, 2e-3)
+    # a positive sensed difference must pull vint down, which raises the correction current
+    if gm_normal >= 0 or gm_total >= gm_normal:
+        raise BenchError(f"integrator current has the wrong sign: {gm_normal:g}, {gm_total:g} A/V")
+    params["GmNormalS"] = -gm_normal
+    freqs, (gm_mag,) = model_fit.read_columns(os.path.join(folder, "loop_ac.dat"), 1)
+    params["SensePoleHz"] = model_fit.bandwidth(freqs, gm_mag, gm_mag[0])
+    params["GmFastS"] = gm_normal - gm_total
+    pd_levels, (icor_pd,) = model_fit.read_columns(os.path.join(folder, "loop_pd.dat"), 1)
+    params["PdKneeV"], params["PdSpanV"] = model_fit.triode_fit(pd_levels, icor_pd)
+    vint, (icor,) = model_fit.read_columns(os.path.join(folder, "loop_gm2.dat"), 1)
+    params["Gm2TailA"] = max(icor) - min(icor)
+    params["Gm2S"] = -model_fit.slope_at(vint, icor, 0.0, 0.02)
+    if params["Gm2S"] <= 0:
+        raise BenchError("correction current does not fall as vint rises")
+
+    # fast tail after the fall of fast at 120 ns in fade.sp: its gate ramps, so the root of its current
+    # falls in a straight line
+    ngspice(folder, "fade.sp")
+    times, (tail, hold) = model_fit.read_columns(os.path.join(folder, "fade.dat"), 2)
+    fall = 120.05e-9
+    tail_on = model_fit.mean_over(times, tail, 100e-9, 120e-9)
+    window = [(t - fall, math.sqrt(max(i, 0.0) / tail_on)) for t, i in zip(times, tail)
+              if t > fall + 2e-9 and i > 0.05 * tail_on]
+    slope, start = model_fit.line_fit([t for t, _ in window], [root for _, root in window])
+    if slope >= 0:
+        raise BenchError("fast tail does not fade")
+    params["FadeStart"] = start * start
+    params["FadeTimeS"] = -start / slope
+    params["HoldDelayS"] = model_fit.crossing_time(times, hold, vdd / 2, fall, falling=True) - fall
+
+    # limiter swing and slicer delay
+    ngspice(folder, "post.sp")
+    times, (clock, dout, amp) = model_fit.read_columns(os.path.join(folder, "post.dat"), 3)
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    params["LimiterSwingV"] = model_fit.mean_over(times, [abs(value) for value in amp], 8e-9, 10.5e-9)
+    delays = []
+    for edge_ns, falling in ((11.575, False), (15.575, True), (19.575, False), (23.575, True)):
+        edge = model_fit.crossing_time(times, clock, vdd / 2, edge_ns * 1e-9 - 0.2e-9, falling=False)
+        delays.append(model_fit.crossing_time(times, dout, vddd / 2, edge, falling=falling) - edge)
+    params["ClockToOutS"] = sum(delays) / len(delays)
+
+    # bias start-up, in_n settling and its saturation, in the dark
+    ngspice(folder, "dark.sp")
+    times, (in_n, vout, itail, vref) = model_fit.read_columns(os.path.join(folder, "dark.dat"), 4)
+    enable = (START_NS + 0.05) * 1e-9
+    params["BiasStartS"] = model_fit.crossing_time(times, itail, 0.95 * itail[-1], enable, falling=False) - enable
+    final = model_fit.mean_over(times, in_n, 140e-9, 160e-9)
+    start, tau = model_fit.exponential_settling(times, in_n, vdd, final, 0.02, 0.5)
+    params["InNFinalV"], params["InNTauS"], params["InNStartS"] = final, tau, start - enable
+
+    # the loop's reference, kicked down at en by the Gm2 pair's gate charge, recovers through its filter
+    preset = model_fit.interpolate(times, vref, enable - 1e-9)
+    window = [(t - enable, math.log(preset - v)) for t, v in zip(times, vref)
+              if enable + 10e-9 <= t <= times[-1] and preset - v > 1e-4]
+    slope, intercept = model_fit.line_fit([t for t, _ in window], [value for _, value in window])
+    if slope >= 0:
+        raise BenchError("the loop's reference does not recover after en")
+    params["VrefDipV"], params["VrefTauS"] = math.exp(intercept), -1.0 / slope
+    return params
+
+
+def write_parameters(folder, params):
+    path = os.path.join(folder, "model_params.svh")
+    with open(path, "w") as handle:
+        handle.write("// generated by benches/model.py from the block simulations in this folder\n")
+        for name in sorted(params):
+            handle.write(f"defparam dut.{name} = {params[name]:.6e};\n")
+    return path
+
+
+def run_model(folder, stop_ns, decisions, extra=()):
+    image = os.path.join(folder, "receiver_model_tb.vvp")
+    compile_command = ["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", folder, "-o", image,
+                       os.path.join(ROOT, "model", "receiver_model_tb.sv"),
+                       os.path.join(ROOT, "model", "receiver_model.sv")]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"model compile failed: {result.stderr.strip()}")
+    command = ["vvp", "-n", image, f"+pattern={os.path.join(folder, 'pattern.txt')}", f"+start_ns={START_NS}",
+               f"+stop_ns={stop_ns}", f"+fast_on_ns={FAST_ON_NS}", f"+fast_off_ns={FAST_OFF_NS}",
+               f"+decisions={decisions}", *extra]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model run failed: {result.stdout.strip()} {result.stderr.strip()}")
+    return result.stdout
+
+
+def model_decisions(path):
+    """Decisions from the model bench's file: edge time and dout at both ends of its valid window."""
+    decisions = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 3 or fields[1] not in "01xz" or fields[2] not in "01xz":
+                    raise BenchError(f"{path}:{number}: garbled decision '{line.strip()}'")
+                edge = float(fields[0])
+                early, late = fields[1], fields[2]
+                decisions.append((edge, int(early) if early == late and early in "01" else None))
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if not decisions:
+        raise BenchError(f"{path}: no decisions")
+    return decisions
+
+
+def wake(decisions, pattern, start_ns, bit_ns):
+    latency, wake_ns, _errors, _checked = link_check.judge(decisions, pattern, start_ns, bit_ns,
+                                                           deadline_ns=SETTLED_NS)
+    if wake_ns is None:
+        raise BenchError("no run of 16 correct bits")
+    return latency, wake_ns
+
+
+def compare(folder, pattern, start_ns, bit_ns, vdd, vddd):
+    """Transistor and model wake-up on the same light, and the correction current at the fall of fast."""
+    ngspice(folder, "wake.sp")
+    clock, dout, _in_n, _vout, icor = link_check.read_wrdata(os.path.join(folder, "wake.dat"), 7)[:5]
+    transistor = wake(link_check.slice_bits(clock, dout, vdd, vddd, bit_ns), pattern, start_ns, bit_ns)
+    times = [t for t, _ in icor]
+    fall = FAST_OFF_NS * 1e-9
+    icor_transistor = model_fit.mean_over(times, [v * 1e6 for _, v in icor], fall - bit_ns * 1e-9, fall)
+
+    decisions_path = os.path.join(folder, "model_decisions.txt")
+    output = run_model(folder, WAKE_STOP_NS, decisions_path,
+                       [f"+trace={os.path.join(folder, 'model_trace.txt')}", "+trace_from_ns=0"])
+    model = wake(model_decisions(decisions_path), pattern, start_ns, bit_ns)
+    trace_times, (_out, icor_model) = read_trace(os.path.join(folder, "model_trace.txt"))
+    icor_model_mean = model_fit.mean_over(trace_times, icor_model, fall - bit_ns * 1e-9, fall)
+    if "icor_fast_fall_ua" not in output:
+        raise BenchError("the model printed no correction current at the fall of fast")
+    return transistor, model, icor_transistor, icor_model_mean
+
+
+def read_trace(path):
+    times, outs, icors = [], [], []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 3:
+                    raise BenchError(f"{path}:{number}: expected three numbers")
+                t, out, icor = (float(field) for field in fields)
+                times.append(t)
+                outs.append(out)
+                icors.append(icor)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if len(times) < 3:
+        raise BenchError(f"{path}: no trace")
+    return times, (outs, icors)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params-only", action="store_true")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder or not os.path.isdir(folder):
+            raise BenchError("SIGNOFF_DIR is not a folder")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+        write_includes(folder)
+        pattern, start_ns, bit_ns = write_stimulus(folder)
+        params = block_parameters(folder, vdd)
+        write_parameters(folder, params)
+        for name in sorted(params):
+            print(f"param {name} {params[name]:.6g}", file=sys.stderr)
+        if args.params_only:
+            return 0
+        (latency_t, wake_t), (latency_m, wake_m), icor_t, icor_m = compare(folder, pattern, start_ns, bit_ns,
+                                                                           vdd, vddd)
+    except (BenchError, model_fit.FitError, link_check.LinkError, KeyError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+    print(f"zt_model_dbohm = {20 * math.log10(abs(params['ZtOhm'])):.3f}")
+    print(f"zt_pole_mhz = {params['ZtPoleHz'] / 1e6:.1f}")
+    print(f"in_n_tau_ns = {params['InNTauS'] * 1e9:.2f}")
+    print(f"bias_start_ns = {params['BiasStartS'] * 1e9:.2f}")
+    print(f"fade_time_ns = {params['FadeTimeS'] * 1e9:.1f}")
+    print(f"wake_transistor_ns = {wake_t:.3f}")
+    print(f"wake_model_ns = {wake_m:.3f}")
+    print(f"latency_transistor_bits = {latency_t}")
+    print(f"latency_model_bits = {latency_m}")
+    print(f"icor_fall_ua = {icor_t:.3f}")
+    print(f"icor_fall_model_ua = {icor_m:.3f}")
+    print(f"icor_fall_difference_ua = {icor_m - icor_t:.3f}")
+    print(f"wake_error_pct = {abs(wake_m - wake_t) / wake_t * 100:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+dark wake-up of the receiver: bias start-up, in_n settling and the kick on the loop's reference
+
+.include model_includes.spice
+
+.param ten=20n
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren en_src en 100
+vfast fast_src 0 0
+rfast fast_src fast 100
+* clock held low to keep the run short; in_n and the bias do not see it
+vclk clk_src 0 0
+rclk clk_src clk 50
+vinj inj 0 0
+vinj_en inj_en 0 0
+
+cpd pd 0 400f
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+cdout dout 0 10f
+
+.save v(xrx.xloop.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
+
+.control
+tran 20p 160n
+let vout = v(xrx.tia_p) - v(xrx.tia_n)
+let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
+let icor = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
+wrdata dark.dat v(xrx.in_n) vout itail v(xrx.xloop.vref)
+.endc
+.end

@@ -1,0 +1,27 @@
+fast tail of the offset loop: its decay after the fall of fast and the opening of its switch
+
+.include model_includes.spice
+.include operating_point.spice
+
+.param ton=20n toff=120n
+
+vdda vdda 0 {vdd}
+ven en 0 {vdd}
+vfast fast_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {toff} {vdd} {toff+100p} 0)
+rfast fast_src fast 100
+xbias vdda 0 en nbias pbias ncore nfollow ncml ploop ninj bias
+
+vtia_p tia_p 0 {tia_cm}
+vtia_n tia_n 0 {tia_cm}
+vpd pd 0 {pd_v}
+xloop vdda 0 tia_p tia_n pd fast en nbias ploop offset_loop
+vhold xloop.vint 0 {vref_v}
+
+.save v(xloop.hold) @n.xloop.xmtf.nsg13_lv_pmos[ids]
+
+.control
+tran 0.1n 900n
+let itail = abs(@n.xloop.xmtf.nsg13_lv_pmos[ids])
+wrdata fade.dat itail v(xloop.hold)
+.endc
+.end

@@ -1,0 +1,39 @@
+transistor wake-up from power-down up to the fall of fast, PRBS7 light at 500 Mb/s
+
+.include model_includes.spice
+.include pd_prbs7.inc
+
+.param ten=20n tfast_on=80n tfast_off=180n
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* controls, 100 ps edges through 100 ohm
+ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren en_src en 100
+vfast fast_src 0 pwl(0 0 {tfast_on} 0 {tfast_on+100p} {vdd} {tfast_off} {vdd} {tfast_off+100p} 0)
+rfast fast_src fast 100
+vclk clk_src 0 pulse(0 {vdd} 1.55n 50p 50p 0.95n 2n)
+rclk clk_src clk 50
+vinj inj 0 0
+vinj_en inj_en 0 0
+
+* photodiode
+cpd pd 0 400f
+xpd pd 0 pd_prbs7
+
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+cdout dout 0 10f
+
+.save v(clk) v(dout) v(xrx.in_n) v(xrx.in_p) v(xrx.tia_p) v(xrx.tia_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xloop.xmtf.nsg13_lv_pmos[ids] @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]
+
+.control
+tran 50p 184n
+let icor = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
+let ifast = abs(@n.xrx.xloop.xmtf.nsg13_lv_pmos[ids])
+let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
+let vout = v(xrx.tia_p) - v(xrx.tia_n)
+wrdata wake.dat v(clk) v(dout) v(xrx.in_n) vout icor ifast itail
+.endc
+.end

@@ -1,0 +1,196 @@
+`timescale 1ps / 1fs
+
+// Real-number model of the receiver, stepped every 10 ps. The photodiode and injector currents,
+// less the offset loop's correction, drive a two-pole transimpedance. in_n starts at vdda and
+// settles to its operating point with its own time constant, and its excess adds to the output
+// that the loop senses. The loop integrates the sensed output through its normal and fast-settle
+// transconductances into a tanh-limited correction current, and the fast tail fades after the fall
+// of fast until its switch opens. While pd is still high after a wake-up, Gm2's pd-side device
+// runs short of headroom and the correction current sags. A tanh limiter with a pole and a clocked
+// slicer give dout. Every tail waits for the bias start-up.
+module receiver_model #(
+  // supply and bias
+  parameter real VddaV          = 1.2,
+  parameter real BiasStartS     = 3.6e-9,
+  // transimpedance, tia_p - tia_n
+  parameter real ZtOhm          = 1520.0,
+  parameter real ZtPoleHz       = 640e6,
+  parameter real ZtQ            = 0.62,
+  // input node
+  parameter real PdV            = 0.857,
+  parameter real ZinOhm         = 590.0,
+  parameter real PdPerInN       = 0.5,
+  // in_n
+  parameter real InNFinalV      = 0.86,
+  parameter real InNStartS      = 5.6e-9,
+  parameter real InNTauS        = 13.5e-9,
+  parameter real InNGain        = -2.0,
+  // offset loop
+  parameter real SensePoleHz    = 14e6,
+  parameter real GmNormalS      = 5e-6,
+  parameter real GmFastS        = 400e-6,
+  parameter real CintF          = 10e-12,
+  parameter real Gm2S           = 600e-6,
+  parameter real Gm2TailA       = 104e-6,
+  parameter real PdKneeV        = 0.72,
+  parameter real PdSpanV        = 0.33,
+  parameter real VrefDipV       = 0.04,
+  parameter real VrefTauS       = 78e-9,
+  parameter real FadeStart      = 0.87,
+  parameter real FadeTimeS      = 370e-9,
+  parameter real HoldDelayS     = 220e-9,
+  // injector
+  parameter real InjectA        = 100e-6,
+  // limiter and slicer
+  parameter real LimiterGain    = 16.0,
+  parameter real LimiterSwingV  = 0.45,
+  parameter real LimiterPoleHz  = 900e6,
+  parameter real ClockToOutS    = 0.25e-9
+) (
+  input  logic clk_i,
+  input  logic en_i,
+  input  logic fast_i,
+  input  logic inj_i,
+  input  logic inj_en_i,
+  input  real  pd_ua_i,
+  output logic dout_o,
+  output real  icor_ua_o
+);
+
+  localparam real StepS   = 10e-12;
+  localparam real TwoPi   = 6.283185307179586;
+  localparam real ZtOmega = TwoPi * ZtPoleHz;
+
+  // States
+  real    enable_time_s, fall_time_s, now_s;
+  logic   biased;
+  real    in_n_v;
+  real    drive_v, out_v, out_slope_v;
+  real    sense_v;
+  real    vint_v;
+  real    fast_tail;
+  logic   fast_switch;
+  real    limiter_v;
+  real    icor_a, inject_a, input_a;
+  real    pd_v, vref_shift_v, steer_a;
+  logic   fast_q;
+  logic   decision;
+
+  // share of its current that Gm2's pd-side device keeps as pd rises toward its tail
+  function automatic real triode(input real drain_v);
+    begin
+      if (drain_v <= PdKneeV) triode = 1.0;
+      else if (drain_v >= PdKneeV + PdSpanV) triode = 0.0;
+      else triode = 1.0 - ((drain_v - PdKneeV) / PdSpanV) ** 2;
+    end
+  endfunction
+
+  function automatic real tanh_real(input real x);
+    real e;
+    begin
+      e = $exp(-2.0 * ((x < 0.0) ? -x : x));
+      tanh_real = ((x < 0.0) ? -1.0 : 1.0) * (1.0 - e) / (1.0 + e);
+    end
+  endfunction
+
+  initial begin
+    enable_time_s = 0.0;
+    fall_time_s   = -1.0;
+    biased        = 1'b0;
+    in_n_v        = VddaV;
+    out_v         = 0.0;
+    out_slope_v   = 0.0;
+    sense_v       = 0.0;
+    vint_v        = 0.0;
+    fast_tail     = 0.0;
+    fast_switch   = 1'b0;
+    fast_q        = 1'b0;
+    limiter_v     = 0.0;
+    icor_a        = 0.0;
+    input_a       = 0.0;
+    dout_o        = 1'b0;
+  end
+
+  // Power-down and wake-up
+  always @(posedge en_i) enable_time_s = $realtime * 1e-12;
+
+  always #10 begin
+    now_s  = $realtime * 1e-12;
+    biased = en_i && (now_s - enable_time_s >= BiasStartS);
+
+    // in_n settles through its divider once the core has pulled its outputs down
+    if (!en_i) in_n_v = VddaV;
+    else if (now_s - enable_time_s >= InNStartS) in_n_v = in_n_v + StepS * (InNFinalV - in_n_v) / InNTauS;
+
+    if (!biased) begin
+      // tails off: both outputs at vdda, vint held at its mid-range reference
+      out_v       = 0.0;
+      out_slope_v = 0.0;
+      sense_v     = 0.0;
+      vint_v      = 0.0;
+      fast_tail   = 0.0;
+      fast_switch = 1'b0;
+      fall_time_s = -1.0;
+      limiter_v   = 0.0;
+      icor_a      = 0.0;
+      input_a     = 0.0;
+    end else begin
+      // correction current: Gm2 steers its tail by vref - vint, with vref still recovering from its
+      // kick at en. Its pd-side device loses current while pd follows in_n down from vdda, and the
+      // pair's common source, which follows vref, is still low.
+      vref_shift_v = VrefDipV * $exp(-(now_s - enable_time_s) / VrefTauS);
+      pd_v         = PdV + PdPerInN * (in_n_v - InNFinalV) - ZinOhm * input_a;
+      steer_a      = 0.5 * Gm2TailA * (1.0 + tanh_real(-2.0 * Gm2S * (vint_v + vref_shift_v) / Gm2TailA));
+      icor_a       = steer_a * triode(pd_v + vref_shift_v) / triode(PdV);
+
+      // transimpedance input, light and injector drawn out of pd, correction sourced into it
+      inject_a = (inj_en_i && inj_i) ? InjectA : 0.0;
+      input_a  = pd_ua_i * 1e-6 + inject_a - icor_a;
+
+      // the excess of in_n unbalances the pair
+      drive_v = ZtOhm * input_a + InNGain * (in_n_v - InNFinalV);
+
+      // two-pole transimpedance
+      out_slope_v = out_slope_v + StepS * (ZtOmega * ZtOmega * (drive_v - out_v)
+                                           - ZtOmega / ZtQ * out_slope_v);
+      out_v       = out_v + StepS * out_slope_v;
+
+      // offset loop: sense filter, fast tail, integrator
+      sense_v = sense_v + StepS * TwoPi * SensePoleHz * (out_v - sense_v);
+
+      if (fast_q && !fast_i) fall_time_s = now_s;
+
+      if (fast_i) begin
+        fast_tail   = 1.0;
+        fast_switch = 1'b1;
+      end else if (fall_time_s >= 0.0) begin
+        // the tail's gate ramps after the fall, so its current fades as a square
+        fast_tail   = (now_s - fall_time_s < FadeTimeS)
+                      ? FadeStart * (1.0 - (now_s - fall_time_s) / FadeTimeS) ** 2 : 0.0;
+        fast_switch = (now_s - fall_time_s) < HoldDelayS;
+      end else begin
+        fast_tail   = 0.0;
+        fast_switch = 1'b0;
+      end
+
+      vint_v = vint_v - StepS * (GmNormalS + (fast_switch ? GmFastS * fast_tail : 0.0))
+                        * sense_v / CintF;
+
+      // limiter
+      limiter_v = limiter_v + StepS * TwoPi * LimiterPoleHz
+                  * (LimiterSwingV * tanh_real(LimiterGain * out_v / LimiterSwingV) - limiter_v);
+    end
+
+    fast_q    = biased && fast_i;
+    icor_ua_o = icor_a * 1e6;
+  end
+
+  // Slicer, deciding on the rising clock edge and latching until the next one
+  always @(posedge clk_i) begin
+    if (biased) begin
+      decision = limiter_v > 0.0;
+      dout_o <= #(ClockToOutS * 1e12) decision;
+    end
+  end
+
+endmodule

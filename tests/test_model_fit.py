@@ -1,0 +1,152 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import model_fit  # noqa: E402
+import model as model_bench  # noqa: E402
+
+
+def log_grid(low, high, count):
+    return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
+
+
+class TwoPoleTest(unittest.TestCase):
+    def fit(self, z0, f0, q):
+        freqs = log_grid(1e6, 5e9, 160)
+        response = [model_fit.two_pole(z0, f0, q, f) for f in freqs]
+        mags = [abs(h) for h in response]
+        phases = [math.atan2(h.imag, h.real) for h in response]
+        return model_fit.fit_two_pole(freqs, mags, phases, (10e6, 50e6), (10e6, 2e9))
+
+    def test_recovers_gain_frequency_and_q(self):
+        z0, f0, q = self.fit(1500.0, 640e6, 0.62)
+        self.assertAlmostEqual(z0, 1500.0, delta=15)
+        self.assertAlmostEqual(f0, 640e6, delta=0.02 * 640e6)
+        self.assertAlmostEqual(q, 0.62, delta=0.02)
+
+    def test_peaking_response(self):
+        _, f0, q = self.fit(1000.0, 400e6, 1.2)
+        self.assertAlmostEqual(f0, 400e6, delta=0.02 * 400e6)
+        self.assertAlmostEqual(q, 1.2, delta=0.03)
+
+    def test_inverted_response_keeps_its_sign(self):
+        z0, _, _ = self.fit(-1500.0, 640e6, 0.62)
+        self.assertLess(z0, 0)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_two_pole([1e6, 2e6], [1, 1], [0, 0], (10e6, 50e6), (10e6, 2e9))
+
+
+class TimeFitTest(unittest.TestCase):
+    def test_exponential_start_and_tau(self):
+        times = [index * 0.1e-9 for index in range(2000)]
+        start, tau = 5e-9, 13.5e-9
+        values = [1.2 if t < start else 0.86 + 0.34 * math.exp(-(t - start) / tau) for t in times]
+        fitted_start, fitted_tau = model_fit.exponential_settling(times, values, 1.2, 0.86, 0.02, 0.5)
+        self.assertAlmostEqual(fitted_tau, tau, delta=0.01 * tau)
+        self.assertAlmostEqual(fitted_start, start, delta=0.1e-9)
+
+    def test_decay_constant(self):
+        times = [index * 1e-9 for index in range(300)]
+        values = [80e-6 * math.exp(-t / 45e-9) for t in times]
+        self.assertAlmostEqual(model_fit.decay_constant(times, values, 20e-9, 80e-9), 45e-9, delta=0.2e-9)
+
+    def test_growth_is_no_decay(self):
+        times = [index * 1e-9 for index in range(100)]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.decay_constant(times, [math.exp(t / 1e-8) for t in times], 10e-9, 80e-9)
+
+    def test_settle_time_last_exit(self):
+        times = [index * 1e-9 for index in range(100)]
+        values = [0.0 if t < 24.5e-9 else 40e-6 for t in times]
+        self.assertAlmostEqual(model_fit.settle_time(times, values, 20e-9, 0.05), 4e-9, delta=1e-12)
+
+    def test_crossings_in_both_directions(self):
+        times = [0.0, 1.0, 2.0, 3.0]
+        values = [0.0, 1.0, 0.0, 1.0]
+        self.assertAlmostEqual(model_fit.crossing_time(times, values, 0.5, 0.0, falling=False), 0.5)
+        self.assertAlmostEqual(model_fit.crossing_time(times, values, 0.5, 0.0, falling=True), 1.5)
+        self.assertAlmostEqual(model_fit.crossing_time(times, values, 0.5, 1.6, falling=False), 2.5)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.crossing_time(times, values, 2.0, 0.0)
+
+    def test_mean_over(self):
+        times = [0.0, 1.0, 2.0, 3.0]
+        values = [0.0, 2.0, 2.0, 8.0]
+        self.assertAlmostEqual(model_fit.mean_over(times, values, 1.0, 2.0), 2.0)
+        self.assertAlmostEqual(model_fit.mean_over(times, values, 0.0, 1.0), 1.0)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.mean_over(times, values, 2.0, 5.0)
+
+
+class StaticFitTest(unittest.TestCase):
+    def test_slope_at_centre(self):
+        xs = [index * 1e-3 for index in range(-4, 5)]
+        ys = [250e-6 * x + 55e-6 + (x * 10) ** 3 * 1e-6 for x in xs]
+        self.assertAlmostEqual(model_fit.slope_at(xs, ys, 0.0, 2e-3), 250e-6, delta=1e-6)
+
+    def test_bandwidth_of_one_pole(self):
+        freqs = log_grid(1e6, 1e10, 400)
+        mags = [16.0 / abs(1 + 1j * f / 900e6) for f in freqs]
+        self.assertAlmostEqual(model_fit.bandwidth(freqs, mags, 16.0), 900e6, delta=9e6)
+
+    def test_triode_knee_and_span(self):
+        voltages = [0.5 + 0.005 * index for index in range(140)]
+        currents = [61e-6 * model_fit.triode(v, 0.78, 0.27) - 5e-6 for v in voltages]
+        knee, span = model_fit.triode_fit(voltages, [i + 5e-6 for i in currents])
+        self.assertAlmostEqual(knee, 0.78, delta=0.005)
+        self.assertAlmostEqual(span, 0.27, delta=0.005)
+        self.assertEqual(model_fit.triode(0.6, 0.78, 0.27), 1.0)
+        self.assertEqual(model_fit.triode(1.2, 0.78, 0.27), 0.0)
+        self.assertAlmostEqual(model_fit.triode(0.78 + 0.135, 0.78, 0.27), 0.75)
+
+    def test_triode_without_current_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.triode_fit([0.5, 0.6, 0.7], [-1e-6, -2e-6, -3e-6])
+
+
+class ReadTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_reads_pairs(self):
+        path = self.write("0 1 0 2\n1 3 1 4\n2 5 2 6\n")
+        xs, (first, second) = model_fit.read_columns(path, 2)
+        self.assertEqual(xs, [0, 1, 2])
+        self.assertEqual(second, [2, 4, 6])
+
+    def test_garbled_and_missing_fail(self):
+        for text in ("0 1 0\n1 2 1\n2 3 2\n", "0 1\n1 x\n2 3\n", "0 nan\n1 1\n2 2\n", "0 1\n"):
+            with self.assertRaises(model_fit.FitError):
+                model_fit.read_columns(self.write(text), 2 if text.count(" ") > 3 else 1)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.read_columns("/nonexistent/zt.dat", 1)
+
+    def test_echoed_values(self):
+        text = "op tia_cm = 0.359948\nac gain_inn = 1.36\nop pd_v = nan\nop vref_v = 0.4 V\n"
+        self.assertAlmostEqual(model_bench.echoed(text, "op", "tia_cm"), 0.359948)
+        for name in ("pd_v", "vref_v", "amp_cm"):
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.echoed(text, "op", name)
+
+    def test_model_decisions(self):
+        path = self.write("1.575e-09 1 1\n3.575e-09 0 1\n5.575e-09 x x\n")
+        self.assertEqual(model_bench.model_decisions(path), [(1.575e-9, 1), (3.575e-9, None), (5.575e-9, None)])
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.model_decisions(self.write("1.575e-09 1\n"))
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.model_decisions(self.write(""))
+
+
+if __name__ == "__main__":
+    unittest.main()

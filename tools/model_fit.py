@@ -1,0 +1,236 @@
+"""Fits that turn block simulations into the real-number model's parameters."""
+
+import cmath
+import math
+
+
+class FitError(Exception):
+    pass
+
+
+def read_columns(path, pairs):
+    """A wrdata file of `pairs` vectors as (x, [y1, y2, ...]) lists; every x column must agree."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}")
+    xs, ys = [], [[] for _ in range(pairs)]
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * pairs:
+            raise FitError(f"{path}:{number}: expected {2 * pairs} numbers, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number in '{line.strip()}'")
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise FitError(f"{path}:{number}: not a finite number")
+        xs.append(values[0])
+        for index in range(pairs):
+            ys[index].append(values[2 * index + 1])
+    if len(xs) < 3:
+        raise FitError(f"{path}: fewer than three points")
+    return xs, ys
+
+
+def interpolate(xs, ys, x):
+    if not xs[0] <= x <= xs[-1]:
+        raise FitError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}")
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return ys[-1]
+
+
+def line_fit(xs, ys):
+    """Least-squares slope and intercept."""
+    count = len(xs)
+    if count < 2:
+        raise FitError("a line needs two points")
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise FitError("all points at one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def slope_at(xs, ys, x, half_width):
+    """Slope of a line through the points within half_width of x."""
+    near = [(a, b) for a, b in zip(xs, ys) if abs(a - x) <= half_width]
+    if len(near) < 3:
+        raise FitError(f"fewer than three points within {half_width:g} of {x:g}")
+    return line_fit([a for a, _ in near], [b for _, b in near])[0]
+
+
+def two_pole(z0, f0, q, frequency):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return z0 * w0 * w0 / (s * s + s * w0 / q + w0 * w0)
+
+
+def fit_two_pole(freqs, mags, phases, flat_band, fit_band):
+    """Flat-band gain, natural frequency and Q of the two-pole response closest to the measured one.
+
+    The gain is the mean magnitude over flat_band (Hz, Hz); f0 and Q minimise the log-magnitude
+    and phase error over fit_band on a grid refined three times.
+    """
+    flat = [mag for f, mag in zip(freqs, mags) if flat_band[0] <= f <= flat_band[1]]
+    points = [(f, mag, phase) for f, mag, phase in zip(freqs, mags, phases) if fit_band[0] <= f <= fit_band[1]]
+    if not flat or len(points) < 5:
+        raise FitError("too few points in the flat or the fitted band")
+    z0 = sum(flat) / len(flat)
+    phase0 = sum(phase for f, _, phase in points if f <= flat_band[1]) / max(1, sum(1 for f, _, _ in points if f <= flat_band[1]))
+    sign = -1.0 if abs(phase0) > math.pi / 2 else 1.0
+
+    def error(f0, q):
+        total = 0.0
+        for f, mag, phase in points:
+            model = sign * two_pole(z0, f0, q, f)
+            total += math.log(abs(model) / mag) ** 2
+            total += (cmath.phase(model * cmath.exp(-1j * phase))) ** 2
+        return total
+
+    best = None
+    log_f_low, log_f_high = math.log(fit_band[0]), math.log(20 * fit_band[1])
+    q_low, q_high = 0.2, 3.0
+    for _ in range(4):
+        for i in range(41):
+            f0 = math.exp(log_f_low + (log_f_high - log_f_low) * i / 40)
+            for j in range(41):
+                q = q_low + (q_high - q_low) * j / 40
+                value = error(f0, q)
+                if best is None or value < best[0]:
+                    best = (value, f0, q)
+        _, f0, q = best
+        log_span, q_span = (log_f_high - log_f_low) / 8, (q_high - q_low) / 8
+        log_f_low, log_f_high = math.log(f0) - log_span, math.log(f0) + log_span
+        q_low, q_high = max(0.05, q - q_span), q + q_span
+    return sign * z0, best[1], best[2]
+
+
+def bandwidth(freqs, mags, reference):
+    """Highest frequency where the magnitude falls through reference / sqrt(2)."""
+    level = reference / math.sqrt(2)
+    crossing = None
+    for (f0, m0), (f1, m1) in zip(zip(freqs, mags), zip(freqs[1:], mags[1:])):
+        if m0 >= level > m1:
+            crossing = f0 + (f1 - f0) * (m0 - level) / (m0 - m1)
+    if crossing is None:
+        raise FitError("the magnitude never falls 3 dB")
+    return crossing
+
+
+def settle_time(times, values, start, band):
+    """Time after start of the last exit from within band (a fraction) of the final value."""
+    final = values[-1]
+    if final == 0:
+        raise FitError("final value is zero")
+    last_outside = None
+    for t, v in zip(times, values):
+        if t >= start and abs(v / final - 1) > band:
+            last_outside = t
+    if last_outside is None:
+        return 0.0
+    if last_outside >= times[-1]:
+        raise FitError("never settles within the run")
+    return last_outside - start
+
+
+def exponential_settling(times, values, start_value, final, low, high):
+    """Start time and time constant of an exponential from start_value to final.
+
+    Fits log|v - final| against t where the excess lies between low and high (fractions of the
+    whole step), and extrapolates back to the time at which the excess was the whole step.
+    """
+    step = start_value - final
+    if step == 0:
+        raise FitError("no step to settle")
+    xs, ys = [], []
+    for t, v in zip(times, values):
+        fraction = (v - final) / step
+        if low <= fraction <= high:
+            xs.append(t)
+            ys.append(math.log(fraction))
+    if len(xs) < 5:
+        raise FitError("fewer than five points on the exponential")
+    slope, intercept = line_fit(xs, ys)
+    if slope >= 0:
+        raise FitError("the excess does not decay")
+    tau = -1.0 / slope
+    return intercept * tau, tau
+
+
+def decay_constant(times, values, start, stop):
+    """Time constant of an exponential decay between start and stop, from a log-linear fit."""
+    xs = [t for t, v in zip(times, values) if start <= t <= stop and v > 0]
+    ys = [math.log(v) for t, v in zip(times, values) if start <= t <= stop and v > 0]
+    if len(xs) < 5:
+        raise FitError("fewer than five points in the decay window")
+    slope, _ = line_fit(xs, ys)
+    if slope >= 0:
+        raise FitError("the value does not decay")
+    return -1.0 / slope
+
+
+def crossing_time(times, values, level, after, falling=True):
+    """First time after `after` that the trace crosses level in the given direction."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t1 < after:
+            continue
+        if (falling and v0 > level >= v1) or (not falling and v0 < level <= v1):
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise FitError(f"no {'falling' if falling else 'rising'} crossing of {level:g} after {after:g}")
+
+
+def mean_over(times, values, start, stop):
+    """Time average of a sampled trace over [start, stop], trapezoidal."""
+    total, span = 0.0, 0.0
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
+            continue
+        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
+        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
+        total += (va + vb) / 2 * (b - a)
+        span += b - a
+    if span < 0.99 * (stop - start):
+        raise FitError(f"the trace does not cover {start:g} to {stop:g}")
+    return total / span
+
+
+def triode(voltage, knee, span):
+    """Share of its saturated current that a device keeps as its drain rises past knee."""
+    if voltage <= knee:
+        return 1.0
+    return max(0.0, 1.0 - ((voltage - knee) / span) ** 2)
+
+
+def triode_fit(voltages, currents):
+    """Knee and span of triode() that best match a current falling as its drain node rises."""
+    peak = max(currents)
+    if peak <= 0:
+        raise FitError("no positive current")
+    points = [(v, i / peak) for v, i in zip(voltages, currents) if i > 0.02 * peak]
+    if len(points) < 5:
+        raise FitError("fewer than five points with current")
+    low, high = min(v for v, _ in points), max(v for v, _ in points)
+    best = None
+    knee_low, knee_high, span_low, span_high = low, high, 0.01, 2 * (high - low)
+    for _ in range(4):
+        for i in range(41):
+            knee = knee_low + (knee_high - knee_low) * i / 40
+            for j in range(41):
+                span = span_low + (span_high - span_low) * j / 40
+                error = sum((triode(v, knee, span) - share) ** 2 for v, share in points)
+                if best is None or error < best[0]:
+                    best = (error, knee, span)
+        _, knee, span = best
+        knee_step, span_step = (knee_high - knee_low) / 8, (span_high - span_low) / 8
+        knee_low, knee_high = knee - knee_step, knee + knee_step
+        span_low, span_high = max(0.005, span - span_step), span + span_step
+    return best[1], best[2]
