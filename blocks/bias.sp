@@ -105,7 +105,8 @@ xmcopyinj ninj mirror vdda vdda sg13_lv_pmos w=3u l=0.5u
 * sizes and currents of the bias distribution table
 * the pair tail's finger, half a micron long
 xmrefcore ncore ncore vssa vssa sg13_lv_nmos w=8u l=0.5u
-xmreffollow nfollow nfollow vssa vssa sg13_lv_nmos w=8u l=1u
+* the follower sinks' finger, half a micron long
+xmreffollow nfollow nfollow vssa vssa sg13_lv_nmos w=8u l=0.5u
 xmrefcml ncml ncml vssa vssa sg13_lv_nmos w=4u l=1u
 * the injector tail's finger, 2u/0.5u
 xmrefinj ninj ninj vssa vssa sg13_lv_nmos w=2u l=0.5u

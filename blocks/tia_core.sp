@@ -38,8 +38,10 @@ xm6 tail en tail_sink vssa sg13_lv_nmos w=80u l=0.13u ng=16
 xm7p vdda casc_p tia_p vssa sg13_lv_nmos w=30u l=0.5u ng=6
 xm7n vdda casc_n tia_n vssa sg13_lv_nmos w=30u l=0.5u ng=6
 * follower sinks, 10 fingers of the 40 uA nfollow reference
-xm8p sink_p nfollow vssa vssa sg13_lv_nmos w=80u l=1u ng=10
-xm8n sink_n nfollow vssa vssa sg13_lv_nmos w=80u l=1u ng=10
+* Half-micron fingers keep 67 mV of Vds - Vdsat at the low end of tia_p's swing at ss, 1.14 V and 125 C,
+* where 1 um left 28 mV.
+xm8p sink_p nfollow vssa vssa sg13_lv_nmos w=80u l=0.5u ng=10
+xm8n sink_n nfollow vssa vssa sg13_lv_nmos w=80u l=0.5u ng=10
 xm9p tia_p en sink_p vssa sg13_lv_nmos w=16u l=0.13u ng=4
 xm9n tia_n en sink_n vssa sg13_lv_nmos w=16u l=0.13u ng=4
 .ends

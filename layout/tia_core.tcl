@@ -6,7 +6,7 @@ set casc_w 60;     set casc_l 0.2;     set casc_ng 12     ;# xm3p, xm3n
 set tail_w 200;    set tail_l 0.5;     set tail_ng 25     ;# xm5
 set switch_w 80;   set switch_l 0.13;  set switch_ng 16   ;# xm6
 set follow_w 30;   set follow_l 0.5;   set follow_ng 6    ;# xm7p, xm7n
-set sink_w 80;     set sink_l 1;       set sink_ng 10     ;# xm8p, xm8n
+set sink_w 80;     set sink_l 0.5;     set sink_ng 10     ;# xm8p, xm8n
 set fswitch_w 16;  set fswitch_l 0.13; set fswitch_ng 4   ;# xm9p, xm9n
 set load_w 4;      set load_l 10.5                        ;# xrlp, xrln
 set divider_w 0.5; set divider_top_l 80; set divider_bottom_l 110   ;# xrtp/xrtn, xrbp/xrbn

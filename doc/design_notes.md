@@ -108,8 +108,20 @@ pd-side pair device then sat in triode, and its channel capacitance and lower ou
 switch is 80 um, and the reference is 0.34 of vdda. The tail keeps 42 mV when slow, 71 mV at tt and 133 mV
 when fast (power, schematic core, before the core was drawn), and Zt lost 0.2 dB. At ss, 1.14 V and 125 C
 it has only 14.8 mV (power on the crossed configuration, extracted core), and the tia_p follower sink 23.6 mV
-at the low end of its swing. Both stay in the pending list, because a lower reference puts the pd-side device
-into triode.
+at the low end of its swing.
+
+The follower sinks went from 1 um to half-micron fingers of the same width, with their nfollow reference, and
+keep 66.7 mV there (27.9 mV before, power at ss_low_supply_hot with the core as a schematic; 80u/1u sinks of
+twice the width gave 60.4 mV). The drawn core shrank from 5057 to 4117 um^2, and Zt fell by 0.13 to 0.18 dB
+(ac, slow and fast, extracted core).
+
+The Gm2 tail stays short of 30 mV at that crossing. Its stack from vdda to pd has 0.29 of vdda, 0.33 V, for
+the tail's Vdsat, its 5 mV switch and the pd-side pair device, and the reference decides how the pair and the
+tail share it. A third attempt with the reference at 0.33 of vdda gave the tail 22.6 mV, and cost 0.08 dB of Zt
+and 3.4 MHz at tt, 0.09 dB and 2.6 MHz at the crossing, with the pd-side device nearer triode (power and ac
+on scratch copies, extracted core). The reference stays at 0.34 of vdda. The tail is still saturated there
+(14.8 mV), and every locked corner keeps 30 mV or more, so the crossing stays in the pending list as out of
+reach with the present input common mode.
 
 The bias block's V/R amplifier tail had 8.7 mV at ss, 1.14 V and 125 C. Its pair sources sit one Vsg above
 the tap, so the tap went from a quarter to a fifth of vdda, with the sense resistor from 6 to 4.8 kohm to keep
@@ -195,3 +207,25 @@ difference of its gate voltages. Against a Tian probe in a scratch copy of the b
 broken, the phase margin agreed within 0.7 degrees and the crossover within 0.6% at tt, slow and fast. The
 low-frequency loop gain reads 1 to 2.8 dB high, because the pair's gain from `tap` is about 1% above its gain
 from `sense`. The margin is 76 to 80 degrees at 39 to 50 MHz (stab, schematic bias).
+
+## The model's wake-up against the transistors
+- The first model took the bias start-up as the last exit of the core tail's current from its 5% band. In the
+  dark the current overshoots to 47 uA and dips 7% below its 41 uA before it settles, so that read 16 ns
+  instead of the 4.1 ns at which the tails come up. The model now takes the first rise through 95%, as the
+  link bench does.
+- The fast tail's current after the fall of fast is not an exponential. Its gate ramps at a constant rate, so
+  the square root of the current falls in a straight line, from 88% of its value in fast mode to zero 372 ns
+  later at tt (fade.sp). The model fades the fast transconductance as that square, until the switch opens.
+- With the transimpedance, in_n and the loop alone, the model woke at 28.1 ns against 36.1 ns on the
+  transistors at tt (22%). The transistor run showed the correction current falling from its 55 uA preset to
+  5 uA about 20 ns after en, while the model held it. pd follows in_n down from vdda after a wake-up (0.64 V
+  per V of in_n excess at tt), so the pd-side Gm2 device runs out of Vsd (icor against pd in loop.sp falls
+  from 61 uA at 0.5 V to 55 uA at the 0.86 V operating point and to zero near 1.05 V). The kick of the Gm2 pair's
+  gate charge also pulls the loop's reference down by 41 mV at en, and it recovers through its filter with a
+  78 ns time constant, which lowers the pair's common source and takes headroom from the same device. With
+  both in the model (a triode factor fitted to the pd sweep, and the reference's dip and recovery from the
+  dark wake-up), the model woke at 38.1 ns at tt, 40.1 ns when slow and 28.1 ns when fast, against 36.1,
+  40.1 and 28.1 ns on the transistors (model bench, scratch runs before commit 91af333).
+- The 2 ns decisions make the wake-up time a count of bits. At tt the bit 33.5 ns after en sits within 3 mV
+  of the threshold in both simulations (+2.2 mV on the transistors, +4.6 mV in the model), so 2 ns of the
+  difference is one marginal bit.
