@@ -51,8 +51,10 @@ the plan and the specification added S1 to S3, and the review of the first cut a
      - Stuck-low dout. A self-synchronising checker fed zeros predicts zeros and reports a pass.
      - risk
      - non-zero seed, an all-zero checker register never locks, pass needs exactly 128 ones in 254 bits
-     - Icarus bench ``tests/self_test_tb.sv`` with dout stuck at 0 and at 1; the bench around the model and the
-       circuit fault that cuts the injector tail are pending
+     - Icarus bench ``tests/self_test_tb.sv`` with dout stuck at 0 and at 1; ``logic`` runs the logic around
+       the model with dout stuck at 0 (a dead injector or slicer), stuck at 1 and one flipped bit (row
+       logic_bench). A planted injector fault would rerun the 13-minute ``selftest`` bench at every corner, so
+       the dead injector is covered by the stuck-at-0 case instead
    * - R7
      - Typical, self-test after a dark wake-up. The loop settles to 0 uA and must then acquire the injector's mean
        in normal mode, 0.5 to 2 us and about 20 CPU minutes a run.
@@ -74,7 +76,8 @@ the plan and the specification added S1 to S3, and the review of the first cut a
      - the correction at the fall of fast must lie within 10 uA of the mean at every PRBS7 phase; the fast
        transconductor's tail fades over a few hundred ns after fast falls, which averages the ripple out
      - ``link`` runs the phase that is worst for the fall of fast and prints icor_error_ua once the tail has
-       faded (row loop_error_after_fast); the model sweep over 127 phases is pending
+       faded (row loop_error_after_fast); ``make model-records`` sweeps all 127 phases on the model at each
+       corner, recorded in ``doc/model_records.md``
    * - R10
      - ff, 1.32 V, 125 C. Wide tails leak 4 to 17 uA in all against a 10 uA budget.
      - risk to powerdown
@@ -99,8 +102,10 @@ the plan and the specification added S1 to S3, and the review of the first cut a
      - Model. Without in_n settling the model wakes over 30% early against the transistors and its phase sweep
        sees no in_n transient.
      - blocks model_wakeup
-     - the model must carry in_n as a state with its measured time constant and an initial value at vdda
-     - pending (model)
+     - the model carries in_n as a state that starts at vdda and settles with the time constant of a dark
+       wake-up at the same corner; the same wake-up showed the correction current sagging while pd is high,
+       which the model also carries
+     - ``model`` at every corner (row model_wakeup)
    * - R11
      - Review of the first cut, crossings of the ranges. The cascode-gate lift is a fixed share of vdda - casc
        while the pair's Vdsat grows when hot, so at 125 C and 1.14 V the pair sat 12 to 40 mV inside triode and
