@@ -70,7 +70,11 @@ build/crossed/%.log: corners/crossed.toml | all
 test: build/self_test_tb.vvp
 	$(PYTHON) tests/run_tests.py
 
+# OpenROAD flow of the self-test logic, with its timing at the slow and fast Liberty corners
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
+
 clean:
 	rm -rf build
 
-.PHONY: all layout layout-png link signoff crossed test clean
+.PHONY: all layout layout-png link signoff crossed test flow clean

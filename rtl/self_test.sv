@@ -74,6 +74,20 @@ module self_test (
     end
   end
 
+  // Rising-edge stage after the sampler
+  // From the falling edge the checker's compare and counters had half a period, which the slow
+  // Liberty corner does not meet. The stage costs one clock of latency, which the self-synchronising
+  // checker absorbs.
+  logic dout_r;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      dout_r <= 1'b0;
+    end else begin
+      dout_r <= dout_q;
+    end
+  end
+
   // Checker prediction
   // An all-zero register predicts zeros forever, so it never counts as a match and a dout_i
   // stuck at 0 can never lock.
@@ -81,7 +95,7 @@ module self_test (
   logic match;
 
   assign predicted = checker_q[6] ^ checker_q[5];
-  assign match     = (checker_q != '0) && (predicted == dout_q);
+  assign match     = (checker_q != '0) && (predicted == dout_r);
 
   // Next states
   logic [6:0] pattern_next;
@@ -89,7 +103,7 @@ module self_test (
   logic [6:0] checker_free;
 
   assign pattern_next     = {pattern_q[5:0], pattern_q[6] ^ pattern_q[5]};
-  assign checker_tracking = {checker_q[5:0], dout_q};
+  assign checker_tracking = {checker_q[5:0], dout_r};
   assign checker_free     = {checker_q[5:0], predicted};
 
   // Sequence and datapath
@@ -157,9 +171,9 @@ module self_test (
       // three.
       Check: begin
         checker_d = checker_free;
-        ones_d    = ones_q + {7'd0, dout_q};
+        ones_d    = ones_q + {7'd0, dout_r};
 
-        if ((dout_q != predicted) && (errors_q != '1)) begin
+        if ((dout_r != predicted) && (errors_q != '1)) begin
           errors_d = errors_q + 8'd1;
         end
 
@@ -207,7 +221,20 @@ module self_test (
     end
   end
 
-  assign inj_o    = pattern_q[6];
+  // inj output register
+  // inj leaves from a register of its own, so that the flow can clock it straight from the clock
+  // pin and hold its clock-to-pin delay within the injector's budget.
+  logic inj_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      inj_q <= 1'b0;
+    end else begin
+      inj_q <= pattern_q[6];
+    end
+  end
+
+  assign inj_o    = inj_q;
   assign inj_en_o = inj_en_q;
   assign pass_o   = pass_q;
   assign done_o   = done_q;
