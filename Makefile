@@ -74,7 +74,47 @@ test: build/self_test_tb.vvp
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
+# Long records on the real-number model, its parameters from the block simulations at each corner
+RECORD_CORNERS := slow tt fast
+RECORD_LOGS := $(RECORD_CORNERS:%=build/records/params_%.log)
+RECORD_INPUTS := corners/records.toml benches/model.py benches/model/*.sp blocks/*.sp build/receiver.spice \
+  $(DRAWN:%=build/layout/%.gds)
+
+model-records: doc/model_records.md
+
+doc/model_records.md: $(RECORD_LOGS) tools/model_records.py model/receiver_model.sv model/receiver_model_tb.sv
+	$(PYTHON) tools/model_records.py --out $@ $(RECORD_LOGS)
+
+build/records/params_%.log: $(RECORD_INPUTS) | all
+	mkdir -p build/records
+	rm -rf build/records/params_$*
+	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
+	$(SIGNOFF) sim corners/records.toml model_params --corner $* --samples 0 --out build/records/params_$* \
+	  >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
+	mv $@.tmp $@
+
+build/records/wake_tt.log: $(RECORD_INPUTS) | all
+	mkdir -p build/records
+	rm -rf build/records/wake_tt
+	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/records/wake_tt >> $@.tmp 2>&1; \
+	  echo "exit = $$?" >> $@.tmp
+	mv $@.tmp $@
+
+# datasheet plots
+plots: doc/zt_corners.png doc/wakeup_tt.png doc/model_eye_tt.png
+
+doc/zt_corners.png: $(RECORD_LOGS) tools/plots.py
+	$(PYTHON) tools/plots.py zt $(RECORD_LOGS) --out $@
+
+doc/wakeup_tt.png: build/records/wake_tt.log tools/plots.py
+	$(PYTHON) tools/plots.py wake $< --out $@
+
+# the eye's trace is the one that tools/model_records.py leaves at tt
+doc/model_eye_tt.png: doc/model_records.md tools/plots.py
+	$(PYTHON) tools/plots.py eye build/records/params_tt.log --out $@
+
 clean:
 	rm -rf build
 
-.PHONY: all layout layout-png link signoff crossed test flow clean
+.PHONY: all layout layout-png link signoff crossed test flow model-records plots clean

@@ -95,9 +95,13 @@ the plan and the specification added S1 to S3, and the review of the first cut a
      - Self-test. The routed logic adds clock latency and output delay, which can move inj onto the slicer's
        sampling edge and make the logic sample dout after it has changed.
      - risk to self-test
-     - the logic samples dout on the falling clock edge, inside its valid window; flow constraints on dout and inj
-       and routed delays in the selftest bench are pending with the flow
-     - pending (flow_port_budgets)
+     - the logic samples dout on the falling clock edge, inside its valid window, and passes it to the
+       rising edge through a second register; the flow constrains dout as an input at 0.5 ns maximum and
+       0 ns minimum and inj as an output within 0.7 ns of the rising edge, and clocks inj's register straight
+       from the clock pin
+     - ``flow`` prints the slacks at both Liberty corners with a 5% derate (rows flow_*); ``selftest`` runs with
+       each corner's routed clock latency, clock-to-inj delay and dout path from ``make flow`` and prints
+       inj_after_clock_ns
    * - S3
      - Model. Without in_n settling the model wakes over 30% early against the transistors and its phase sweep
        sees no in_n transient.

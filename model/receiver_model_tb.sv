@@ -1,9 +1,6 @@
 `timescale 1ps / 1fs
 
-// Drives the model as the link bench drives the transistors: en and the burst at 20 ns, fast from
-// 80 to 180 ns, clock edges 1.575 ns into each bit, and PRBS7 light of 0 to 100 uA with 100 ps
-// edges. Plusargs: +pattern=FILE (one bit a line), +start_ns, +stop_ns, +fast_off_ns,
-// +decisions=FILE, and optionally +trace=FILE with +trace_from_ns for the eye.
+// the model under the link bench's timing and light
 module receiver_model_tb;
 
   localparam real BitPs  = 2000.0;

@@ -1,0 +1,193 @@
+"""Known-answer tests of the long records' measurements on the model."""
+
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import model_records  # noqa: E402
+import prbs7  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+STEP = 20e-12
+BIT = 2e-9
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def ideal_out_v(bits, swing, rise, late):
+    """out_v of a noise-free receiver: each bit holds +-swing, edges are linear over rise and centred on the
+    bit boundary, except a rise after two zeros, which comes `late` after it."""
+    def value(t):
+        boundary = round(t / BIT)
+        index = min(max(boundary, 1), len(bits) - 1)
+        before, after = bits[index - 1], bits[index]
+        centre = index * BIT + (late if (after and not before and index >= 2 and not bits[index - 2]) else 0.0)
+        if before != after and abs(t - centre) < rise / 2:
+            direction = 1.0 if after else -1.0
+            return direction * swing * 2 * (t - centre) / rise
+        level = after if t >= centre else before
+        return swing if level else -swing
+    count = int(len(bits) * BIT / STEP)
+    return [value(index * STEP) for index in range(count)]
+
+
+class WindowError(unittest.TestCase):
+    def times(self):
+        return [440e-9 + index * 1e-9 for index in range(81)]
+
+    def test_constant_above_and_below_the_light(self):
+        times = self.times()
+        mean = 100 * 64 / 127
+        self.assertAlmostEqual(model_records.window_error(times, [60.0] * 81, 440e-9, 520e-9, mean), 9.606, places=3)
+        self.assertAlmostEqual(model_records.window_error(times, [40.0] * 81, 440e-9, 520e-9, mean), 10.394, places=3)
+
+    def test_ramp_is_averaged_over_the_window(self):
+        times = self.times()
+        ramp = [30.0 + 60.0 * index / 80 for index in range(81)]
+        self.assertAlmostEqual(model_records.window_error(times, ramp, 440e-9, 520e-9, 50.0), 10.0, places=6)
+        self.assertAlmostEqual(model_records.window_error(times, ramp, 480e-9, 520e-9, 50.0), 25.0, places=6)
+
+    def test_short_trace_fails(self):
+        times = self.times()[:40]
+        with self.assertRaises(model_records.RecordError):
+            model_records.window_error(times, [50.0] * 40, 440e-9, 520e-9, 50.0)
+
+
+class Picks(unittest.TestCase):
+    def test_worst_phase_in_both_orders(self):
+        self.assertEqual(model_records.worst_phase({3: 2.0, 7: 5.0}), (7, 5.0))
+        self.assertEqual(model_records.worst_phase({3: 5.0, 7: 2.0}), (3, 5.0))
+        self.assertEqual(model_records.worst_phase({9: 4.0, 2: 4.0}), (2, 4.0))
+
+    def test_worst_phase_refuses_no_phases_or_nan(self):
+        with self.assertRaises(model_records.RecordError):
+            model_records.worst_phase({})
+        with self.assertRaises(model_records.RecordError):
+            model_records.worst_phase({0: 1.0, 1: float("nan")})
+
+    def test_best_latency_in_both_orders(self):
+        self.assertEqual(model_records.best_latency({0: -0.3, 1: 0.14}), 1)
+        self.assertEqual(model_records.best_latency({0: 0.14, 1: -0.3}), 0)
+        with self.assertRaises(model_records.RecordError):
+            model_records.best_latency({})
+
+
+class Eye(unittest.TestCase):
+    def setUp(self):
+        self.bits = prbs7.prbs7()
+        self.trace = ideal_out_v(self.bits, 0.05, 400e-12, 200e-12)
+        self.edges = [(index + 0.5) * BIT for index in range(2, len(self.bits) - 2)]
+        self.labels = self.bits[2:len(self.bits) - 2]
+        self.offsets = [BIT * step / 100 for step in range(-100, 101)]
+
+    def test_inner_opening_and_its_sign(self):
+        self.assertAlmostEqual(model_records.inner_opening([(1, 0.10), (1, 0.12), (0, -0.05), (0, -0.02)]), 0.12)
+        self.assertAlmostEqual(model_records.inner_opening([(0, 0.10), (0, 0.12), (1, -0.05), (1, -0.02)]), -0.17)
+        with self.assertRaises(model_records.RecordError):
+            model_records.inner_opening([(1, 0.1), (1, 0.2)])
+
+    def test_known_eye(self):
+        openings = model_records.eye_openings(0.0, STEP, self.trace, self.edges, self.labels, self.offsets)
+        self.assertAlmostEqual(openings[100], 0.1, places=9)
+        # late rises after two zeros close the eye's left side by half their delay
+        self.assertAlmostEqual(model_records.horizontal_opening(self.offsets, openings), 1900e-12, delta=1e-15)
+
+    def test_swapped_labels_close_the_eye(self):
+        flipped = [1 - bit for bit in self.labels]
+        openings = model_records.eye_openings(0.0, STEP, self.trace, self.edges, flipped, self.offsets)
+        self.assertAlmostEqual(openings[100], -0.1, places=9)
+        self.assertEqual(model_records.horizontal_opening(self.offsets, openings), 0.0)
+
+    def test_edge_outside_the_trace_fails(self):
+        with self.assertRaises(model_records.RecordError):
+            model_records.eye_openings(0.0, STEP, self.trace, [len(self.bits) * BIT], [1], [0.0])
+
+    def test_longest_run_in_both_orders(self):
+        openings = [-1, 1, 1, -1, 1, 1, 1, 1, -1]
+        offsets = [float(index) for index in range(len(openings))]
+        self.assertAlmostEqual(model_records.horizontal_opening(offsets, openings), 4.0)
+        self.assertAlmostEqual(model_records.horizontal_opening(offsets, openings[::-1]), 4.0)
+
+    def test_open_at_the_end_of_the_scan_fails(self):
+        with self.assertRaises(model_records.RecordError):
+            model_records.horizontal_opening([0.0, 1.0, 2.0], [-1.0, 1.0, 1.0])
+
+    def test_edges_and_their_bits(self):
+        pattern = [1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0]
+        first = model_records.START_NS * 1e-9
+        edges, labels = model_records.labelled_edges(pattern, first, 1001, 0)
+        self.assertAlmostEqual(edges[0], 23.575e-9)
+        self.assertAlmostEqual(edges[-1], 37.575e-9)
+        self.assertEqual(labels, pattern[1:9])
+        _, late = model_records.labelled_edges(pattern, first, 1001, 1)
+        self.assertEqual(late, pattern[0:8])
+
+
+class Files(unittest.TestCase):
+    def test_trace_past_ten_microseconds(self):
+        first, outs, icors = model_records.read_trace(case("records_trace.txt"))
+        self.assertAlmostEqual(first, 20.34e-6)
+        self.assertEqual(len(outs), 6)
+        self.assertAlmostEqual(outs[3], 0.0155)
+        self.assertAlmostEqual(icors[5], 50.6)
+
+    def test_garbled_or_gapped_or_missing_trace_fails(self):
+        for name in ("records_trace_garbled.txt", "records_trace_gap.txt", "records_no_such_trace.txt"):
+            with self.subTest(name=name), self.assertRaises(model_records.RecordError):
+                model_records.read_trace(case(name))
+
+    def test_fall_current(self):
+        with open(case("records_model_output.txt")) as handle:
+            text = handle.read()
+        self.assertAlmostEqual(model_records.fall_current(text), 48.9797)
+        for bad in (text.replace("48.9797", "nan"), text.replace("48.9797", "4a.9797"),
+                    text.replace("icor_fast_fall_ua", "icor_fall"), text + text):
+            with self.subTest(bad=bad), self.assertRaises(model_records.RecordError):
+                model_records.fall_current(bad)
+
+    def test_failed_or_unfinished_params_run_fails(self):
+        for name in ("records_params_failed.log", "records_params_unfinished.log"):
+            with self.subTest(name=name), self.assertRaises(model_records.RecordError):
+                model_records.run_folder(case(name))
+
+    def test_commit_of_a_run(self):
+        self.assertEqual(model_records.run_commit(case("records_params_failed.log")), "abc1234")
+        for name in ("records_params_two_commits.log", "records_model_output.txt", "records_no_such.log"):
+            with self.subTest(name=name), self.assertRaises(model_records.RecordError):
+                model_records.run_commit(case(name))
+
+    def test_commits_named_once_or_by_corner(self):
+        self.assertEqual(model_records.commits({"slow": "abc1234", "tt": "abc1234"}), "commit abc1234")
+        self.assertEqual(model_records.commits({"slow": "abc1234", "tt": "def5678"}),
+                         "commits abc1234 (slow), def5678 (tt)")
+        with self.assertRaises(model_records.RecordError):
+            model_records.commits({})
+
+    def test_params_run_without_its_file_fails(self):
+        folder = tempfile.mkdtemp()
+        try:
+            log = os.path.join(folder, "params_tt.log")
+            shutil.copy(case("records_params_failed.log"), log)
+            with open(log) as handle:
+                text = handle.read().replace("exit = 1", "exit = 0")
+            with open(log, "w") as handle:
+                handle.write(text)
+            os.makedirs(os.path.join(folder, "params_tt", "spec"))
+            with self.assertRaises(model_records.RecordError):
+                model_records.run_folder(log)
+            os.makedirs(os.path.join(folder, "params_tt", "spec", "tt"))
+            with open(os.path.join(folder, "params_tt", "spec", "tt", "model_params.svh"), "w") as handle:
+                handle.write("defparam dut.VddaV = 1.2;\n")
+            self.assertEqual(model_records.run_folder(log), os.path.join(folder, "params_tt", "spec", "tt"))
+        finally:
+            shutil.rmtree(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

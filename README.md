@@ -84,9 +84,18 @@ Tests of the measurement scripts and the self-test logic:
     make test
 
 `make signoff` runs every bench at every corner, which is what CI does after the tests (`.ci/run`), for the
-receiver and for each drawn block. Two targets run outside CI and their results are committed:
-`make -j4 crossed` runs the short benches at the crossings of the ranges and writes `doc/crossed_corners.md`,
-and `make layout-png` draws the pictures of the drawn blocks in `doc/`.
+receiver and for each drawn block. The receiver's configuration also holds the real-number model's bench
+(`model`), the logic's bench around the model (`logic`) and the OpenROAD flow of the self-test logic (`flow`),
+which `make flow` runs on its own into `build/flow`.
+
+Targets outside CI, whose results are committed:
+
+| target | what it writes |
+|---|---|
+| `make -j4 crossed` | `doc/crossed_corners.md`, the short benches at the crossings of the ranges |
+| `make model-records` | `doc/model_records.md`, the model's sweep of the fall of fast over 127 PRBS7 phases and its 10,160-bit eye at each corner |
+| `make plots` | the datasheet's plots in `doc/` (it needs matplotlib: `python3 -m pip install matplotlib`) |
+| `make layout-png` | the pictures of the drawn blocks in `doc/` |
 
 ## Layout of the project
 
@@ -95,10 +104,12 @@ and `make layout-png` draws the pictures of the drawn blocks in `doc/`.
 | `blocks/` | one SPICE subcircuit per block |
 | `layout/` | the Magic scripts of the drawn core and feedback network, the GDS post-step and the picture script |
 | `xschem/` | the top-level schematic `receiver.sch` and a symbol per block |
-| `benches/` | ngspice decks, one per bench of the sign-off |
-| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, element area sum and the crossed-corner report |
+| `benches/` | ngspice decks, one per bench of the sign-off, the model's bench and its block decks, the logic's benches |
+| `model/` | the real-number model of the receiver and its bench |
 | `rtl/` | the self-test logic and its co-simulation wrapper |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the self-test logic |
+| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum and the crossed-corner report |
 | `tests/` | unit tests of the tools, the Icarus bench of the logic, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `corners/` | the configuration of the crossed corners, outside CI |
-| `doc/` | datasheet, design notes, the design review, the crossed corners and the layout pictures |
+| `corners/` | the configurations of the crossed corners and of the model records, outside CI |
+| `doc/` | datasheet, design notes, the design review, the crossed corners, the model records and the plots |

@@ -229,3 +229,16 @@ from `sense`. The margin is 76 to 80 degrees at 39 to 50 MHz (stab, schematic bi
 - The 2 ns decisions make the wake-up time a count of bits. At tt the bit 33.5 ns after en sits within 3 mV
   of the threshold in both simulations (+2.2 mV on the transistors, +4.6 mV in the model), so 2 ns of the
   difference is one marginal bit.
+
+## The model's phase sweep against the link bench
+The model's sweep of the fall of fast over 127 PRBS7 phases (`doc/model_records.md`) gives a worst error
+after the fade of 1.41, 1.91 and 3.15 uA at slow, tt and fast. The link bench run at the model's worst
+phases (a scratch configuration) gave 0.68, 1.82 and 5.15 uA, and 1.1, 2.8 and 5.1 uA at phase 47 in the CI
+run of commit 67ef5c5. The transistors carry a fixed part of 2 to 4 uA (the loop's systematic offset and the
+fading tail's own offset) that the model, which has no offsets, does not see, so the model's worst phase is
+not the transistors' worst. The sweep shows the pattern-dependent part, and the link bench's row holds the
+whole error. The row's phase is the one whose disparity, weighted by a 50 ns memory, is largest at the fall
+of fast (tools/prbs7.py), and its wording now says so.
+- The model's records first named the commit that was checked out when the records started, while a later
+  commit landed during the runs. Each run now writes its commit at the top of its log, and the records and
+  plots name the commit of the run that made their data.
