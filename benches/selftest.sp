@@ -21,14 +21,31 @@ rstart start_src start 100
 * dark photodiode
 cpd pd 0 400f
 
-* logic, with bridge and gate delays of 10 ps or less
+* routed delays of the logic from its flow (make flow on commit b88b6cb): the slow Liberty corner's
+* latest figures at slow and tt, the fast corner's earliest at fast
+.param fast_logic = {vddd > 1.26 ? 1 : 0}
+.param clock_latency = {fast_logic ? 0.1615n : 0.4182n}
+.param inj_delay = {fast_logic ? 0.1860n : 0.5056n}
+.param dout_path = {fast_logic ? 0.0345n : 0.0894n}
+
+* The co-simulation can't take back an input event once the analog solver rejects the step it fell in,
+* and events between the slicer's clock edges met rejected steps. So the logic's clock rises with the
+* bench clock, and its falling edge, on which dout is sampled, comes late by the tree's latency less
+* dout's input path. inj leaves through a digital delay that brings it to the pin at its routed time.
+.param capture_shift = {clock_latency - dout_path}
+vclk_logic clk_logic_src 0 pulse(0 {vddd} 1.55n 50p 50p {0.95n + capture_shift} 2n)
+rclk_logic clk_logic_src clk_logic 50
+
+* logic, with bridge and gate delays of 10 ps or less beside the routed ones
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
+.model inj_output d_buffer rise_delay={inj_delay - 10p} fall_delay={inj_delay - 10p}
 .model from_logic dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=10p t_fall=10p
 .model self_test d_cosim simulation="ivlng" sim_args=["$ROOT/build/self_test_cosim.vvp"] delay=5p
-abridge_in [clk rst_n start dout] [clk_d rst_n_d start_d dout_d] to_logic
+abridge_in [clk_logic rst_n start dout] [clk_d rst_n_d start_d dout_d] to_logic
 alogic [clk_d rst_n_d start_d dout_d]
 + [inj_d inj_en_d pass_d done_d e7_d e6_d e5_d e4_d e3_d e2_d e1_d e0_d] self_test
-abridge_out [inj_d inj_en_d pass_d done_d e7_d e6_d e5_d e4_d e3_d e2_d e1_d e0_d]
+ainj_pin inj_d inj_pin_d inj_output
+abridge_out [inj_pin_d inj_en_d pass_d done_d e7_d e6_d e5_d e4_d e3_d e2_d e1_d e0_d]
 + [inj_logic inj_en_logic pass done e7 e6 e5 e4 e3 e2 e1 e0] from_logic
 
 * kit buffers give inj and inj_en real edges
@@ -52,6 +69,10 @@ let hr_inj_v = @n.xrx.xinj.xmtail.nsg13_lv_nmos[vds] - @n.xrx.xinj.xmtail.nsg13_
 meas tran hr_inj_min_v min hr_inj_v from=400n to=600n
 let hr_inj_mv = hr_inj_min_v * 1000
 echo "hr_inj_mv = $&hr_inj_mv"
+* inj's edge after the rising clock edge that launched it, at the injector's input
+meas tran t_inj when v(inj)=0.6 rise=3
+let inj_after_clock_ns = ((t_inj - 1.575e-9) - 2e-9 * floor((t_inj - 1.575e-9) / 2e-9)) * 1e9
+echo "inj_after_clock_ns = $&inj_after_clock_ns"
 meas tran t_done when v(done)=0.6 rise=1
 let done_ns = (t_done - 20n) * 1e9
 echo "done_ns = $&done_ns"

@@ -242,3 +242,20 @@ of fast (tools/prbs7.py), and its wording now says so.
 - The model's records first named the commit that was checked out when the records started, while a later
   commit landed during the runs. Each run now writes its commit at the top of its log, and the records and
   plots name the commit of the run that made their data.
+
+## Routed delays in the self-test bench
+- The flow's first run missed setup by 0.89 ns at the slow Liberty corner. The dout register samples on the
+  falling edge, and its output fed the checker's compare and counters, which capture on the rising edge, so
+  that logic had half a period. A rising-edge register after the sampler gives it a whole period, and the
+  self-synchronising checker takes the extra clock of latency. inj also missed its 0.7 ns budget at the pin
+  (0.895 ns) behind two levels of clock tree, so inj now leaves from a register of its own, which the flow
+  clocks straight from the clock pin (0.51 ns).
+- With the routed delays on the co-simulation's inputs (the clock and dout through delayed bridges),
+  ngspice stopped with "time reversal in Icarus Shim VPI": the shim can't take back an input event when the
+  analog solver rejects the step it fell in, and events between the slicer's clock edges met rejected steps.
+  A copy of the clock shifted by the latency had the same fault at the fast corner. The logic's clock now
+  rises with the bench clock, which keeps its events on the source's time points, and only its falling edge,
+  on which dout is sampled, is late by the latency less dout's input path. inj gets its routed delay from a
+  digital delay after the co-simulation. The bench passed at slow and fast with no reversal (scratch runs).
+- The 50 ps print step that cut the link bench from 646 to 414 s at tt, with every figure unchanged, did not
+  shorten the self-test, whose time points are set by the logic's events.
