@@ -259,3 +259,12 @@ of fast (tools/prbs7.py), and its wording now says so.
   digital delay after the co-simulation. The bench passed at slow and fast with no reversal (scratch runs).
 - The 50 ps print step that cut the link bench from 646 to 414 s at tt, with every figure unchanged, did not
   shorten the self-test, whose time points are set by the logic's events.
+
+## CI time and the self-test bench
+The first CI run of the complete receiver took 33.5 minutes, 32.5 of them in the receiver's configuration.
+The self-test bench, the longest, starts after the link bench's eight runs and took 23 to 25 minutes at each
+corner. Its run now ends at 745 ns, 10 ns after done rises, instead of 800 ns, and it runs at ngspice's default
+tolerance (reltol of 1e-3 against the project's 1e-4). At three corners that moved the injector tail's lowest
+headroom by under 0.6 mV, when inj switches by under 2 ps and the correction current at lock by under 0.01 uA,
+with the same pass and error count, and a run took 868 to 944 s instead of about 1500 s (scratch runs, four
+at a time). CI also runs the tests and the three configurations side by side.
