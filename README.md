@@ -23,55 +23,87 @@ current and checks the sliced bits.
 
 ## Results
 
-The core amplifier and its feedback network are drawn in Magic (`layout/`), and every figure below comes from
-their extracted layouts with the other four blocks as schematics, simulated in ngspice 45 with the kit's models
-in the CI run (`.ci/run` on a clean clone) of commit 67ef5c5. The column heads are the locked corners. Typical
-is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high resistance and capacitance, and fast is ff, 1.32 V,
-125 C with low resistance and capacitance. Rows marked 1.14 V, 125 C run each process corner with its
-passives at the lowest supply and the highest temperature.
+The core amplifier and its feedback network are drawn in Magic (`layout/`), and every transistor figure below
+comes from their extracted layouts with the other four blocks as schematics, simulated in ngspice 45 with the
+kit's models in the CI run (`.ci/run` on a clean clone) of commit d9fe06e. The column heads are the locked
+corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high resistance and capacitance, and fast
+is ff, 1.32 V, 125 C with low resistance and capacitance. Rows marked 1.14 V, 125 C run each process corner
+with its passives at the lowest supply and the highest temperature.
 
 | row | limit | slow | tt | fast | unit |
 |---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.52 | 63.65 | 62.47 | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.52 | 62.65 | 61.75 | dBohm |
-| -3 dB bandwidth | at least 400 | 509.5 | 540.1 | 539.8 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.7 | 459.9 | 493.4 | MHz |
+| transimpedance at 50 MHz | at least 60 | 64.39 | 63.51 | 62.29 | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.36 | 62.49 | 61.59 | dBohm |
+| -3 dB bandwidth | at least 400 | 507.6 | 539.1 | 540.4 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.9 | 460.5 | 494.5 | MHz |
 | droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
 | flatness, 1 to 50 MHz (printed, no limit) | | 0.37 | 0.36 | 0.37 | dB |
 | input noise (estimate from .noise) | at most 1.5 | 0.33 | 0.38 | 0.45 | uA rms |
 | wake-up from power-down | at most 200 | 40.1 | 36.1 | 28.1 | ns |
 | bit errors, 149 bits after 200 ns | 0 | 0 | 0 | 0 | |
 | bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | |
-| self-test pass and errors | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | |
+| self-test pass and errors, routed logic delays | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | |
 | analog power | at most 8 | | 4.58 | | mW |
 | power-down current | at most 20 | 3.20 | 3.69 | 6.75 | uA |
 | phase margin, shunt feedback | at least 45 | 102.3 | 103.2 | 109.2 | deg |
-| phase margin, offset loop | at least 45 | 81.7 | 83.2 | 87.1 | deg |
+| phase margin, offset loop | at least 45 | 81.9 | 83.5 | 87.4 | deg |
 | phase margin, bias V/R amplifier | at least 45 | 77.8 | 79.2 | 81.7 | deg |
 | core hysteresis at -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
 | input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 57.8 | 48.7 | 44.2 | mV |
-| smallest tail Vds - Vdsat while slicing | at least 30 | 42.9 | 72.2 | 100.6 | mV |
-| injector tail Vds - Vdsat during the self-test | at least 30 | 107.3 | 216.7 | 302.5 | mV |
+| smallest tail Vds - Vdsat while slicing | at least 30 | 42.9 | 72.2 | 132.8 | mV |
+| injector tail Vds - Vdsat during the self-test | at least 30 | 107.9 | 216.6 | 302.4 | mV |
 | bias start-up | at most 100 | 4.2 | 3.6 | 3.0 | ns |
-| residual offset, settled loop | at most 5 | 0.13 | 0.27 | 1.13 | uA |
-| loop error after fast, worst PRBS7 phase | at most 10 | 1.1 | 2.8 | 5.1 | uA |
+| residual offset, settled loop | at most 5 | 0.13 | 0.27 | 1.17 | uA |
+| loop error after fast | at most 10 | 1.1 | 2.8 | 5.1 | uA |
+| model against transistors, wake-up (model) | at most 15 | 0 | 5.5 | 0 | % |
+
+The self-test logic's bench around the model finds no failure and its reset test no unknown output. Its
+OpenROAD flow (in the same CI run, figures identical to `make flow` on commit b88b6cb) routes 403 cells in
+5958 um^2 with no routing, antenna or DRC violation, and with a 5% derate its worst setup and hold slacks are
+0.028 and 0.295 ns at the slow Liberty corner and 0.489 and 0.125 ns at the fast one.
 
 Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed between 28.1 and 36.1 ns with no bit
 errors, the core (10 samples at each temperature end) showed no hysteresis, and the residual offset (30
-samples) stayed within -4.41 to 3.65 uA at three sigma. The rows from the pair's headroom down, the early bit
-errors, the bias amplifier's margin and the last two rows are the project's own, from the plan's budgets and its
-reviews. The drawn core is 5057 um^2 and the feedback network 2028 um^2, and both pass DRC, LVS and their own
-rows in their own configurations. At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed`),
-the worst figures are 61.56 dBohm, 430.2 MHz and 44.2 mV of pair headroom, every row that the short benches
-print is met, and two tails keep less than 30 mV, as the pending list says. `doc/datasheet.md` has the figures
-behind each row.
+samples) stayed within -4.47 to 3.71 uA at three sigma. The rows from the pair's headroom down, the early bit
+errors, the bias amplifier's margin, the residual offset and the loop error are the project's own, from the
+plan's budgets and its reviews. The drawn core is 4117 um^2 and the feedback network 2028 um^2, and both pass
+DRC, LVS and their own rows in their own configurations. At the crossings of the ranges
+(`doc/crossed_corners.md`, `make crossed` on commit 3b89aa2) the worst figures are 61.49 dBohm, 430.6 MHz and
+44.2 mV of pair headroom, and every row that the short benches print is met. The Gm2 tail keeps only 14.8 mV at
+ss, 1.14 V and 125 C, which the pending list holds as out of reach. `doc/datasheet.md` has the figures behind
+each row.
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Every configuration ended SIGNOFF PASS in that CI run, and `signoff run --release` on each of them, on another
+clean clone of the same commit, ended SIGNOFF PASS as well. Rows that are not met and parts not built are
+listed in `signoff/pending`, which CI prints. It holds one item, the Gm2 tail's headroom at ss, 1.14 V and
+125 C, which is the project's own bound rather than a row of the sign-off, out of reach after three attempts.
+
+### CI time
+
+`.ci/run` took 30.3 minutes on a clean clone of commit d9fe06e on this 8-core machine, against the 30 minutes
+aimed at, while a second sign-off run of the receiver ran beside it at the lowest priority. The tests and the
+three configurations run side by side, and the receiver's own run took 29.9 minutes. Its longest benches, each
+run on one core:
+
+| bench | runs | minutes a run |
+|---|---|---|
+| selftest, logic co-simulated in Icarus | 3 corners | 14.1 to 16.0 |
+| link | 3 corners and 5 samples | 10.7 to 11.5 |
+| flow, the OpenROAD flow of the logic and its timing | 1 | 8.5 |
+| power | 3 corners | 8.0 to 9.0 |
+| model, block simulations, a transistor wake-up and the model | 3 corners | 6.1 to 6.4 |
+| logic, the logic's bench and reset test in Icarus | 1 | 0.2 |
+
+The self-test bench starts only once the link bench's eight runs have finished, so those two set the time.
+In this run the drawn blocks' checks and the tests shared the cores with the link bench's runs, and the power
+bench's slow and fast runs started last. The first complete run, with the self-test bench at the project's
+tighter tolerance and the configurations one after another, took 33.5 minutes.
 
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem,
-Magic, KLayout, Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of
+Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, and the IHP SG13G2 kit
+under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Main job, the link from power-down at the typical corner (builds the netlist, the drawn blocks and the
@@ -93,8 +125,8 @@ Targets outside CI, whose results are committed:
 | target | what it writes |
 |---|---|
 | `make -j4 crossed` | `doc/crossed_corners.md`, the short benches at the crossings of the ranges |
-| `make model-records` | `doc/model_records.md`, the model's sweep of the fall of fast over 127 PRBS7 phases and its 10,160-bit eye at each corner |
-| `make plots` | the datasheet's plots in `doc/` (it needs matplotlib: `python3 -m pip install matplotlib`) |
+| `make -j2 model-records` | `doc/model_records.md`, the model's sweep of the fall of fast over 127 PRBS7 phases and its 10,160-bit eye at each corner, in 13 to 16 minutes |
+| `make plots` | the datasheet's plots in `doc/`, after the records, in about 7 minutes (it needs matplotlib: `python3 -m pip install matplotlib`) |
 | `make layout-png` | the pictures of the drawn blocks in `doc/` |
 
 ## Layout of the project

@@ -3,13 +3,14 @@
 The receiver turns the current of a photodiode into sliced bits at 500 Mb/s. A cross-coupled-cascode
 transimpedance amplifier drives a three-stage CML limiter and a StrongARM slicer with a NOR latch, while a gm-C
 offset loop sources the photodiode's mean current. With `en` low every tail is off and the loop's integrator is
-held at mid-range, so the receiver draws a few uA between bursts and wakes within 41 ns.
+held at mid-range, so the receiver draws a few uA between bursts, and it wakes and slices within 41 ns. A
+self-test logic block checks the whole path through an on-chip test current.
 
-The core amplifier (`tia_core`) and its feedback network (`tia_feedback`) are drawn in Magic. Every figure here
-comes from their extracted layouts, with the bias, offset loop, post-amplifier and injector as schematics,
-simulated with ngspice 45 and the kit's models in the CI run of commit 67ef5c5 (`.ci/run` on a clean clone,
-`signoff run signoff/rx.toml`), unless a line names another run. Wire loads on the nets between blocks are
-estimates.
+The core amplifier (`tia_core`) and its feedback network (`tia_feedback`) are drawn in Magic. Every transistor
+figure here comes from their extracted layouts, with the bias, offset loop, post-amplifier and injector as
+schematics, simulated with ngspice 45 and the kit's models in the CI run of commit d9fe06e (`.ci/run` on a
+clean clone, `signoff run signoff/rx.toml`), unless a line names another run. Wire loads on the nets between
+blocks are estimates. Figures of the real-number model and of the logic's flow say so where they appear.
 
 ## Pins
 
@@ -24,6 +25,34 @@ estimates.
 | inj, inj_en | in | test-current data and enable from the self-test logic |
 | dout | out | sliced bit, high for light, valid from 0.5 ns after a rising clk edge to the next one |
 
+## Operation
+
+With `en` low every tail current is off. The core's outputs and in_n sit at vdda, the clock is gated off
+at the slicer, and the offset loop's integrator is held at its mid-range reference, so the receiver draws
+only its reference dividers' few uA.
+
+When `en` rises, the bias core starts within 5 ns and every tail follows it. The core pulls its
+outputs down at once, but in_n is held by its 2 pF and settles through the divider with a time constant of
+11 to 15 ns, so for the first tens of ns its excess unbalances the pair and reads as light. pd follows in_n
+down from vdda, which leaves the Gm2 device on pd short of headroom, so the correction current sags below
+its 55 uA preset for about 30 ns. The receiver slices correctly once in_n has settled to within about 40 mV,
+28 to 40 ns after `en` at the three corners.
+
+The bench opens `fast` 60 ns after `en` and closes it 100 ns later. In that window the loop's corner rises
+from about 125 kHz to 2.4 to 2.8 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
+transconductor's tail fades over 340 to 380 ns rather than stopping, which averages out the PRBS7 ripple
+that the loop followed in fast mode. From then on the loop runs in normal mode and the receiver slices
+with no errors.
+
+For the self-test the photodiode is dark. The bench raises the logic's start input with `en`, the logic raises
+`inj_en` and drives PRBS7 on `inj`, and the injector sinks about 110 uA from pd for each one (111 uA at tt in
+the model bench's block simulation), so the fast window acquires the injector's mean instead.
+
+![wake-up at tt](wakeup_tt.png)
+
+The plot is made by `make plots` (tools/plots.py) from the transistor wake-up of `signoff sim signoff/rx.toml
+model --corner tt` on commit b88b6cb, with the core and the feedback network extracted.
+
 ## Conditions
 
 | corner | process | vdda | temperature | resistors, capacitors |
@@ -35,57 +64,62 @@ estimates.
 Rows marked 1.14 V, 125 C run each of these process corners with its passives at 1.14 V and 125 C. The
 crossings of the ranges (ff at 1.14 V and 125 C, tt and ss likewise, ff at 1.32 V and 125 C with high resistance
 and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`, from `make crossed` on commit
-8daf79a with the same extracted core.
+3b89aa2 with the same extracted core.
 
 ## Characteristics
 
-| parameter | limit | slow | tt | fast | unit |
-|---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.52 | 63.65 | 62.47 | dBohm |
-| transimpedance at 1 MHz | | 64.84 | 63.96 | 62.78 | dBohm |
-| transimpedance at 16 MHz | | 64.77 | 63.91 | 62.74 | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.52 | 62.65 | 61.75 | dBohm |
-| -3 dB bandwidth | at least 400 | 509.5 | 540.1 | 539.8 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.7 | 459.9 | 493.4 | MHz |
-| droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
-| flatness, 1 to 50 MHz, either way | | 0.37 | 0.36 | 0.37 | dB |
-| flatness, 1.14 V, 125 C | | 0.31 | 0.28 | 0.29 | dB |
-| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.327 | 0.382 | 0.448 | uA rms |
-| wake-up, en to the first of 16 good bits | at most 200 | 40.1 | 36.1 | 28.1 | ns |
-| bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | |
-| bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | |
-| self-test pass, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | |
-| analog power, slicing PRBS7 | at most 8 | 3.42 | 4.58 | 6.73 | mW |
-| power-down current, clock running | at most 20 | 3.20 | 3.69 | 6.75 | uA |
-| phase margin, shunt feedback | at least 45 | 102.3 | 103.2 | 109.2 | deg |
-| shunt-feedback crossover | | 306 | 319 | 298 | MHz |
-| phase margin, offset loop, normal mode | at least 45 | 90.1 | 90.3 | 91.9 | deg |
-| phase margin, offset loop, fast mode | at least 45 | 81.7 | 83.2 | 87.1 | deg |
-| offset loop crossover, normal mode | | 127 | 130 | 123 | kHz |
-| offset loop crossover, fast mode | | 2.85 | 2.79 | 2.47 | MHz |
-| phase margin, bias V/R amplifier | at least 45 | 77.8 | 79.2 | 81.7 | deg |
-| bias V/R amplifier crossover | | 42.3 | 40.8 | 38.5 | MHz |
-| bias start-up to 5% | at most 100 | 4.2 | 3.6 | 3.0 | ns |
-| core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
+| parameter | limit | slow | tt | fast | crossings, worst | unit |
+|---|---|---|---|---|---|---|
+| transimpedance at 50 MHz | at least 60 | 64.39 | 63.51 | 62.29 | 61.49 | dBohm |
+| transimpedance at 1 MHz | | 64.72 | 63.81 | 62.61 | | dBohm |
+| transimpedance at 16 MHz | | 64.65 | 63.76 | 62.57 | | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.36 | 62.49 | 61.59 | | dBohm |
+| -3 dB bandwidth | at least 400 | 507.6 | 539.1 | 540.4 | 430.6 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.9 | 460.5 | 494.5 | | MHz |
+| droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0 | dB |
+| flatness, 1 to 50 MHz, either way | | 0.37 | 0.36 | 0.37 | 0.46 | dB |
+| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.327 | 0.383 | 0.450 | 0.424 | uA rms |
+| wake-up, en to the first of 16 good bits | at most 200 | 40.1 | 36.1 | 28.1 | | ns |
+| bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | | |
+| bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | | |
+| self-test pass, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | | |
+| analog power, slicing PRBS7 | at most 8 | 3.39 | 4.58 | 6.77 | | mW |
+| power-down current, clock running | at most 20 | 3.20 | 3.69 | 6.75 | 5.96 | uA |
+| phase margin, shunt feedback | at least 45 | 102.3 | 103.2 | 109.2 | 102.3 | deg |
+| shunt-feedback crossover | | 306 | 319 | 298 | | MHz |
+| phase margin, offset loop, normal mode | at least 45 | 90.1 | 90.4 | 92.0 | 90.0 | deg |
+| phase margin, offset loop, fast mode | at least 45 | 81.9 | 83.5 | 87.4 | 81.4 | deg |
+| offset loop crossover, normal mode | | 125 | 128 | 120 | | kHz |
+| offset loop crossover, fast mode | | 2.81 | 2.74 | 2.42 | | MHz |
+| phase margin, bias V/R amplifier | at least 45 | 77.8 | 79.2 | 81.7 | 77.8 | deg |
+| bias V/R amplifier crossover | | 42.3 | 40.8 | 38.5 | | MHz |
+| bias start-up to 5% | at most 100 | 4.2 | 3.6 | 3.0 | 4.8 | ns |
+| core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
+| model against transistors, wake-up | at most 15 | 0 | 5.5 | 0 | | % |
+| logic bench failures, unknowns after reset | 0, 0 | | 0, 0 | | | |
 
 Over five mismatch samples at tt the wake-up stayed between 28.1 and 36.1 ns with no bit errors, and over ten
 samples the core showed no hysteresis at either temperature end. The shunt-feedback, offset-loop and bias
 margins come from the stab bench (Tian's probe for the first two, Blackman's impedance formula for the bias
-amplifier). Analog power at the slow and fast corners is printed, and only typical is a row.
+amplifier). Analog power at the slow and fast corners is printed, and only typical is a row. The crossings'
+column is the worst of the five crossings and of the locked slow corner in `doc/crossed_corners.md`, which
+runs the short benches only. The logic's flow figures are under Self-test logic.
+
+![Zt at three corners](zt_corners.png)
+
+The plot is made by `make plots` (tools/plots.py) from the ac runs of the model bench's block simulations
+(`signoff sim corners/records.toml model_params`) on commit 6e3ea97, with the core and the feedback network
+extracted.
 
 ## Wake-up
 
-The bias core starts within 5 ns of en at every corner (startup and link, bias_ns). The TIA's in_n node starts
-at vdda and settles through its 2 pF, so the bench opens `fast` 60 ns after en and closes it 100 ns later.
-After `fast` falls, the fast transconductor's tail fades over a few hundred ns rather than stopping, which
-averages out the PRBS7 ripple that the loop follows in fast mode. The link bench uses the PRBS7 phase that is
-worst for the fall of `fast`.
+The link bench uses the PRBS7 phase whose disparity is largest at the fall of `fast`.
 
 | correction current | slow | tt | fast | unit |
 |---|---|---|---|---|
 | 60 ns after en (fast opens) | 43.7 | 53.0 | 60.8 | uA |
-| 100 ns after en | 53.0 | 59.0 | 64.2 | uA |
-| at the fall of fast | 58.7 | 61.4 | 64.4 | uA |
+| 100 ns after en | 52.9 | 59.0 | 64.2 | uA |
+| at the fall of fast | 58.6 | 61.4 | 64.3 | uA |
 | 420 to 500 ns after en, mean | 51.5 | 53.2 | 55.5 | uA |
 | error against the 50.4 uA mean, last line | 1.1 | 2.8 | 5.1 | uA |
 
@@ -97,18 +131,18 @@ which the loop does not see.
 
 | | slow | tt | fast | unit |
 |---|---|---|---|---|
-| TIA output offset | 0.23 | -0.42 | -1.56 | mV |
-| residual offset at the input | 0.13 | -0.27 | -1.13 | uA |
+| TIA output offset | 0.23 | -0.42 | -1.57 | mV |
+| residual offset at the input | 0.13 | -0.27 | -1.17 | uA |
 
-Over 30 mismatch samples at tt the residual offset spans -4.41 to 3.65 uA at three sigma about its mean
-(1.34 uA sigma), against the plan's 5 uA.
+Over 30 mismatch samples at tt the residual offset spans -4.47 to 3.71 uA at three sigma about its mean
+(1.36 uA sigma), against the plan's 5 uA.
 
 ## Power-down
 
 With `en` low and the clock running, the receiver draws 3.2 to 6.8 uA, most of it the 3.7 uA of the offset
 loop's mid-range divider, which stays on so that the preset needs no settling. At the fast corner the injector
 tail leaks 103 nA, the first CML tail 156 nA and the Gm2 tail 2 nA (pd bench). The drawn core's devices are
-renumbered on extraction, so its branches are no longer listed. In the last run with the core as a schematic
+renumbered on extraction, so its branches are not listed. In the last run with the core as a schematic
 (commit 43a1fc2) its tail leaked 369 nA and the two follower sinks 280 nA at the fast corner.
 
 ## Headroom
@@ -122,18 +156,121 @@ with `fast` closed), and the selftest bench the injector tail's lowest point whi
 | input pair, smallest over 1.14 and 1.32 V, -40 and 125 C | 57.8 | 48.7 | 44.2 | mV |
 | cascode, smallest over the same | 119.8 | 62.8 | 10.8 | mV |
 | pair tail sink | 103.7 | 130.9 | 174.4 | mV |
-| follower sinks, smaller | 111.8 | 115.5 | 100.6 | mV |
-| CML tails, smallest | 63.8 | 92.4 | 173.3 | mV |
-| Gm1 tail | 215.4 | 249.1 | 317.5 | mV |
-| Gm2 tail | 42.9 | 72.2 | 132.7 | mV |
+| follower sinks, smaller | 136.7 | 144.7 | 140.1 | mV |
+| CML tails, smallest | 61.5 | 92.4 | 177.3 | mV |
+| Gm1 tail | 213.4 | 249.1 | 321.1 | mV |
+| Gm2 tail | 42.9 | 72.2 | 132.8 | mV |
 | bias V/R amplifier tail | 154.5 | 174.6 | 204.8 | mV |
-| injector tail, during the self-test | 107.3 | 216.7 | 302.5 | mV |
+| injector tail, during the self-test | 107.9 | 216.6 | 302.4 | mV |
 
 The pair and its cascode share one Vgs of the pair, and the lift of the cascode gates is a fixed share of vdda,
 so the cascode has least room at 1.32 V and 125 C. It is saturated there, and at ff with high resistance and
-capacitance its margin falls to 0.4 mV (`doc/crossed_corners.md`). At ss, 1.14 V and 125 C the Gm2 tail keeps
-14.8 mV and the tia_p follower sink 23.6 mV at the low end of its swing (power on the crossed configuration,
-commit 8daf79a), which stays open in the pending list.
+capacitance its margin falls to 0.4 mV (`doc/crossed_corners.md`). At ss, 1.14 V and 125 C the tia_p follower
+sink keeps 62.6 mV, and the Gm2 tail only 14.8 mV, short of the 30 mV that every locked corner keeps. Three
+attempts are recorded in `doc/design_notes.md`, and the crossing stays in the pending list as out of reach.
+
+## Real-number model
+
+`model/receiver_model.sv` is a SystemVerilog real-number model stepped every 10 ps in Icarus. The light and
+the injector's current, less the loop's correction, drive a two-pole transimpedance. in_n starts at vdda and
+settles with its own time constant, and its excess adds to the output that the loop senses. The loop
+integrates the sensed output through its input filter and its normal and fast-settle transconductances into
+a tanh-limited correction current. While pd is high after a wake-up, a triode factor takes current from the
+Gm2 device on pd, and the loop's reference recovers from its kick at `en`. A tanh limiter with a pole and a
+clocked slicer give dout. The model has no mismatch and no noise.
+
+Its parameters come from block simulations that the `model` bench runs at the same corner (`benches/model/`):
+the receiver's transimpedance, input impedance, in_n gain and limiter from an ac run, the loop's
+transconductances, integrator, Gm2 and its fall with the pd level from dc and ac runs of the loop block, the
+fast tail's fade from a transient of the loop block, the bias start-up, in_n settling and the reference's kick
+from a dark wake-up, and the slicer's delay from a transient of the post-amplifier. The bench then runs a
+transistor wake-up of its own and the model on the same light and compares the wake-up times.
+
+| figure | slow | tt | fast | unit |
+|---|---|---|---|---|
+| transimpedance of the two-pole fit | 64.58 | 63.69 | 62.50 | dBohm |
+| natural frequency of the fit | 539.6 | 566.5 | 575.7 | MHz |
+| in_n time constant | 15.3 | 13.2 | 11.5 | ns |
+| bias start-up | 5.0 | 4.2 | 3.5 | ns |
+| fade of the fast tail after the fall of fast | 381 | 372 | 343 | ns |
+| wake-up, transistors | 40.1 | 36.1 | 28.1 | ns |
+| wake-up, model | 40.1 | 38.1 | 28.1 | ns |
+| wake-up error (row model_wakeup, at most 15) | 0 | 5.5 | 0 | % |
+| correction current over the last bit before the fall of fast, transistors | 58.1 | 60.9 | 64.0 | uA |
+| the same, model | 65.3 | 65.9 | 66.1 | uA |
+| run time of the bench in CI | 382 | 367 | 369 | s |
+
+Over the last bit before the fall of `fast` the model's correction current sits 2 to 7 uA above the
+transistors'. The model's loop has no offsets, and the cause of the rest of the difference was not traced.
+
+The model and the transistors are judged by the same rule: the first of 16 correctly sliced bits. The
+decisions are 2 ns apart, so the wake-up time moves in steps of one bit. At tt one bit 33.5 ns after `en`
+sits within 5 mV of the threshold in both simulations, and it accounts for the 2 ns between them.
+
+The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 6e3ea97).
+Over all 127 PRBS7 phases of the fall of fast, the correction current once the fast tail has faded lies within
+1.41, 1.91 and 3.15 uA of the mean light at slow, tt and fast, against the 10 uA budget. The model has no
+offsets, so these figures hold only the pattern-dependent part of the error. The link bench's transistor figure
+above (loop error after fast) also holds the loop's fixed offset. Over 10,160 bits of PRBS7 at each corner the
+model makes no bit errors, and the eye of the TIA output at the clock edge is open by 159.9, 141.4 and 119.4 mV
+and over 1989, 1989 and 1985 ps of the 2 ns bit. The widest vertical opening lies 60 ps after the clock edge at slow and 100 ps before it at tt and fast.
+
+![model eye at tt](model_eye_tt.png)
+
+## Self-test logic
+
+`rtl/self_test.sv` runs from `clk`. On `start` it raises `inj_en`, sends PRBS7 from a non-zero seed on `inj`,
+waits 100 clocks, locks a self-synchronising checker onto `dout` and compares 254 bits. `pass` needs no error
+and exactly 128 ones, so a stuck `dout` fails. `dout` is sampled on the falling clock edge, in the middle of
+its valid window, and passed to the rising edge through a second register.
+
+| port | direction | function |
+|---|---|---|
+| clk_i | in | 500 MHz clock |
+| rst_ni | in | asynchronous reset, active low |
+| start_i | in | a rising edge starts a run (synchronised inside) |
+| dout_i | in | sliced bit from the receiver |
+| inj_o, inj_en_o | out | injector data and enable |
+| pass_o, done_o | out | result and end of run |
+| errors_o[7:0] | out | saturating error count |
+
+The stock OpenROAD flow for ihp-sg13g2 (`make flow`, `flow/run_flow.py`) places and routes it with slow and
+fast corners, and the script then times the routed block with one Liberty corner at a time and a 5% derate.
+`dout` is an input at 0.5 ns maximum and 0 ns minimum after the rising clock edge, and `inj` an output
+that must reach its pin within 0.7 ns of that edge. The register that drives `inj` is clocked straight from
+the clock pin.
+
+| figure (make flow on commit b88b6cb) | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | unit |
+|---|---|---|---|
+| worst setup slack | 0.028 | 0.489 | ns |
+| worst hold slack | 0.295 | 0.125 | ns |
+| clock pin to inj pin, latest and earliest | 0.506, 0.445 | 0.211, 0.186 | ns |
+| clock latency at the dout register | 0.418 | 0.162 | ns |
+| dout pin to its register | 0.089 | 0.035 | ns |
+
+The routed block has 403 cells in 5958 um^2 of cell area, with no routing, antenna or DRC violation (the
+kit's KLayout deck, whose 9 global density markers are printed apart, since a lone block has no fill).
+
+`inj` launches on the rising clock edge. The eye at the TIA output is open from about 0.5 to 2.5 ns after a
+current edge (the transistor wake-up of a scratch model bench run at tt, between 110 and 180 ns), so with the routed 0.2 to 0.5 ns from clock to `inj`
+the next rising edge samples within about 0.35 ns of the eye's centre. Launched on the falling edge, the bit
+would be sampled within about 0.2 ns of a transition. The selftest bench runs with each corner's routed clock-to-`inj`
+delay, clock latency and dout path (the slow Liberty corner's at slow and tt), and prints when `inj` switches
+after the clock at the injector's input.
+
+| figure (selftest) | slow | tt | fast | unit |
+|---|---|---|---|---|
+| pass, errors | 1, 0 | 1, 0 | 1, 0 | |
+| inj's edge after the clock edge, at the injector's input | 0.638 | 0.587 | 0.248 | ns |
+| done, after en | 715.6 | 715.6 | 715.6 | ns |
+| correction current when the checker locks | 44.1 | 61.3 | 82.9 | uA |
+| injector tail Vds - Vdsat, lowest | 107.9 | 216.6 | 302.4 | mV |
+| run time of the bench in CI | 958 | 948 | 845 | s |
+
+Around the model, the logic's bench (`logic`, `benches/logic_tb.sv`) runs a clean run, a run with `dout` one
+clock later, `dout` stuck at 0, stuck at 1, and one flipped bit, each expecting its result, and the reset test
+(`benches/logic_reset_tb.sv`) counts unknown outputs over 136 points during and after reset with X and Z on
+the inputs. Both print 0 in the CI run.
 
 ## Layout
 
@@ -142,7 +279,7 @@ kit's Magic device generators, and `make layout-png` draws the pictures.
 
 | block | area | width x height | wiring capacitance, extracted | checks |
 |---|---|---|---|---|
-| tia_core | 5057 um^2 | 53.7 x 94.1 um | 462 fF | DRC, LVS, core_latch on the extracted block |
+| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | DRC, LVS, core_latch on the extracted block |
 | tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | DRC, LVS, droop on the extracted block |
 
 The input pair is a common-centroid quad of quarter-device units (A B B A over B A A B) with a dummy at each row
@@ -163,13 +300,14 @@ The sum of the elements' areas (MOS gates, resistor bodies, capacitor plates), f
 
 | block | MOS gates | resistors | capacitors | sum, um^2 |
 |---|---:|---:|---:|---:|
-| bias | 177 | 354 | 32 | 563 |
+| bias | 173 | 354 | 32 | 559 |
 | injector | 15 | 0 | 0 | 15 |
 | offset_loop | 473 | 358 | 7335 | 8166 |
 | post_amp | 164 | 98 | 0 | 263 |
-| tia_core | 341 | 274 | 320 | 935 |
+| tia_core | 261 | 274 | 320 | 855 |
 | tia_feedback | 0 | 105 | 1332 | 1437 |
-| total | | | | 11379 |
+| total | | | | 11295 |
 
-The 10 pF integrator of the offset loop takes more than half of it. The drawn core takes 5.4 times its
-elements' area, and the feedback network 1.4 times.
+The 10 pF integrator of the offset loop takes more than half of it. The drawn core takes 4.8 times its
+elements' area, and the feedback network 1.4 times. The self-test logic takes 5958 um^2 of standard cells
+(make flow on commit b88b6cb).

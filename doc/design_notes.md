@@ -265,6 +265,13 @@ The first CI run of the complete receiver took 33.5 minutes, 32.5 of them in the
 The self-test bench, the longest, starts after the link bench's eight runs and took 23 to 25 minutes at each
 corner. Its run now ends at 745 ns, 10 ns after done rises, instead of 800 ns, and it runs at ngspice's default
 tolerance (reltol of 1e-3 against the project's 1e-4). At three corners that moved the injector tail's lowest
-headroom by under 0.6 mV, when inj switches by under 2 ps and the correction current at lock by under 0.01 uA,
-with the same pass and error count, and a run took 868 to 944 s instead of about 1500 s (scratch runs, four
-at a time). CI also runs the tests and the three configurations side by side.
+headroom by under 0.6 mV, the time at which inj switches by under 4 ps and the correction current at lock by
+under 0.02 uA, with the same pass and error count, and a run took 868 to 944 s instead of about 1500 s (scratch
+runs, four at a time). CI also runs the tests and the three configurations side by side.
+
+The second run took 30.3 minutes (commit d9fe06e). The self-test bench took 14.1 to 16.0 minutes, but the link
+bench's runs slowed from 7.3 to 7.8 minutes to 10.7 to 11.5, while the drawn blocks' checks and the tests
+shared the cores with them at the start and a second sign-off run stood beside CI at the lowest priority. The
+power bench's slow and fast runs, 8 to 9 minutes at 10 ps steps, started last and ended with the self-test.
+Running the drawn blocks' checks after the receiver's run, and the power bench at the link bench's 50 ps step,
+are the next things to try.
