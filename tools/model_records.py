@@ -295,13 +295,17 @@ def long_record(image, folder):
             "eyes": len(edges)}
 
 
-def run_folder(log, name="model_params.svh"):
-    """The folder holding `name` in the run of a finished `signoff sim` whose output make kept in log."""
+def read_log(log):
     try:
         with open(log) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise RecordError(f"cannot read {log}: {error}")
+
+
+def run_folder(log, name="model_params.svh"):
+    """The folder holding `name` in the run of a finished `signoff sim` whose output make kept in log."""
+    text = read_log(log)
     status = re.findall(r"^exit = (-?\d+)", text, re.M)
     if len(status) != 1:
         raise RecordError(f"{log}: no exit line, so the run did not finish")
@@ -315,11 +319,7 @@ def run_folder(log, name="model_params.svh"):
 
 def run_commit(log):
     """The commit that make wrote at the head of a run's log."""
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise RecordError(f"cannot read {log}: {error}")
+    text = read_log(log)
     found = re.findall(r"^commit = ([0-9a-f]{4,40})$", text, re.M)
     if len(found) != 1:
         raise RecordError(f"{log}: no single commit line")
