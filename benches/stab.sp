@@ -15,7 +15,7 @@ rclk clk_src clk 50
 xbias vdda 0 en nbias pbias ncore nfollow ncml ploop ninj bias
 xcore vdda 0 pd in_n casc_p casc_n tia_p tia_n ncore nfollow en tia_core
 xfb casc_p casc_n rf_end in_n 0 tia_feedback
-xloop vdda 0 tia_p tia_n loop_out fast en nbias ploop offset_loop
+xloop vdda 0 tia_p tia_n loop_out fast en nbias ploop vint vref offset_loop
 xpost vdda 0 vddd 0 tia_p tia_n amp_p amp_n clk en dout ncml post_amp
 xinj 0 vdda pd 0 0 ninj injector
 cdout dout 0 10f

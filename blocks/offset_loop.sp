@@ -1,6 +1,6 @@
 * offset-cancellation loop with fast-settle mode
 
-.subckt offset_loop vdda vssa tia_p tia_n pd fast en nbias ploop
+.subckt offset_loop vdda vssa tia_p tia_n pd fast en nbias ploop vint vref
 * local inverters
 xmeninv_p en_b en vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmeninv_n en_b en vssa vssa sg13_lv_nmos w=0.5u l=0.13u

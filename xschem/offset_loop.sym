@@ -37,5 +37,11 @@ T {ploop} -55 154 0 0 0.15 0.15 {}
 L 7 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=pd dir=inout sim_pinnumber=5}
 T {pd} 55 14 0 1 0.15 0.15 {}
+L 7 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vint dir=inout sim_pinnumber=10}
+T {vint} 55 34 0 1 0.15 0.15 {}
+L 7 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=vref dir=inout sim_pinnumber=11}
+T {vref} 55 54 0 1 0.15 0.15 {}
 T {@symname} -50 185 0 0 0.2 0.2 {}
 T {@name} -50 -20 0 0 0.2 0.2 {}

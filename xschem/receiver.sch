@@ -43,6 +43,8 @@ C {devices/lab_pin.sym} 20 -380 0 0 {name=l32 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l33 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 -340 0 0 {name=l34 sig_type=std_logic lab=ploop}
 C {devices/lab_pin.sym} 180 -480 2 0 {name=l35 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 180 -460 2 0 {name=l80 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 180 -440 2 0 {name=l81 sig_type=std_logic lab=vref}
 C {post_amp.sym} 500 -500 0 0 {name=xpost}
 C {devices/lab_pin.sym} 420 -480 0 0 {name=l36 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 420 -460 0 0 {name=l37 sig_type=std_logic lab=vssa}
@@ -113,4 +115,10 @@ C {devices/lab_pin.sym} 620 130 0 0 {name=l77 sig_type=std_logic lab=vssa}
 C {devices/capa.sym} 740 100 0 0 {name=cw_ninj m=1 value=20f}
 C {devices/lab_pin.sym} 740 70 0 0 {name=l78 sig_type=std_logic lab=ninj}
 C {devices/lab_pin.sym} 740 130 0 0 {name=l79 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 860 100 0 0 {name=cw_vint m=1 value=10f}
+C {devices/lab_pin.sym} 860 70 0 0 {name=l82 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 860 130 0 0 {name=l83 sig_type=std_logic lab=vssa}
+C {devices/capa.sym} 980 100 0 0 {name=cw_vref m=1 value=10f}
+C {devices/lab_pin.sym} 980 70 0 0 {name=l84 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 980 130 0 0 {name=l85 sig_type=std_logic lab=vssa}
 T {estimated wire loads, about 0.2 fF/um of routing; a drawn block drops its own} -700 20 0 0 0.3 0.3 {}

@@ -20,13 +20,13 @@ cpd pd 0 400f
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(xrx.xloop.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
+.save v(xrx.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
 
 .control
 tran 20p 160n
 let vout = v(xrx.tia_p) - v(xrx.tia_n)
 let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
 let icor = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
-wrdata dark.dat v(xrx.in_n) vout itail v(xrx.xloop.vref)
+wrdata dark.dat v(xrx.in_n) vout itail v(xrx.vref)
 .endc
 .end

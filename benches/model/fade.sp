@@ -14,8 +14,8 @@ xbias vdda 0 en nbias pbias ncore nfollow ncml ploop ninj bias
 vtia_p tia_p 0 {tia_cm}
 vtia_n tia_n 0 {tia_cm}
 vpd pd 0 {pd_v}
-xloop vdda 0 tia_p tia_n pd fast en nbias ploop offset_loop
-vhold xloop.vint 0 {vref_v}
+xloop vdda 0 tia_p tia_n pd fast en nbias ploop vint vref offset_loop
+vhold vint 0 {vref_v}
 
 .save v(xloop.hold) @n.xloop.xmtf.nsg13_lv_pmos[ids]
 

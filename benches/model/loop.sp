@@ -14,9 +14,9 @@ vsense sense_p cm dc 0 ac 0
 rsp sense_p tia_p 200
 rsn cm tia_n 200
 vpd pd 0 {pd_v}
-xloop vdda 0 tia_p tia_n pd fast en nbias ploop offset_loop
+xloop vdda 0 tia_p tia_n pd fast en nbias ploop vint vref offset_loop
 vbase vint_base 0 {vref_v}
-vhold xloop.vint vint_base dc 0 ac 1
+vhold vint vint_base dc 0 ac 1
 
 * injector sinking from a node held at the photodiode's level
 vinj inj 0 {vdd}

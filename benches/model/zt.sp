@@ -28,7 +28,7 @@ cdout dout 0 10f
 op
 let tia_cm = (v(xrx.tia_p) + v(xrx.tia_n)) / 2
 let pd_v = v(pd)
-let vref_v = v(xrx.xloop.vref)
+let vref_v = v(xrx.vref)
 let amp_cm = (v(xrx.amp_p) + v(xrx.amp_n)) / 2
 echo "op tia_cm = $&tia_cm"
 echo "op pd_v = $&pd_v"
