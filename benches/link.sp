@@ -1,6 +1,13 @@
 link from power-down: PRBS7 light at 500 Mb/s, wake-up and bit errors
 
 .include build/receiver.spice
+.include blocks/bias.sp
+.include blocks/tia_core.sp
+.include blocks/tia_feedback.sp
+.include blocks/offset_loop.sp
+.include blocks/post_amp.sp
+.include blocks/injector.sp
+.include benches/replicas.sp
 .include build/pd_prbs7_link.inc
 
 * timing: en rises at 20 ns, fast opens once in_n has settled
@@ -28,13 +35,16 @@ xpd pd 0 pd_prbs7
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] i(vdda)
+* correction current at Gm2's pd side, and the core tail's bias current
+xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
+xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
+
+.save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids] i(vdda)
 
 .control
 tran 50p 520n
-let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
-* the core tail's bias, from the bias block, since the drawn core's devices are renumbered
-let itail_ua = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]) * 1e6
+let icor_ua = @n.xrep_gm2.xm.nsg13_lv_pmos[ids] * 1e6
+let itail_ua = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids]) * 1e6
 meas tran icor_60ns_ua find icor_ua at=80n
 meas tran icor_100ns_ua find icor_ua at=120n
 meas tran icor_fast_fall_ua find icor_ua at=180n

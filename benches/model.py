@@ -70,7 +70,9 @@ def write_includes(folder):
         if not os.path.exists(path):
             raise BenchError(f"missing {path}")
     with open(os.path.join(folder, "model_includes.spice"), "w") as handle:
-        handle.write(f"* corner, blocks and top level\n.include {header}\n.include {netlist}\n.include {receiver}\n")
+        replicas = os.path.join(ROOT, "benches", "replicas.sp")
+        handle.write(f"* corner, blocks, top level and replicas\n.include {header}\n.include {netlist}\n.include {receiver}\n"
+                     f".include {replicas}\n")
     # each deck sets its own thread count only through .spiceinit, which signoff gives the folder
     spiceinit = os.path.join(folder, ".spiceinit")
     if not os.path.exists(spiceinit):

@@ -1,6 +1,7 @@
 residual offset with the offset loop settled, referred to the photodiode current
 
 .include build/receiver.spice
+.include benches/replicas.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -17,6 +18,9 @@ vinj_en inj_en 0 0
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
+* correction current at Gm2's pd side
+xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
+
 * photodiode at the mean of the PRBS7 light, with a test signal for the gain
 cpd pd 0 400f
 ipd pd 0 dc {100u * 64 / 127} ac 1
@@ -25,7 +29,7 @@ ipd pd 0 dc {100u * 64 / 127} ac 1
 op
 let amp_op_mv = (v(xrx.amp_p) - v(xrx.amp_n)) * 1000
 let tia_offset_mv = (v(xrx.tia_p) - v(xrx.tia_n)) * 1000
-let icor_error_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6 - 100 * 64 / 127
+let icor_error_ua = @n.xrep_gm2.xm.nsg13_lv_pmos[ids] * 1e6 - 100 * 64 / 127
 set amp_op = "$&amp_op_mv"
 echo "tia_offset_mv = $&tia_offset_mv"
 echo "icor_error_ua = $&icor_error_ua"

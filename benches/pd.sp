@@ -1,6 +1,13 @@
 power-down current of the receiver with the clock running
 
 .include build/receiver.spice
+.include blocks/bias.sp
+.include blocks/tia_core.sp
+.include blocks/tia_feedback.sp
+.include blocks/offset_loop.sp
+.include blocks/post_amp.sp
+.include blocks/injector.sp
+.include benches/replicas.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -15,7 +22,12 @@ cpd pd 0 400f
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save i(vdda) i(vddd) @n.xrx.xinj.xmtail.nsg13_lv_nmos[ids] @n.xrx.xloop.xmt3.nsg13_lv_pmos[ids] @n.xrx.xpost.xmt1.nsg13_lv_pmos[ids]
+* tails of the injector, Gm2 and the first CML stage
+xrep_inj_tail xrx.xinj.tail_sw xrx.ninj 0 0 replica_nmos w=20u l=0.5u ng=10
+xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=288u l=0.5u ng=48
+xrep_cml1_tail xrx.xpost.cs1 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
+
+.save i(vdda) i(vddd) @n.xrep_inj_tail.xm.nsg13_lv_nmos[ids] @n.xrep_gm2_tail.xm.nsg13_lv_pmos[ids] @n.xrep_cml1_tail.xm.nsg13_lv_pmos[ids]
 
 .control
 tran 10p 60n
@@ -26,10 +38,10 @@ let iddd_ua = -iddd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "iddd_ua = $&iddd_ua"
 
-* per-branch currents of the blocks that are not drawn; the core's devices are renumbered on extraction
-meas tran inj_tail avg @n.xrx.xinj.xmtail.nsg13_lv_nmos[ids] from=20n to=60n
-meas tran gm2_tail avg @n.xrx.xloop.xmt3.nsg13_lv_pmos[ids] from=20n to=60n
-meas tran cml1_tail avg @n.xrx.xpost.xmt1.nsg13_lv_pmos[ids] from=20n to=60n
+* per-branch leaks, from the replicas
+meas tran inj_tail avg @n.xrep_inj_tail.xm.nsg13_lv_nmos[ids] from=20n to=60n
+meas tran gm2_tail avg @n.xrep_gm2_tail.xm.nsg13_lv_pmos[ids] from=20n to=60n
+meas tran cml1_tail avg @n.xrep_cml1_tail.xm.nsg13_lv_pmos[ids] from=20n to=60n
 let inj_tail_na = inj_tail * 1e9
 let gm2_tail_na = abs(gm2_tail) * 1e9
 let cml1_tail_na = abs(cml1_tail) * 1e9

@@ -1,6 +1,7 @@
 analog supply power of the receiver while it slices PRBS7
 
 .include build/receiver.spice
+.include benches/replicas.sp
 .include build/pd_prbs7_link.inc
 
 .param ten=20n tfast_on=80n tfast_off=180n
@@ -22,7 +23,27 @@ xpd pd 0 pd_prbs7
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save i(vdda) i(vddd) v(vdda) v(vddd) v(xrx.xcore.tail_sink) v(xrx.xcore.sink_p) v(xrx.xcore.sink_n)
+* every current-source tail, as a replica of its device
+xrep_core_tail xrx.xcore.tail_sink xrx.ncore 0 0 replica_nmos w=200u l=0.5u ng=25
+xrep_follow_p xrx.xcore.sink_p xrx.nfollow 0 0 replica_nmos w=80u l=0.5u ng=10
+xrep_follow_n xrx.xcore.sink_n xrx.nfollow 0 0 replica_nmos w=80u l=0.5u ng=10
+xrep_cml1_tail xrx.xpost.cs1 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
+xrep_cml2_tail xrx.xpost.cs2 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
+xrep_cml3_tail xrx.xpost.cs3 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
+xrep_gm1_tail xrx.xloop.tail1_sw xrx.xloop.pgm1 vdda vdda replica_pmos w=0.6u l=1u ng=1
+xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=288u l=0.5u ng=48
+xrep_bias_amp_tail xrx.xbias.tail xrx.xbias.pgm vdda vdda replica_pmos w=6u l=1u ng=1
+
+.save i(vdda) i(vddd) v(vdda) v(vddd)
+.save @n.xrep_core_tail.xm.nsg13_lv_nmos[vds] @n.xrep_core_tail.xm.nsg13_lv_nmos[vdss]
+.save @n.xrep_follow_p.xm.nsg13_lv_nmos[vds] @n.xrep_follow_p.xm.nsg13_lv_nmos[vdss]
+.save @n.xrep_follow_n.xm.nsg13_lv_nmos[vds] @n.xrep_follow_n.xm.nsg13_lv_nmos[vdss]
+.save @n.xrep_cml1_tail.xm.nsg13_lv_pmos[vds] @n.xrep_cml1_tail.xm.nsg13_lv_pmos[vdss]
+.save @n.xrep_cml2_tail.xm.nsg13_lv_pmos[vds] @n.xrep_cml2_tail.xm.nsg13_lv_pmos[vdss]
+.save @n.xrep_cml3_tail.xm.nsg13_lv_pmos[vds] @n.xrep_cml3_tail.xm.nsg13_lv_pmos[vdss]
+.save @n.xrep_gm1_tail.xm.nsg13_lv_pmos[vds] @n.xrep_gm1_tail.xm.nsg13_lv_pmos[vdss]
+.save @n.xrep_gm2_tail.xm.nsg13_lv_pmos[vds] @n.xrep_gm2_tail.xm.nsg13_lv_pmos[vdss]
+.save @n.xrep_bias_amp_tail.xm.nsg13_lv_pmos[vds] @n.xrep_bias_amp_tail.xm.nsg13_lv_pmos[vdss]
 
 .control
 tran 10p 300n
@@ -33,35 +54,55 @@ let logic_uw = -iddd * v(vddd)[0] * 1e6
 echo "analog_mw = $&analog_mw"
 echo "vddd_uw = $&logic_uw"
 
-* Vds - Vdsat of every current-source tail at the last point (300 ns, slicing with fast closed).
+* Vds - Vdsat of every current-source tail, its smallest value while the receiver slices with fast
+* closed (200 to 300 ns), because the core tail and the follower sinks move with the data.
 * The slicer tail is a switch, the fast Gm1 tail is off by then, and the injector tail is off
 * outside the self-test, so the selftest bench prints that one.
-* The core is drawn and its devices are renumbered on extraction, so its tails take Vdsat from their
-* references in the bias block, which have the same finger and the same Vgs.
-meas tran tail_sink_v find v(xrx.xcore.tail_sink) at=299n
-meas tran sink_p_v find v(xrx.xcore.sink_p) at=299n
-meas tran sink_n_v find v(xrx.xcore.sink_n) at=299n
-let hr_core_tail_mv = (tail_sink_v - @n.xrx.xbias.xmrefcore.nsg13_lv_nmos[vdss]) * 1000
-let hr_follow_p_mv = (sink_p_v - @n.xrx.xbias.xmreffollow.nsg13_lv_nmos[vdss]) * 1000
-let hr_follow_n_mv = (sink_n_v - @n.xrx.xbias.xmreffollow.nsg13_lv_nmos[vdss]) * 1000
-let hr_cml1_mv = (abs(@n.xrx.xpost.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt1.nsg13_lv_pmos[vdss])) * 1000
-let hr_cml2_mv = (abs(@n.xrx.xpost.xmt2.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt2.nsg13_lv_pmos[vdss])) * 1000
-let hr_cml3_mv = (abs(@n.xrx.xpost.xmt3.nsg13_lv_pmos[vds]) - abs(@n.xrx.xpost.xmt3.nsg13_lv_pmos[vdss])) * 1000
-let hr_gm1_mv = (abs(@n.xrx.xloop.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xrx.xloop.xmt1.nsg13_lv_pmos[vdss])) * 1000
-let hr_gm2_mv = (abs(@n.xrx.xloop.xmt3.nsg13_lv_pmos[vds]) - abs(@n.xrx.xloop.xmt3.nsg13_lv_pmos[vdss])) * 1000
-let hr_bias_amp_mv = (abs(@n.xrx.xbias.xmtail.nsg13_lv_pmos[vds]) - abs(@n.xrx.xbias.xmtail.nsg13_lv_pmos[vdss])) * 1000
+let hr_core_tail_v = abs(@n.xrep_core_tail.xm.nsg13_lv_nmos[vds]) - abs(@n.xrep_core_tail.xm.nsg13_lv_nmos[vdss])
+meas tran hr_core_tail_low min hr_core_tail_v from=200n to=300n
+let hr_core_tail_mv = hr_core_tail_low * 1000
 echo "hr_core_tail_mv = $&hr_core_tail_mv"
+let hr_follow_p_v = abs(@n.xrep_follow_p.xm.nsg13_lv_nmos[vds]) - abs(@n.xrep_follow_p.xm.nsg13_lv_nmos[vdss])
+meas tran hr_follow_p_low min hr_follow_p_v from=200n to=300n
+let hr_follow_p_mv = hr_follow_p_low * 1000
 echo "hr_follow_p_mv = $&hr_follow_p_mv"
+let hr_follow_n_v = abs(@n.xrep_follow_n.xm.nsg13_lv_nmos[vds]) - abs(@n.xrep_follow_n.xm.nsg13_lv_nmos[vdss])
+meas tran hr_follow_n_low min hr_follow_n_v from=200n to=300n
+let hr_follow_n_mv = hr_follow_n_low * 1000
 echo "hr_follow_n_mv = $&hr_follow_n_mv"
+let hr_cml1_v = abs(@n.xrep_cml1_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_cml1_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_cml1_low min hr_cml1_v from=200n to=300n
+let hr_cml1_mv = hr_cml1_low * 1000
 echo "hr_cml1_mv = $&hr_cml1_mv"
+let hr_cml2_v = abs(@n.xrep_cml2_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_cml2_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_cml2_low min hr_cml2_v from=200n to=300n
+let hr_cml2_mv = hr_cml2_low * 1000
 echo "hr_cml2_mv = $&hr_cml2_mv"
+let hr_cml3_v = abs(@n.xrep_cml3_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_cml3_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_cml3_low min hr_cml3_v from=200n to=300n
+let hr_cml3_mv = hr_cml3_low * 1000
 echo "hr_cml3_mv = $&hr_cml3_mv"
+let hr_gm1_v = abs(@n.xrep_gm1_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_gm1_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_gm1_low min hr_gm1_v from=200n to=300n
+let hr_gm1_mv = hr_gm1_low * 1000
 echo "hr_gm1_mv = $&hr_gm1_mv"
+let hr_gm2_v = abs(@n.xrep_gm2_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_gm2_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_gm2_low min hr_gm2_v from=200n to=300n
+let hr_gm2_mv = hr_gm2_low * 1000
 echo "hr_gm2_mv = $&hr_gm2_mv"
+let hr_bias_amp_v = abs(@n.xrep_bias_amp_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_bias_amp_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_bias_amp_low min hr_bias_amp_v from=200n to=300n
+let hr_bias_amp_mv = hr_bias_amp_low * 1000
 echo "hr_bias_amp_mv = $&hr_bias_amp_mv"
-let hr_min_mv = min(hr_core_tail_mv, min(hr_follow_p_mv, hr_follow_n_mv))
-let hr_min_mv = min(hr_min_mv, min(hr_cml1_mv, min(hr_cml2_mv, hr_cml3_mv)))
-let hr_min_mv = min(hr_min_mv, min(hr_gm1_mv, min(hr_gm2_mv, hr_bias_amp_mv)))
+let hr_min_mv = hr_core_tail_mv
+let hr_min_mv = min(hr_min_mv, hr_follow_p_mv)
+let hr_min_mv = min(hr_min_mv, hr_follow_n_mv)
+let hr_min_mv = min(hr_min_mv, hr_cml1_mv)
+let hr_min_mv = min(hr_min_mv, hr_cml2_mv)
+let hr_min_mv = min(hr_min_mv, hr_cml3_mv)
+let hr_min_mv = min(hr_min_mv, hr_gm1_mv)
+let hr_min_mv = min(hr_min_mv, hr_gm2_mv)
+let hr_min_mv = min(hr_min_mv, hr_bias_amp_mv)
 echo "hr_min_mv = $&hr_min_mv"
 .endc
 .end

@@ -1,6 +1,7 @@
 self-test through the injector, logic in Icarus by d_cosim, from power-down
 
 .include build/receiver.spice
+.include benches/replicas.sp
 
 * en and start rise together at 20 ns, so the fast window covers the acquisition of the injector's mean
 .param ten=20n tfast_on=80n tfast_off=180n
@@ -55,8 +56,12 @@ xbuf_inj_en inj_en inj_en_logic vddd 0 sg13g2_buf_1
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(vddd) v(pass) v(done) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(dout) v(inj) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
-+ @n.xrx.xinj.xmtail.nsg13_lv_nmos[vds] @n.xrx.xinj.xmtail.nsg13_lv_nmos[vdss]
+* correction current and the injector tail
+xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
+xrep_inj_tail xrx.xinj.tail_sw xrx.ninj 0 0 replica_nmos w=20u l=0.5u ng=10
+
+.save v(vddd) v(pass) v(done) v(e7) v(e6) v(e5) v(e4) v(e3) v(e2) v(e1) v(e0) v(dout) v(inj) @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
++ @n.xrep_inj_tail.xm.nsg13_lv_nmos[vds] @n.xrep_inj_tail.xm.nsg13_lv_nmos[vdss]
 
 * The self-test's figures are a flag, a count and the injector tail's lowest headroom, which moved by under
 * 0.6 mV at ngspice's default tolerance, so this bench overrides the project's tighter one and runs 1.6
@@ -65,12 +70,12 @@ cdout dout 0 10f
 
 .control
 tran 50p 745n
-let icor_ua = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] * 1e6
+let icor_ua = @n.xrep_gm2.xm.nsg13_lv_pmos[ids] * 1e6
 * the checker locks 100 clocks after start
 meas tran icor_lock_ua find icor_ua at=220n
 meas tran icor_end_ua avg icor_ua from=500n to=740n
 * Vds - Vdsat of the injector tail while it runs, the one tail that the power bench can't see
-let hr_inj_v = @n.xrx.xinj.xmtail.nsg13_lv_nmos[vds] - @n.xrx.xinj.xmtail.nsg13_lv_nmos[vdss]
+let hr_inj_v = @n.xrep_inj_tail.xm.nsg13_lv_nmos[vds] - @n.xrep_inj_tail.xm.nsg13_lv_nmos[vdss]
 meas tran hr_inj_min_v min hr_inj_v from=400n to=600n
 let hr_inj_mv = hr_inj_min_v * 1000
 echo "hr_inj_mv = $&hr_inj_mv"

@@ -2,6 +2,12 @@ stability of the shunt-feedback loop and the offset loop by Tian's probe, and of
 
 * the blocks are placed as in the receiver, with a probe in each loop
 .include build/receiver.spice
+.include blocks/bias.sp
+.include blocks/tia_core.sp
+.include blocks/tia_feedback.sp
+.include blocks/offset_loop.sp
+.include blocks/post_amp.sp
+.include blocks/injector.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,6 +1,13 @@
 bias start-up of the receiver after a supply ramp and after enable
 
 .include build/receiver.spice
+.include blocks/bias.sp
+.include blocks/tia_core.sp
+.include blocks/tia_feedback.sp
+.include blocks/offset_loop.sp
+.include blocks/post_amp.sp
+.include blocks/injector.sp
+.include benches/replicas.sp
 
 * supply ramps in 1 us with en high, en drops at 1.5 us and rises again at 1.7 us
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -18,12 +25,15 @@ cpd pd 0 400f
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(vdda) v(en) @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]
+* the core tail's bias current
+xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
+
+.save v(vdda) v(en) @n.xrep_copycore.xm.nsg13_lv_pmos[ids]
 
 .control
 tran 0.5n 2u
 * the core tail's bias current, at the bias block's output
-let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
+let itail = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids])
 meas tran itail_ramp_final avg itail from=1.4u to=1.5u
 meas tran itail_enable_final avg itail from=1.9u to=2u
 let itail_ramp_ua = itail_ramp_final * 1e6

@@ -20,13 +20,17 @@ cpd pd 0 400f
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(xrx.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids] @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
+* core tail bias and correction current
+xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
+xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
+
+.save v(xrx.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_copycore.xm.nsg13_lv_pmos[ids] @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
 
 .control
 tran 20p 160n
 let vout = v(xrx.tia_p) - v(xrx.tia_n)
-let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
-let icor = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
+let itail = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids])
+let icor = @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
 wrdata dark.dat v(xrx.in_n) vout itail v(xrx.vref)
 .endc
 .end

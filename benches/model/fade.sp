@@ -17,11 +17,14 @@ vpd pd 0 {pd_v}
 xloop vdda 0 tia_p tia_n pd fast en nbias ploop vint vref offset_loop
 vhold vint 0 {vref_v}
 
-.save v(xloop.hold) @n.xloop.xmtf.nsg13_lv_pmos[ids]
+* fast tail
+xrep_fast_tail xloop.tailf_sw xloop.pgmf vdda vdda replica_pmos w=48u l=1u ng=8
+
+.save v(xloop.hold) @n.xrep_fast_tail.xm.nsg13_lv_pmos[ids]
 
 .control
 tran 0.1n 900n
-let itail = abs(@n.xloop.xmtf.nsg13_lv_pmos[ids])
+let itail = abs(@n.xrep_fast_tail.xm.nsg13_lv_pmos[ids])
 wrdata fade.dat itail v(xloop.hold)
 .endc
 .end

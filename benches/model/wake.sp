@@ -26,13 +26,18 @@ xpd pd 0 pd_prbs7
 xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
 cdout dout 0 10f
 
-.save v(clk) v(dout) v(xrx.in_n) v(xrx.in_p) v(xrx.tia_p) v(xrx.tia_n) @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids] @n.xrx.xloop.xmtf.nsg13_lv_pmos[ids] @n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids]
+* correction current, fast tail and core tail bias
+xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
+xrep_fast_tail xrx.xloop.tailf_sw xrx.xloop.pgmf vdda vdda replica_pmos w=48u l=1u ng=8
+xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
+
+.save v(clk) v(dout) v(xrx.in_n) v(xrx.in_p) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_fast_tail.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids]
 
 .control
 tran 50p 184n
-let icor = @n.xrx.xloop.xmg2a.nsg13_lv_pmos[ids]
-let ifast = abs(@n.xrx.xloop.xmtf.nsg13_lv_pmos[ids])
-let itail = abs(@n.xrx.xbias.xmcopycore.nsg13_lv_pmos[ids])
+let icor = @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
+let ifast = abs(@n.xrep_fast_tail.xm.nsg13_lv_pmos[ids])
+let itail = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids])
 let vout = v(xrx.tia_p) - v(xrx.tia_n)
 wrdata wake.dat v(clk) v(dout) v(xrx.in_n) vout icor ifast itail
 .endc
