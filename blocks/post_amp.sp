@@ -93,5 +93,6 @@ xml8 qb q vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
 * output driver
 * drives 10 fF of logic in about 50 ps at the slow corner
 xmo1 dout qb vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2
-xmo2 dout qb vssd vssd sg13_lv_nmos w=3u l=0.13u ng=1
+* body on vssa, the substrate
+xmo2 dout qb vssd vssa sg13_lv_nmos w=3u l=0.13u ng=1
 .ends
