@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rx.toml
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := tia_core tia_feedback injector post_amp
+DRAWN := tia_core tia_feedback injector post_amp offset_loop bias
 
 all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp layout
 

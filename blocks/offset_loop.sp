@@ -72,8 +72,8 @@ xcint vdda vint cap_cmim w=81.6u l=81.6u
 * mid-range reference at 0.34 vdda, on in power-down too so the preset needs no settling
 * It sets the pair's sources, and so splits vdda - pd between the tail and the pair. A lower one left
 * the pd-side device in triode, whose channel capacitance on pd cost 0.5 dB and 20 MHz.
-xrref1 vdda vref vssa rppd w=0.5u l=423u b=0
-xrref2 vref vssa vssa rppd w=0.5u l=218u b=0
+xrref1 vdda vref vssa rppd w=0.5u l=423.06u b=0
+xrref2 vref vssa vssa rppd w=0.5u l=217.94u b=0
 * filters the divider's thermal noise, which reaches pd through Gm2
 xcref vref vssa cap_cmim w=26u l=26u
 
