@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := tia_core tia_feedback injector post_amp offset_loop bias
 
-all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp layout
+all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp layout merged
 
 build:
 	mkdir -p build
@@ -34,6 +34,16 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	$(PYTHON) layout/finish_gds.py $@
+
+# Extracted netlists that every bench simulates: signoff's extraction with the parallel fingers merged
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds blocks/%.sp signoff/%.toml tools/merge_fingers.py
+	mkdir -p build/merged
+	$(SIGNOFF) extract -D extracted= --out build/merged/$*_extract signoff/$*.toml $* > build/merged/$*.log 2>&1 \
+	  || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice > $@.tmp
+	mv $@.tmp $@
 
 # committed pictures of the drawn blocks
 layout-png: $(DRAWN:%=doc/layout_%.png)
@@ -117,4 +127,4 @@ doc/model_eye_tt.png: doc/model_records.md tools/plots.py
 clean:
 	rm -rf build
 
-.PHONY: all layout layout-png link signoff crossed test flow model-records plots clean
+.PHONY: all layout merged layout-png link signoff crossed test flow model-records plots clean

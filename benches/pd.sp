@@ -29,6 +29,9 @@ xrep_cml1_tail xrx.xpost.cs1 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u
 
 .save i(vdda) i(vddd) @n.xrep_inj_tail.xm.nsg13_lv_nmos[ids] @n.xrep_gm2_tail.xm.nsg13_lv_pmos[ids] @n.xrep_cml1_tail.xm.nsg13_lv_pmos[ids]
 
+
+* KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
+.options klu
 .control
 tran 10p 60n
 meas tran idd avg i(vdda) from=20n to=60n

@@ -66,7 +66,7 @@ xrep_inj_tail xrx.xinj.tail_sw xrx.ninj 0 0 replica_nmos w=20u l=0.5u ng=10
 * The self-test's figures are a flag, a count and the injector tail's lowest headroom, which moved by under
 * 0.6 mV at ngspice's default tolerance, so this bench overrides the project's tighter one and runs 1.6
 * times faster.
-.options reltol=1e-3
+.options reltol=1e-3 klu
 
 .control
 tran 50p 745n

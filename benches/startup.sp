@@ -30,6 +30,9 @@ xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=
 
 .save v(vdda) v(en) @n.xrep_copycore.xm.nsg13_lv_pmos[ids]
 
+
+* KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
+.options klu
 .control
 tran 0.5n 2u
 * the core tail's bias current, at the bias block's output

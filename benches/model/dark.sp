@@ -26,6 +26,9 @@ xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
 
 .save v(xrx.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_copycore.xm.nsg13_lv_pmos[ids] @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
 
+
+* KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
+.options klu
 .control
 tran 20p 160n
 let vout = v(xrx.tia_p) - v(xrx.tia_n)

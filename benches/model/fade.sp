@@ -22,6 +22,9 @@ xrep_fast_tail xloop.tailf_sw xloop.pgmf vdda vdda replica_pmos w=48u l=1u ng=8
 
 .save v(xloop.hold) @n.xrep_fast_tail.xm.nsg13_lv_pmos[ids]
 
+
+* KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
+.options klu
 .control
 tran 0.1n 900n
 let itail = abs(@n.xrep_fast_tail.xm.nsg13_lv_pmos[ids])
