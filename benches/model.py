@@ -101,7 +101,6 @@ def block_parameters(folder, vdd):
     # transimpedance, in_n gain and limiter
     text = ngspice(folder, "zt.sp")
     operating = {name: echoed(text, "op", name) for name in ("tia_cm", "pd_v", "vref_v")}
-    params["InNGain"] = echoed(text, "ac", "gain_inn")
     params["PdPerInN"] = echoed(text, "ac", "pd_per_inn")
     params["ZinOhm"] = echoed(text, "ac", "zin_ohm")
     params["PdV"] = operating["pd_v"]
@@ -166,12 +165,20 @@ def block_parameters(folder, vdd):
 
     # bias start-up, in_n settling and its saturation, in the dark
     ngspice(folder, "dark.sp")
-    times, (in_n, vout, itail, vref) = model_fit.read_columns(os.path.join(folder, "dark.dat"), 4)
+    times, (in_n, vout, itail, vref, icor) = model_fit.read_columns(os.path.join(folder, "dark.dat"), 5)
     enable = (START_NS + 0.05) * 1e-9
     params["BiasStartS"] = model_fit.crossing_time(times, itail, 0.95 * itail[-1], enable, falling=False) - enable
     final = model_fit.mean_over(times, in_n, 140e-9, 160e-9)
     start, tau = model_fit.exponential_settling(times, in_n, vdd, final, 0.02, 0.5)
     params["InNFinalV"], params["InNTauS"], params["InNStartS"] = final, tau, start - enable
+
+    # The output that the excess of in_n leaves once the correction current's share is taken out. The
+    # small-signal ratio at 5 MHz (zt.sp) overstates it by about 15% while in_n settles from vdda.
+    vout_final = model_fit.mean_over(times, vout, 140e-9, 160e-9)
+    icor_final = model_fit.mean_over(times, icor, 140e-9, 160e-9)
+    excess = [(v - final, out - vout_final - params["ZtOhm"] * (icor_final - i))
+              for v, out, i in zip(in_n, vout, icor) if 3e-3 <= v - final <= 60e-3]
+    params["InNGain"] = model_fit.gain_fit(excess)
 
     # the loop's reference, kicked down at en by the Gm2 pair's gate charge, recovers through its filter
     preset = model_fit.interpolate(times, vref, enable - 1e-9)

@@ -140,3 +140,42 @@ the plan and the specification added S1 to S3, and the review of the first cut a
      - ``ac`` prints flatness_db, the largest departure either way from 1 to 50 MHz; the new coupling caps
        brought it to 0.2 to 0.5 dB
      - ``ac`` at every corner and ``make crossed``; reported in the datasheet
+   * - D1
+     - Review of the additions. Once the bias, offset loop, post-amplifier and injector are extracted, every
+       bench that probes a device inside them (the bias current at xmcopycore, Gm2's correction current, the
+       injector tail, each tail's Vdsat, the leakage list of ``pd``) stops, so the start-up, wake-up,
+       function, self-test, power-down and headroom rows can't run.
+     - blocks every transistor row
+     - The nets that benches read are labelled in each layout, and ``benches/replicas.sp`` copies each device
+       read, driven from those nets: ``xrep_gm2`` (xmg2a, correction current), ``xrep_fast_tail`` (xmtf),
+       ``xrep_gm1_tail`` (xmt1) and ``xrep_gm2_tail`` (xmt3) of the offset loop; ``xrep_copycore``
+       (xmcopycore, the core tail's bias current, which times the start-up) and ``xrep_bias_amp_tail``
+       (xmtail) of the bias; ``xrep_cml1_tail`` to ``xrep_cml3_tail`` (xmt1 to xmt3) of the post-amplifier;
+       ``xrep_inj_tail`` (xmtail) of the injector; ``xrep_core_tail`` (xm5) and ``xrep_follow_p``/``_n``
+       (xm8p, xm8n) of the core. The stability bench injects its test currents at the labelled nets
+       ``sense`` and ``tap`` of the bias.
+     - ``tests/test_bench_replicas.py`` holds every replica's size and terminals equal to its block device's
+       and fails on an unnamed replica; ``link``, ``startup``, ``pd``, ``power``, ``selftest``, ``offset`` and
+       ``model`` run on the six extracted blocks at every corner
+   * - L1
+     - Six blocks extracted, every corner. Magic extracts each gate finger as a device, 634 PSP instances
+       against 183 in the schematics, with about 1,750 wiring capacitors. The power-down bench took 255 s
+       against 57 s and a link run over 25 minutes at tt, which puts CI far past its 30 minutes.
+     - blocks CI time
+     - ``tools/merge_fingers.py`` merges parallel fingers with the same nets into one device with the kit's
+       ng (164 instances), which signoff takes through its ``extracted`` key after LVS, and the transient decks
+       use KLU (never ``noise``)
+     - ``tests/test_merge_fingers.py``; LVS of the merged netlist in each configuration; the CI time in the
+       README
+   * - L2
+     - Post-amplifier layout. The output NMOS had its body on vssd, which a single substrate can't give
+       without shorting vssd to vssa.
+     - blocks LVS
+     - body on vssa, the substrate; the source stays on vssd
+     - ``lvs`` of ``signoff/post_amp.toml`` and of the receiver
+   * - L3
+     - ``power``, any corner. The tails' headroom was read at one instant (300 ns), while the core tail and the
+       follower sinks move with the data, so a dip between bits went unseen.
+     - hides a tail in triode
+     - each tail's smallest Vds - Vdsat over the slicing window, 200 to 300 ns, from saved vectors
+     - ``power`` at every corner (row tail_headroom)

@@ -106,6 +106,20 @@ class StaticFitTest(unittest.TestCase):
         self.assertEqual(model_fit.triode(1.2, 0.78, 0.27), 0.0)
         self.assertAlmostEqual(model_fit.triode(0.78 + 0.135, 0.78, 0.27), 0.75)
 
+    def test_gain_through_the_origin(self):
+        points = [(x * 1e-3, 1.13 * x * 1e-3 + (0.5e-3 if x % 2 else -0.5e-3)) for x in range(3, 61)]
+        self.assertAlmostEqual(model_fit.gain_fit(points), 1.13, delta=0.005)
+        inverted = [(x, -y) for x, y in points]
+        self.assertAlmostEqual(model_fit.gain_fit(inverted), -1.13, delta=0.005)
+
+    def test_gain_without_points_fails(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.gain_fit([(0.01, 0.011), (0.02, 0.022)])
+        with self.assertRaises(model_fit.FitError):
+            model_fit.gain_fit([(0.0, 1.0)] * 6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.gain_fit([(float("nan"), 1.0)] * 6)
+
     def test_triode_without_current_fails(self):
         with self.assertRaises(model_fit.FitError):
             model_fit.triode_fit([0.5, 0.6, 0.7], [-1e-6, -2e-6, -3e-6])

@@ -210,6 +210,17 @@ def triode(voltage, knee, span):
     return max(0.0, 1.0 - ((voltage - knee) / span) ** 2)
 
 
+def gain_fit(points):
+    """Least-squares slope through the origin of (x, y) points."""
+    points = [(x, y) for x, y in points if math.isfinite(x) and math.isfinite(y)]
+    if len(points) < 5:
+        raise FitError("fewer than five points for a gain")
+    power = sum(x * x for x, _ in points)
+    if power <= 0:
+        raise FitError("no spread in x for a gain")
+    return sum(x * y for x, y in points) / power
+
+
 def triode_fit(voltages, currents):
     """Knee and span of triode() that best match a current falling as its drain node rises."""
     peak = max(currents)

@@ -34,6 +34,6 @@ tran 20p 160n
 let vout = v(xrx.tia_p) - v(xrx.tia_n)
 let itail = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids])
 let icor = @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
-wrdata dark.dat v(xrx.in_n) vout itail v(xrx.vref)
+wrdata dark.dat v(xrx.in_n) vout itail v(xrx.vref) icor
 .endc
 .end

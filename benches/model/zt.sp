@@ -46,13 +46,11 @@ wrdata zt.dat zt_mag zt_phase limiter_mag limiter_phase
 meas ac zin_ohm find vm(pd) at=10e6
 echo "ac zin_ohm = $&zin_ohm"
 
-* in_n to the output, with the test current alone
+* in_n to pd, with the test current alone
 alter ipd acmag=0
 alter iinn acmag=1
 ac lin 1 5meg 5meg
-let gain_inn = real((v(xrx.tia_p) - v(xrx.tia_n)) / v(xrx.in_n))
 let pd_per_inn = real(v(pd) / v(xrx.in_n))
-echo "ac gain_inn = $&gain_inn"
 echo "ac pd_per_inn = $&pd_per_inn"
 .endc
 .end

@@ -199,6 +199,50 @@ area at every corner.
 - The divider arms of the feedback network sit in one array (dummy, two units of the casc_n arm, the casc_p
   unit, dummy), so the 1:2 weighting is made of equal units.
 
+## Drawing the offset loop, bias, post-amplifier and injector
+- A single 81.6 um square MIM for the integrator breaks the kit's largest MIM area (MIM.g, 5625 um^2), so
+  xcint is drawn as two parallel 81.6 x 40.8 um plates over the loop's transistor rows. LVS compares the MIM's
+  total area, so the schematic keeps one capacitor.
+- The vref divider's arms of 423 and 218 um are no whole number of one unit. They are now 33 and 17 units of
+  12.82 um (423.06 and 217.94 um in the schematic), one array with a dummy at each end, which keeps the ratio
+  within 0.03%.
+- The kit's generator draws a single 0.13 um finger with an unused gate strip of 0.08 um^2 and, under 0.3 um of
+  width, source and drain Metal1 of 0.063 um^2, both under the Metal1 minimum area (M1.d). Those strips are
+  padded. For the 0.15 um wide xmholdn the generator's gate strip comes 0.12 um from the contacts (M1.b), so
+  that device is drawn without joined gates.
+- The Gm2 tail's 48 fingers in one row put fingers more than 20 um from a well tie (LU.a). The row is split
+  into two halves with a tie on each side, and the bias's mirror row has a tie in its middle.
+- The post-amplifier's output NMOS had its body on vssd, which one substrate can't give without shorting vssd
+  to vssa. Its body is now vssa, the substrate, and its source stays on vssd.
+
+## Probes inside the drawn blocks
+With every block drawn, a probe of a device inside the bias, offset loop, post-amplifier or injector stops
+the run, as one inside the core did before. Every device that a bench reads now has a replica in
+`benches/replicas.sp`, driven through unity-gain sources from labelled nets of its block, and
+tests/test_bench_replicas.py holds each replica's size and terminals equal to its device's. The power bench
+takes the core tail's and the follower sinks' Vdsat from replicas of those devices, where it used to take
+them from the references in the bias block. On the schematic at tt the replicas gave the figures of the last CI
+run (wake-up 36.08 ns, loop error 2.82 uA, power-down 3.69 uA, start-up 3.57 ns, residual offset 0.27 uA).
+
+The power bench read every tail's headroom at 300 ns, but the core tail and the follower sinks move with the
+data. It now takes each tail's smallest Vds - Vdsat over the slicing window from 200 to 300 ns; at tt on the
+schematic the smallest tail went from 72.2 to 67.9 mV.
+
+## Simulation time with six extracted blocks
+Magic extracts every gate finger as a device of its own, so the six drawn blocks came to 634 PSP instances
+against 183 in the schematics, with about 1,750 wiring capacitors. The power-down bench at tt took 255 s
+against 57 s on the schematic, and the link bench ran for over 25 minutes. A profile of the power-down run
+showed two causes. The default solver spent half the time factoring the matrix that the wiring capacitors
+fill (146 s with KLU), and device evaluation took the rest.
+
+`tools/merge_fingers.py` now merges the fingers that share model, length, gate, body and the pair of
+source and drain nets into one device with the kit's ng, adding widths, junction areas and perimeters, and
+keeps every capacitor. That leaves 164 MOS instances. signoff simulates this netlist (its `extracted` key),
+after LVS against the schematic. The kit's mismatch scales with a device's total area, so the merged device
+keeps the statistics of the schematic's multi-finger device. The transient decks also use KLU, which the
+noise bench never does. The power-down bench at tt took 134 s merged and 44 s merged with KLU, with the same
+current to five digits (3.5927 uA), against 3.5727 uA before merging.
+
 ## Stability of the bias amplifier
 The V/R amplifier of the bias block closes its loop through the follower and the sense resistor, with no
 port inside the loop. The stab bench injects current from outside into the flattened nodes `xbias.sense` and
