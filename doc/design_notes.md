@@ -243,6 +243,20 @@ keeps the statistics of the schematic's multi-finger device. The transient decks
 noise bench never does. The power-down bench at tt took 134 s merged and 44 s merged with KLU, with the same
 current to five digits (3.5927 uA), against 3.5727 uA before merging.
 
+With every block extracted, the link bench at tt woke at 28.1 ns instead of 36.1 ns on the schematic: bit 16, a
+0 after three 1s, went from -8.5 mV wrong to right, so the first of the 16 good bits came four bits earlier.
+The model still erred on that bit and woke at 36.1 ns, 28.5% late against the 15% of the model's row. Over bits
+9 to 18 it read 12 to 20 mV more light than the transistors. The dark wake-up showed why. Once the correction
+current's share is taken out, the output that the excess of in_n leaves is 1.12 to 1.15 times that excess
+while in_n settles from vdda, and the model took 1.34 from the small-signal ratio at 5 MHz. At bit 16 that is
+about 9 mV too much, and 2.3 uA less correction than the transistors carry adds 3.5 mV. The model bench now
+fits that gain over the dark wake-up's settling (in_n from 3 to 60 mV above its final value), which gave 1.136
+at tt, and the model woke at 28.075 ns against 28.076 ns.
+
+The power bench ran at a 10 ps step, which bounds ngspice's internal step. At 50 ps, with the merged netlist and
+KLU at tt, the analog power was 4.53805 mW against 4.53834 mW and the smallest tail headroom 72.34 mV against
+72.33 mV, and the run took 227 s against 344 s (runs side by side).
+
 ## Stability of the bias amplifier
 The V/R amplifier of the bias block closes its loop through the follower and the sense resistor, with no
 port inside the loop. The stab bench injects current from outside into the flattened nodes `xbias.sense` and
