@@ -19,7 +19,8 @@ def case(name):
 
 class KnownAnswers(unittest.TestCase):
     def test_figures_by_place(self):
-        figures, rows, status = crossed_corners.parse_log(case("crossed_ac.log"))
+        figures, rows, status, schematics = crossed_corners.parse_log(case("crossed_ac.log"))
+        self.assertEqual(schematics, {"bias", "offset_loop", "post_amp", "injector"})
         self.assertEqual(figures[("ac", "ff_low_supply_hot")]["bw_mhz"], "488.61")
         self.assertIn(("ac", "ff_low_supply_hot temp=125 vdd=1.14"), figures)
         self.assertEqual(status, 1)
@@ -47,7 +48,26 @@ class KnownAnswers(unittest.TestCase):
         self.assertIn("| hysteresis_mv | 7.4e-07 | 5.8e-07 |", report)
 
 
+    def test_views_named_from_the_logs(self):
+        text = crossed_corners.report([os.path.join(CASES, "crossed_core.log")], "abc1234")
+        self.assertIn("with bias, injector, offset_loop, post_amp from their schematics", text)
+        extracted = case("crossed_core.log").replace("Schematic of bias, offset_loop, post_amp, injector",
+                                                     "Configured netlists")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "core.log")
+            with open(path, "w") as handle:
+                handle.write(extracted)
+            report = crossed_corners.report([path], "abc1234")
+        self.assertIn("with every block extracted from its layout.", report)
+        self.assertNotIn("schematics", report.split("## Rows")[0])
+
+
 class BadInput(unittest.TestCase):
+    def test_log_without_its_netlists_fails(self):
+        text = "\n".join(line for line in case("crossed_core.log").splitlines() if not line.startswith("Not a sign-off"))
+        with self.assertRaises(crossed_corners.CrossedError):
+            crossed_corners.parse_log(text + "\n")
+
     def test_garbled_figure_fails(self):
         text = case("crossed_core.log").replace("pair_headroom_mv=86.9", "pair_headroom_mv 86.9")
         with self.assertRaises(crossed_corners.CrossedError):

@@ -162,6 +162,16 @@ class Files(unittest.TestCase):
             with self.subTest(name=name), self.assertRaises(model_records.RecordError):
                 model_records.run_commit(case(name))
 
+    def test_views_of_a_run(self):
+        schematics = model_records.run_schematics(case("records_params_failed.log"))
+        self.assertEqual(schematics, {"offset_loop", "bias", "post_amp", "injector"})
+        self.assertEqual(model_records.views(schematics),
+                         "bias, injector, offset_loop, post_amp from their schematics and every other block "
+                         "extracted from its layout")
+        self.assertEqual(model_records.views(set()), "every block extracted from its layout")
+        with self.assertRaises(model_records.RecordError):
+            model_records.run_schematics(case("records_params_unfinished.log"))
+
     def test_commits_named_once_or_by_corner(self):
         self.assertEqual(model_records.commits({"slow": "abc1234", "tt": "abc1234"}), "commit abc1234")
         self.assertEqual(model_records.commits({"slow": "abc1234", "tt": "def5678"}),
