@@ -465,6 +465,16 @@ foreach point $vint_vias {
     lassign $point x y
     rect via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
+# A Metal5 path of its own joins the vint vias, so that vint does not depend on the plate's size.
+lassign [lindex $vint_vias 0] x0 y0
+lassign [lindex $vint_vias 1] x1 y1
+lassign [lindex $vint_vias 2] x2 y2
+lassign [lindex $vint_vias 3] x3 y3
+rect metal5 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 0.5}] [expr {$y1 + 0.5}]
+rect metal5 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y0 + 0.5}]
+rect metal5 [expr {$x2 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+rect metal5 [expr {$x2 - 0.5}] [expr {$y2 - 0.5}] [expr {$x3 + 0.5}] [expr {$y2 + 0.5}]
+rect metal5 [expr {$x3 - 0.5}] [expr {min($y2, $y3) - 0.5}] [expr {$x3 + 0.5}] [expr {max($y2, $y3) + 0.5}]
 lassign $cref_via x y
 rect via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 

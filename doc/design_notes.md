@@ -241,7 +241,9 @@ keeps every capacitor. That leaves 164 MOS instances. signoff simulates this net
 after LVS against the schematic. The kit's mismatch scales with a device's total area, so the merged device
 keeps the statistics of the schematic's multi-finger device. The transient decks also use KLU, which the
 noise bench never does. The power-down bench at tt took 134 s merged and 44 s merged with KLU, with the same
-current to five digits (3.5927 uA), against 3.5727 uA before merging.
+current to five digits (3.5927 uA), against 3.5727 uA before merging. The link bench at tt on the merged
+netlist took 1159 s with the default solver and 360 s with KLU, with the same settled correction current
+(53.198 uA), where the schematic had taken about 460 s (runs side by side with others).
 
 With every block extracted, the link bench at tt woke at 28.1 ns instead of 36.1 ns on the schematic: bit 16, a
 0 after three 1s, went from -8.5 mV wrong to right, so the first of the 16 good bits came four bits earlier.
