@@ -259,6 +259,16 @@ The power bench ran at a 10 ps step, which bounds ngspice's internal step. At 50
 KLU at tt, the analog power was 4.53805 mW against 4.53834 mW and the smallest tail headroom 72.34 mV against
 72.33 mV, and the run took 227 s against 344 s (runs side by side).
 
+## Planted faults in a drawn block
+The two circuit faults patched the offset loop's schematic only. With the loop drawn, the receiver simulates
+its extracted layout, so a schematic-only patch would no longer reach any bench. Each patch now makes the same
+slip in the schematic and in the layout script's size table, and its entry rebuilds the layout and the merged
+netlist. Built that way, the integrator fault first failed LVS instead of the droop row: the vint straps met
+only through the integrator's bottom plate, which a 25.8 um capacitor no longer spans, so vint fell apart.
+vint now has a Metal5 path of its own between its vias. That path came after `make crossed` and
+`make model-records` ran (commit d08e63e), and it adds only Metal5 wiring to vint, which sits on the 10 pF
+integrator.
+
 ## Stability of the bias amplifier
 The V/R amplifier of the bias block closes its loop through the follower and the sense resistor, with no
 port inside the loop. The stab bench injects current from outside into the flattened nodes `xbias.sense` and
