@@ -23,39 +23,41 @@ current and checks the sliced bits.
 
 ## Results
 
-The core amplifier and its feedback network are drawn in Magic (`layout/`), and every transistor figure below
-comes from their extracted layouts with the other four blocks as schematics, simulated in ngspice 45 with the
-kit's models in the CI run (`.ci/run` on a clean clone) of commit d9fe06e. The column heads are the locked
-corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high resistance and capacitance, and fast
-is ff, 1.32 V, 125 C with low resistance and capacitance. Rows marked 1.14 V, 125 C run each process corner
-with its passives at the lowest supply and the highest temperature.
+All six blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
+layouts, simulated in ngspice 45 with the kit's models in the CI run (`.ci/run` on a clean clone with an empty
+HOME) of commit 0a0686f. signoff simulates Magic's extraction of each block, which `make` takes through LVS
+against the schematic (`signoff extract`) and then merges the parallel fingers of each device back into one
+instance (`tools/merge_fingers.py`). The wire loads between the blocks are estimates, since the top level is not
+drawn. The column heads are the locked corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high
+resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance and capacitance. Rows marked 1.14 V,
+125 C run each process corner with its passives at the lowest supply and the highest temperature.
 
 | row | limit | slow | tt | fast | unit |
 |---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.39 | 63.51 | 62.29 | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.36 | 62.49 | 61.59 | dBohm |
-| -3 dB bandwidth | at least 400 | 507.6 | 539.1 | 540.4 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.9 | 460.5 | 494.5 | MHz |
+| transimpedance at 50 MHz | at least 60 | 64.44 | 63.54 | 62.30 | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.41 | 62.52 | 61.59 | dBohm |
+| -3 dB bandwidth | at least 400 | 522.6 | 560.9 | 569.8 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 446.9 | 477.8 | 516.8 | MHz |
 | droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
-| flatness, 1 to 50 MHz (printed, no limit) | | 0.37 | 0.36 | 0.37 | dB |
-| input noise (estimate from .noise) | at most 1.5 | 0.33 | 0.38 | 0.45 | uA rms |
-| wake-up from power-down | at most 200 | 40.1 | 36.1 | 28.1 | ns |
+| flatness, 1 to 50 MHz (printed, no limit) | | 0.29 | 0.26 | 0.25 | dB |
+| input noise (estimate from .noise) | at most 1.5 | 0.33 | 0.39 | 0.46 | uA rms |
+| wake-up from power-down | at most 200 | 44.1 | 28.1 | 28.1 | ns |
 | bit errors, 149 bits after 200 ns | 0 | 0 | 0 | 0 | |
 | bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | |
 | self-test pass and errors, routed logic delays | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | |
-| analog power | at most 8 | | 4.58 | | mW |
-| power-down current | at most 20 | 3.20 | 3.69 | 6.75 | uA |
-| phase margin, shunt feedback | at least 45 | 102.3 | 103.2 | 109.2 | deg |
-| phase margin, offset loop | at least 45 | 81.9 | 83.5 | 87.4 | deg |
-| phase margin, bias V/R amplifier | at least 45 | 77.8 | 79.2 | 81.7 | deg |
+| analog power | at most 8 | | 4.54 | | mW |
+| power-down current | at most 20 | 3.10 | 3.59 | 6.65 | uA |
+| phase margin, shunt feedback | at least 45 | 105.4 | 106.2 | 112.1 | deg |
+| phase margin, offset loop | at least 45 | 83.5 | 84.5 | 88.2 | deg |
+| phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.8 | deg |
 | core hysteresis at -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
-| input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 57.8 | 48.7 | 44.2 | mV |
-| smallest tail Vds - Vdsat while slicing | at least 30 | 42.9 | 72.2 | 132.8 | mV |
-| injector tail Vds - Vdsat during the self-test | at least 30 | 107.9 | 216.6 | 302.4 | mV |
-| bias start-up | at most 100 | 4.2 | 3.6 | 3.0 | ns |
-| residual offset, settled loop | at most 5 | 0.13 | 0.27 | 1.17 | uA |
-| loop error after fast | at most 10 | 1.1 | 2.8 | 5.1 | uA |
-| model against transistors, wake-up (model) | at most 15 | 0 | 5.5 | 0 | % |
+| input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 56.6 | 47.3 | 42.5 | mV |
+| smallest tail Vds - Vdsat while slicing, 200 to 300 ns | at least 30 | 42.7 | 72.3 | 129.5 | mV |
+| injector tail Vds - Vdsat during the self-test | at least 30 | 144.2 | 260.4 | 351.0 | mV |
+| bias start-up | at most 100 | 4.5 | 3.8 | 5.9 | ns |
+| residual offset, settled loop | at most 5 | 0.03 | 0.39 | 1.29 | uA |
+| loop error after fast | at most 10 | 1.0 | 2.8 | 5.0 | uA |
+| model against transistors, wake-up (model) | at most 15 | 13.6 | 0 | 0 | % |
 
 The self-test logic's bench around the model finds no failure and its reset test no unknown output. Its
 OpenROAD flow (in the same CI run, figures identical to `make flow` on commit b88b6cb) routes 403 cells in
@@ -64,40 +66,43 @@ OpenROAD flow (in the same CI run, figures identical to `make flow` on commit b8
 
 Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed between 28.1 and 36.1 ns with no bit
 errors, the core (10 samples at each temperature end) showed no hysteresis, and the residual offset (30
-samples) stayed within -4.47 to 3.71 uA at three sigma. The rows from the pair's headroom down, the early bit
+samples) stayed within -3.09 to 2.90 uA at three sigma. The rows from the pair's headroom down, the early bit
 errors, the bias amplifier's margin, the residual offset and the loop error are the project's own, from the
-plan's budgets and its reviews. The drawn core is 4117 um^2 and the feedback network 2028 um^2, and both pass
-DRC, LVS and their own rows in their own configurations. At the crossings of the ranges
-(`doc/crossed_corners.md`, `make crossed` on commit 3b89aa2) the worst figures are 61.49 dBohm, 430.6 MHz and
-44.2 mV of pair headroom, and every row that the short benches print is met. The Gm2 tail keeps only 14.8 mV at
-ss, 1.14 V and 125 C, which the pending list holds as out of reach. `doc/datasheet.md` has the figures behind
-each row.
+plan's budgets and its reviews. Each drawn block also passes DRC, LVS and its own row on its extracted netlist
+in its own configuration, and the six take 24,838 um^2 (`doc/datasheet.md`, Area). At the crossings of the
+ranges (`doc/crossed_corners.md`, `make crossed` on commit d08e63e) the worst figures are 61.53 dBohm,
+446.1 MHz and 42.5 mV of pair headroom, and every row that the short benches print is met. The Gm2 tail keeps
+only 16.5 mV at ss, 1.14 V and 125 C, which the pending list holds as out of reach. `doc/datasheet.md` has
+the figures behind each row.
 
-Every configuration ended SIGNOFF PASS in that CI run, and `signoff run --release` on each of them, on another
-clean clone of the same commit, ended SIGNOFF PASS as well. Rows that are not met and parts not built are
-listed in `signoff/pending`, which CI prints. It holds one item, the Gm2 tail's headroom at ss, 1.14 V and
-125 C, which is the project's own bound rather than a row of the sign-off, out of reach after three attempts.
+Every configuration ended SIGNOFF PASS in that CI run, the receiver's with all 38 rows met and its three
+planted faults caught. Rows that are not met and parts not built are listed in `signoff/pending`, which CI
+prints. It holds one item, the Gm2 tail's headroom at ss, 1.14 V and 125 C, which is the project's own bound
+rather than a row of the sign-off, out of reach after three attempts.
 
 ### CI time
 
-`.ci/run` took 30.3 minutes on a clean clone of commit d9fe06e on this 8-core machine, against the 30 minutes
-aimed at, while a second sign-off run of the receiver ran beside it at the lowest priority. The tests and the
-three configurations run side by side, and the receiver's own run took 29.9 minutes. Its longest benches, each
+`.ci/run` took 20.2 minutes (1214 s) on a clean clone of commit 0a0686f on this 8-core machine, against the
+30 minutes aimed at. The tests and the seven configurations run side by side, and the receiver's own spec
+check took 18.6 minutes. The drawn blocks' configurations ended within 5 minutes. The longest benches, each
 run on one core:
 
 | bench | runs | minutes a run |
 |---|---|---|
-| selftest, logic co-simulated in Icarus | 3 corners | 14.1 to 16.0 |
-| link | 3 corners and 5 samples | 10.7 to 11.5 |
-| flow, the OpenROAD flow of the logic and its timing | 1 | 8.5 |
-| power | 3 corners | 8.0 to 9.0 |
-| model, block simulations, a transistor wake-up and the model | 3 corners | 6.1 to 6.4 |
+| selftest, logic co-simulated in Icarus | 3 corners | 8.3 to 8.8 |
+| flow, the OpenROAD flow of the logic and its timing | 1 | 6.5 |
+| link | 3 corners and 5 samples | 5.7 to 6.3 |
+| link at tt, in the post-amplifier's own configuration | 1 | 4.9 |
+| model, block simulations, a transistor wake-up and the model | 3 corners | 4.2 to 4.7 |
+| power | 3 corners | 2.9 to 3.6 |
 | logic, the logic's bench and reset test in Icarus | 1 | 0.2 |
 
-The self-test bench starts only once the link bench's eight runs have finished, so those two set the time.
-In this run the drawn blocks' checks and the tests shared the cores with the link bench's runs, and the power
-bench's slow and fast runs started last. The first complete run, with the self-test bench at the project's
-tighter tolerance and the configurations one after another, took 33.5 minutes.
+signoff starts the runs in the order of the rows, so the self-test waited for the eight link runs (6.2 minutes),
+and the power bench's slow and fast runs, which serve the project's own tail-headroom row at the end of the
+list, started last, after 15 minutes, and ended the run. Two levers brought the extracted blocks within the
+time: the merged fingers (634 device instances down to 164) and KLU for the transient decks, which took the
+link bench at tt from 1159 s to 360 s on the merged netlist. The power bench now prints every 50 ps instead of
+10 ps, which took it from 344 to 227 s with its figures unchanged to within 0.03 mV (`doc/design_notes.md`).
 
 ## Commands
 
@@ -106,8 +111,8 @@ Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLO
 under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Main job, the link from power-down at the typical corner (builds the netlist, the drawn blocks and the
-stimuli first):
+Main job, the link from power-down at the typical corner (builds the netlist, the drawn blocks, their merged
+extracted netlists and the stimuli first):
 
     make link
 
@@ -134,13 +139,13 @@ Targets outside CI, whose results are committed:
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit per block |
-| `layout/` | the Magic scripts of the drawn core and feedback network, the GDS post-step and the picture script |
+| `layout/` | a Magic script per block, their shared drawing primitives, the GDS post-step and the picture script |
 | `xschem/` | the top-level schematic `receiver.sch` and a symbol per block |
-| `benches/` | ngspice decks, one per bench of the sign-off, the model's bench and its block decks, the logic's benches |
+| `benches/` | ngspice decks, one per bench of the sign-off, the replicas of devices inside drawn blocks, the model's bench and its block decks, the logic's benches |
 | `model/` | the real-number model of the receiver and its bench |
 | `rtl/` | the self-test logic and its co-simulation wrapper |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the self-test logic |
-| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum and the crossed-corner report |
+| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report and the merging of extracted fingers |
 | `tests/` | unit tests of the tools, the Icarus bench of the logic, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `corners/` | the configurations of the crossed corners and of the model records, outside CI |

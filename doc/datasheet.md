@@ -3,14 +3,15 @@
 The receiver turns the current of a photodiode into sliced bits at 500 Mb/s. A cross-coupled-cascode
 transimpedance amplifier drives a three-stage CML limiter and a StrongARM slicer with a NOR latch, while a gm-C
 offset loop sources the photodiode's mean current. With `en` low every tail is off and the loop's integrator is
-held at mid-range, so the receiver draws a few uA between bursts, and it wakes and slices within 41 ns. A
+held at mid-range, so the receiver draws a few uA between bursts, and it wakes and slices within 45 ns. A
 self-test logic block checks the whole path through an on-chip test current.
 
-The core amplifier (`tia_core`) and its feedback network (`tia_feedback`) are drawn in Magic. Every transistor
-figure here comes from their extracted layouts, with the bias, offset loop, post-amplifier and injector as
-schematics, simulated with ngspice 45 and the kit's models in the CI run of commit d9fe06e (`.ci/run` on a
-clean clone, `signoff run signoff/rx.toml`), unless a line names another run. Wire loads on the nets between
-blocks are estimates. Figures of the real-number model and of the logic's flow say so where they appear.
+All six blocks are drawn in Magic. Every transistor figure here comes from their extracted layouts, simulated
+with ngspice 45 and the kit's models in the CI run of commit 0a0686f (`.ci/run` on a clean clone, `signoff run
+signoff/rx.toml`), unless a line names another run. The simulated netlist is Magic's extraction, which passes
+LVS against the schematic, with the parallel fingers of each device merged into one instance. Wire loads on
+the nets between blocks are estimates, since the top level is not drawn. Figures of the real-number model and
+of the logic's flow say so where they appear.
 
 ## Pins
 
@@ -36,11 +37,11 @@ outputs down at once, but in_n is held by its 2 pF and settles through the divid
 11 to 15 ns, so for the first tens of ns its excess unbalances the pair and reads as light. pd follows in_n
 down from vdda, which leaves the Gm2 device on pd short of headroom, so the correction current sags below
 its 55 uA preset for about 30 ns. The receiver slices correctly once in_n has settled to within about 40 mV,
-28 to 40 ns after `en` at the three corners.
+28 to 44 ns after `en` at the three corners.
 
 The bench opens `fast` 60 ns after `en` and closes it 100 ns later. In that window the loop's corner rises
-from about 125 kHz to 2.4 to 2.8 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
-transconductor's tail fades over 340 to 380 ns rather than stopping, which averages out the PRBS7 ripple
+from about 90 kHz to 2.0 to 2.3 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
+transconductor's tail fades over 350 to 400 ns rather than stopping, which averages out the PRBS7 ripple
 that the loop followed in fast mode. From then on the loop runs in normal mode and the receiver slices
 with no errors.
 
@@ -50,8 +51,9 @@ the model bench's block simulation), so the fast window acquires the injector's 
 
 ![wake-up at tt](wakeup_tt.png)
 
-The plot is made by `make plots` (tools/plots.py) from the transistor wake-up of `signoff sim signoff/rx.toml
-model --corner tt` on commit b88b6cb, with the core and the feedback network extracted.
+The plot was made by `make plots` (tools/plots.py) from the transistor wake-up of `signoff sim signoff/rx.toml
+model --corner tt` on commit b88b6cb, with only the core and the feedback network extracted, and was not remade
+for this version.
 
 ## Conditions
 
@@ -64,38 +66,38 @@ model --corner tt` on commit b88b6cb, with the core and the feedback network ext
 Rows marked 1.14 V, 125 C run each of these process corners with its passives at 1.14 V and 125 C. The
 crossings of the ranges (ff at 1.14 V and 125 C, tt and ss likewise, ff at 1.32 V and 125 C with high resistance
 and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`, from `make crossed` on commit
-3b89aa2 with the same extracted core.
+d08e63e with all six blocks extracted.
 
 ## Characteristics
 
 | parameter | limit | slow | tt | fast | crossings, worst | unit |
 |---|---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.39 | 63.51 | 62.29 | 61.49 | dBohm |
-| transimpedance at 1 MHz | | 64.72 | 63.81 | 62.61 | | dBohm |
-| transimpedance at 16 MHz | | 64.65 | 63.76 | 62.57 | | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.36 | 62.49 | 61.59 | | dBohm |
-| -3 dB bandwidth | at least 400 | 507.6 | 539.1 | 540.4 | 430.6 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 433.9 | 460.5 | 494.5 | | MHz |
+| transimpedance at 50 MHz | at least 60 | 64.44 | 63.54 | 62.30 | 61.53 | dBohm |
+| transimpedance at 1 MHz | | 64.71 | 63.78 | 62.52 | | dBohm |
+| transimpedance at 16 MHz | | 64.60 | 63.70 | 62.47 | | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.41 | 62.52 | 61.59 | | dBohm |
+| -3 dB bandwidth | at least 400 | 522.6 | 560.9 | 569.8 | 446.1 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 446.9 | 477.8 | 516.8 | | MHz |
 | droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0 | dB |
-| flatness, 1 to 50 MHz, either way | | 0.37 | 0.36 | 0.37 | 0.46 | dB |
-| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.327 | 0.383 | 0.450 | 0.424 | uA rms |
-| wake-up, en to the first of 16 good bits | at most 200 | 40.1 | 36.1 | 28.1 | | ns |
+| flatness, 1 to 50 MHz, either way | | 0.29 | 0.26 | 0.25 | 0.31 | dB |
+| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.334 | 0.392 | 0.464 | 0.438 | uA rms |
+| wake-up, en to the first of 16 good bits | at most 200 | 44.1 | 28.1 | 28.1 | | ns |
 | bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | | |
 | bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | | |
 | self-test pass, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | | |
-| analog power, slicing PRBS7 | at most 8 | 3.39 | 4.58 | 6.77 | | mW |
-| power-down current, clock running | at most 20 | 3.20 | 3.69 | 6.75 | 5.96 | uA |
-| phase margin, shunt feedback | at least 45 | 102.3 | 103.2 | 109.2 | 102.3 | deg |
-| shunt-feedback crossover | | 306 | 319 | 298 | | MHz |
-| phase margin, offset loop, normal mode | at least 45 | 90.1 | 90.4 | 92.0 | 90.0 | deg |
-| phase margin, offset loop, fast mode | at least 45 | 81.9 | 83.5 | 87.4 | 81.4 | deg |
-| offset loop crossover, normal mode | | 125 | 128 | 120 | | kHz |
-| offset loop crossover, fast mode | | 2.81 | 2.74 | 2.42 | | MHz |
-| phase margin, bias V/R amplifier | at least 45 | 77.8 | 79.2 | 81.7 | 77.8 | deg |
-| bias V/R amplifier crossover | | 42.3 | 40.8 | 38.5 | | MHz |
-| bias start-up to 5% | at most 100 | 4.2 | 3.6 | 3.0 | 4.8 | ns |
+| analog power, slicing PRBS7 | at most 8 | 3.37 | 4.54 | 6.69 | | mW |
+| power-down current, clock running | at most 20 | 3.10 | 3.59 | 6.65 | 5.88 | uA |
+| phase margin, shunt feedback | at least 45 | 105.4 | 106.2 | 112.1 | 105.4 | deg |
+| shunt-feedback crossover | | 305 | 319 | 297 | | MHz |
+| phase margin, offset loop, normal mode | at least 45 | 90.2 | 90.4 | 92.0 | 90.1 | deg |
+| phase margin, offset loop, fast mode | at least 45 | 83.5 | 84.5 | 88.2 | 82.9 | deg |
+| offset loop crossover, normal mode | | 85 | 97 | 96 | | kHz |
+| offset loop crossover, fast mode | | 2.18 | 2.26 | 2.03 | | MHz |
+| phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.8 | 77.4 | deg |
+| bias V/R amplifier crossover | | 29.0 | 30.6 | 31.4 | | MHz |
+| bias start-up to 5% | at most 100 | 4.5 | 3.8 | 5.9 | 7.2 | ns |
 | core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
-| model against transistors, wake-up | at most 15 | 0 | 5.5 | 0 | | % |
+| model against transistors, wake-up | at most 15 | 13.6 | 0 | 0 | | % |
 | logic bench failures, unknowns after reset | 0, 0 | | 0, 0 | | | |
 
 Over five mismatch samples at tt the wake-up stayed between 28.1 and 36.1 ns with no bit errors, and over ten
@@ -107,9 +109,9 @@ runs the short benches only. The logic's flow figures are under Self-test logic.
 
 ![Zt at three corners](zt_corners.png)
 
-The plot is made by `make plots` (tools/plots.py) from the ac runs of the model bench's block simulations
-(`signoff sim corners/records.toml model_params`) on commit 6e3ea97, with the core and the feedback network
-extracted.
+The plot was made by `make plots` (tools/plots.py) from the ac runs of the model bench's block simulations
+(`signoff sim corners/records.toml model_params`) on commit 6e3ea97, with only the core and the feedback network
+extracted, and was not remade for this version.
 
 ## Wake-up
 
@@ -117,11 +119,11 @@ The link bench uses the PRBS7 phase whose disparity is largest at the fall of `f
 
 | correction current | slow | tt | fast | unit |
 |---|---|---|---|---|
-| 60 ns after en (fast opens) | 43.7 | 53.0 | 60.8 | uA |
-| 100 ns after en | 52.9 | 59.0 | 64.2 | uA |
-| at the fall of fast | 58.6 | 61.4 | 64.3 | uA |
-| 420 to 500 ns after en, mean | 51.5 | 53.2 | 55.5 | uA |
-| error against the 50.4 uA mean, last line | 1.1 | 2.8 | 5.1 | uA |
+| 60 ns after en (fast opens) | 44.6 | 53.5 | 60.2 | uA |
+| 100 ns after en | 51.0 | 58.7 | 63.6 | uA |
+| at the fall of fast | 57.1 | 61.2 | 64.5 | uA |
+| 420 to 500 ns after en, mean | 51.4 | 53.2 | 55.4 | uA |
+| error against the 50.4 uA mean, last line | 1.0 | 2.8 | 5.0 | uA |
 
 ## Residual offset
 
@@ -131,43 +133,45 @@ which the loop does not see.
 
 | | slow | tt | fast | unit |
 |---|---|---|---|---|
-| TIA output offset | 0.23 | -0.42 | -1.57 | mV |
-| residual offset at the input | 0.13 | -0.27 | -1.17 | uA |
+| TIA output offset | 0.06 | -0.60 | -1.71 | mV |
+| residual offset at the input | 0.03 | -0.39 | -1.29 | uA |
 
-Over 30 mismatch samples at tt the residual offset spans -4.47 to 3.71 uA at three sigma about its mean
-(1.36 uA sigma), against the plan's 5 uA.
+Over 30 mismatch samples at tt the residual offset spans -3.09 to 2.90 uA at three sigma about its mean
+(1.00 uA sigma), against the plan's 5 uA.
 
 ## Power-down
 
-With `en` low and the clock running, the receiver draws 3.2 to 6.8 uA, most of it the 3.7 uA of the offset
+With `en` low and the clock running, the receiver draws 3.1 to 6.7 uA, most of it the 3.6 uA of the offset
 loop's mid-range divider, which stays on so that the preset needs no settling. At the fast corner the injector
-tail leaks 103 nA, the first CML tail 156 nA and the Gm2 tail 2 nA (pd bench). The drawn core's devices are
-renumbered on extraction, so its branches are not listed. In the last run with the core as a schematic
-(commit 43a1fc2) its tail leaked 369 nA and the two follower sinks 280 nA at the fast corner.
+tail leaks 103 nA, the first CML tail 156 nA and the Gm2 tail 1.7 nA (pd bench, each read from a replica of the
+device biased from the block's labelled nets). In the last run with the core as a schematic (commit 43a1fc2) its
+tail leaked 369 nA and the two follower sinks 280 nA at the fast corner.
 
 ## Headroom
 
 The core bench prints Vds - Vdsat of the input pair and the cascodes at both supply ends and both temperature
-ends of each process corner. The power bench prints that of every current-source tail while slicing (at 300 ns,
-with `fast` closed), and the selftest bench the injector tail's lowest point while the self-test runs.
+ends of each process corner. The power bench prints that of every current-source tail at its lowest while
+slicing with `fast` closed (200 to 300 ns), and the selftest bench the injector tail's lowest point while the
+self-test runs. Each is read from a replica of the device, biased from the block's labelled nets.
 
 | | slow | tt | fast | unit |
 |---|---|---|---|---|
-| input pair, smallest over 1.14 and 1.32 V, -40 and 125 C | 57.8 | 48.7 | 44.2 | mV |
-| cascode, smallest over the same | 119.8 | 62.8 | 10.8 | mV |
-| pair tail sink | 103.7 | 130.9 | 174.4 | mV |
-| follower sinks, smaller | 136.7 | 144.7 | 140.1 | mV |
-| CML tails, smallest | 61.5 | 92.4 | 177.3 | mV |
-| Gm1 tail | 213.4 | 249.1 | 321.1 | mV |
-| Gm2 tail | 42.9 | 72.2 | 132.8 | mV |
-| bias V/R amplifier tail | 154.5 | 174.6 | 204.8 | mV |
-| injector tail, during the self-test | 107.9 | 216.6 | 302.4 | mV |
+| input pair, smallest over 1.14 and 1.32 V, -40 and 125 C | 56.6 | 47.3 | 42.5 | mV |
+| cascode, smallest over the same | 121.4 | 64.7 | 13.1 | mV |
+| pair tail sink | 80.7 | 111.2 | 158.9 | mV |
+| follower sinks, smaller | 114.2 | 126.6 | 129.5 | mV |
+| CML tails, smallest | 58.0 | 88.2 | 170.6 | mV |
+| Gm1 tail | 239.2 | 270.7 | 337.7 | mV |
+| Gm2 tail | 42.7 | 72.3 | 134.4 | mV |
+| bias V/R amplifier tail | 198.9 | 217.4 | 246.9 | mV |
+| injector tail, during the self-test | 144.2 | 260.4 | 351.0 | mV |
 
 The pair and its cascode share one Vgs of the pair, and the lift of the cascode gates is a fixed share of vdda,
 so the cascode has least room at 1.32 V and 125 C. It is saturated there, and at ff with high resistance and
-capacitance its margin falls to 0.4 mV (`doc/crossed_corners.md`). At ss, 1.14 V and 125 C the tia_p follower
-sink keeps 62.6 mV, and the Gm2 tail only 14.8 mV, short of the 30 mV that every locked corner keeps. Three
-attempts are recorded in `doc/design_notes.md`, and the crossing stays in the pending list as out of reach.
+capacitance its margin falls to 2.3 mV (`doc/crossed_corners.md`). At ss, 1.14 V and 125 C the follower sinks
+keep 43.6 mV at their lowest while slicing, and the Gm2 tail only 16.5 mV, short of the 30 mV that every locked
+corner keeps (power on `corners/crossed.toml` at that crossing, commit aeb2ff3). Three attempts are recorded in
+`doc/design_notes.md`, and the crossing stays in the pending list as out of reach.
 
 ## Real-number model
 
@@ -180,42 +184,50 @@ Gm2 device on pd, and the loop's reference recovers from its kick at `en`. A tan
 clocked slicer give dout. The model has no mismatch and no noise.
 
 Its parameters come from block simulations that the `model` bench runs at the same corner (`benches/model/`):
-the receiver's transimpedance, input impedance, in_n gain and limiter from an ac run, the loop's
-transconductances, integrator, Gm2 and its fall with the pd level from dc and ac runs of the loop block, the
-fast tail's fade from a transient of the loop block, the bias start-up, in_n settling and the reference's kick
-from a dark wake-up, and the slicer's delay from a transient of the post-amplifier. The bench then runs a
+the receiver's transimpedance, input impedance and limiter from an ac run, the loop's transconductances,
+integrator, Gm2 and its fall with the pd level from dc and ac runs of the loop block, the fast tail's fade from
+a transient of the loop block, the bias start-up, in_n settling, the output that in_n's excess leaves and the
+reference's kick from a dark wake-up, and the slicer's delay from a transient of the post-amplifier. The bench then runs a
 transistor wake-up of its own and the model on the same light and compares the wake-up times.
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| transimpedance of the two-pole fit | 64.58 | 63.69 | 62.50 | dBohm |
-| natural frequency of the fit | 539.6 | 566.5 | 575.7 | MHz |
-| in_n time constant | 15.3 | 13.2 | 11.5 | ns |
+| transimpedance of the two-pole fit | 64.56 | 63.66 | 62.43 | dBohm |
+| natural frequency of the fit | 600.5 | 628.4 | 636.6 | MHz |
+| in_n time constant | 15.2 | 13.2 | 11.8 | ns |
 | bias start-up | 5.0 | 4.2 | 3.5 | ns |
-| fade of the fast tail after the fall of fast | 381 | 372 | 343 | ns |
-| wake-up, transistors | 40.1 | 36.1 | 28.1 | ns |
-| wake-up, model | 40.1 | 38.1 | 28.1 | ns |
-| wake-up error (row model_wakeup, at most 15) | 0 | 5.5 | 0 | % |
-| correction current over the last bit before the fall of fast, transistors | 58.1 | 60.9 | 64.0 | uA |
-| the same, model | 65.3 | 65.9 | 66.1 | uA |
-| run time of the bench in CI | 382 | 367 | 369 | s |
+| fade of the fast tail after the fall of fast | 405 | 388 | 349 | ns |
+| wake-up, transistors | 44.1 | 28.1 | 28.1 | ns |
+| wake-up, model | 38.1 | 28.1 | 28.1 | ns |
+| wake-up error (row model_wakeup, at most 15) | 13.6 | 0 | 0 | % |
+| correction current over the last bit before the fall of fast, transistors | 56.7 | 60.8 | 64.2 | uA |
+| the same, model | 66.3 | 66.6 | 65.4 | uA |
+| run time of the bench in CI | 263 | 284 | 250 | s |
 
-Over the last bit before the fall of `fast` the model's correction current sits 2 to 7 uA above the
+Over the last bit before the fall of `fast` the model's correction current sits 1 to 10 uA above the
 transistors'. The model's loop has no offsets, and the cause of the rest of the difference was not traced.
 
 The model and the transistors are judged by the same rule: the first of 16 correctly sliced bits. The
-decisions are 2 ns apart, so the wake-up time moves in steps of one bit. At tt one bit 33.5 ns after `en`
-sits within 5 mV of the threshold in both simulations, and it accounts for the 2 ns between them.
+decisions are 2 ns apart, so the wake-up time moves in steps of one bit, and a bit near the threshold moves it
+by several. At tt the extracted transistors slice bit 16 after `en`, a 0 after three 1s, 8.5 mV on the right
+side (the model bench's transistor wake-up), and the model, with the in_n gain from the dark wake-up, does
+too. At slow the model finds its 16 good bits three bits before the transistors, 13.6% against the 15% of
+the row, the narrowest margin of any row at the locked corners.
 
-The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 6e3ea97).
-Over all 127 PRBS7 phases of the fall of fast, the correction current once the fast tail has faded lies within
-1.41, 1.91 and 3.15 uA of the mean light at slow, tt and fast, against the 10 uA budget. The model has no
+The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit d08e63e,
+its parameters from the six extracted blocks). Over all 127 PRBS7 phases of the fall of fast, the correction
+current once the fast tail has faded lies within 3.32, 3.17 and 3.96 uA of the mean light at slow, tt and fast,
+against the 10 uA budget. The model has no
 offsets, so these figures hold only the pattern-dependent part of the error. The link bench's transistor figure
 above (loop error after fast) also holds the loop's fixed offset. Over 10,160 bits of PRBS7 at each corner the
-model makes no bit errors, and the eye of the TIA output at the clock edge is open by 159.9, 141.4 and 119.4 mV
-and over 1989, 1989 and 1985 ps of the 2 ns bit. The widest vertical opening lies 60 ps after the clock edge at slow and 100 ps before it at tt and fast.
+model makes no bit errors, and the eye of the TIA output at the clock edge is open by 157.0, 138.9 and 116.9 mV
+and over 1984, 1986 and 1983 ps of the 2 ns bit. The widest vertical opening lies 140 ps before the clock edge
+at slow and 300 ps before it at tt and fast.
 
 ![model eye at tt](model_eye_tt.png)
+
+The plot was made by `make plots` from the long records on commit 6e3ea97, with only the core and the feedback
+network extracted, and was not remade for this version.
 
 ## Self-test logic
 
@@ -261,11 +273,11 @@ after the clock at the injector's input.
 | figure (selftest) | slow | tt | fast | unit |
 |---|---|---|---|---|
 | pass, errors | 1, 0 | 1, 0 | 1, 0 | |
-| inj's edge after the clock edge, at the injector's input | 0.638 | 0.587 | 0.248 | ns |
+| inj's edge after the clock edge, at the injector's input | 0.634 | 0.584 | 0.246 | ns |
 | done, after en | 715.6 | 715.6 | 715.6 | ns |
-| correction current when the checker locks | 44.1 | 61.3 | 82.9 | uA |
-| injector tail Vds - Vdsat, lowest | 107.9 | 216.6 | 302.4 | mV |
-| run time of the bench in CI | 958 | 948 | 845 | s |
+| correction current when the checker locks | 44.2 | 60.8 | 81.4 | uA |
+| injector tail Vds - Vdsat, lowest | 144.2 | 260.4 | 351.0 | mV |
+| run time of the bench in CI | 528 | 522 | 500 | s |
 
 Around the model, the logic's bench (`logic`, `benches/logic_tb.sv`) runs a clean run, a run with `dout` one
 clock later, `dout` stuck at 0, stuck at 1, and one flipped bit, each expecting its result, and the reset test
@@ -274,40 +286,74 @@ the inputs. Both print 0 in the CI run.
 
 ## Layout
 
-The core and the feedback network are drawn by `layout/tia_core.tcl` and `layout/tia_feedback.tcl` with the
-kit's Magic device generators, and `make layout-png` draws the pictures.
+Every block is drawn by one Magic script in `layout/` with the kit's device generators, and the scripts share
+the drawing primitives of `layout/draw.tcl`. `make layout-png` draws the pictures. Each block passes the kit's
+DRC and LVS in its own configuration and meets its row there on its extracted netlist (the CI run of commit
+0a0686f).
 
-| block | area | width x height | wiring capacitance, extracted | checks |
+| block | area | width x height | wiring capacitance, extracted | row on the extracted block, three corners |
 |---|---|---|---|---|
-| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | DRC, LVS, core_latch on the extracted block |
-| tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | DRC, LVS, droop on the extracted block |
+| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 1.7e-6 mV |
+| tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 dB |
+| offset_loop | 9548 um^2 | 82.8 x 115.3 um | 843 fF | loop_stability, 81.5 to 87.8 deg |
+| bias | 5462 um^2 | 53.9 x 101.3 um | 411 fF | startup, 3.8 to 5.9 ns |
+| post_amp | 3420 um^2 | 86.3 x 39.6 um | 503 fF | function_typical, 0 bit errors at tt |
+| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 3.2 to 6.8 uA |
 
-The input pair is a common-centroid quad of quarter-device units (A B B A over B A A B) with a dummy at each row
-end. The cross-coupled cascodes are interdigitated with dummies, the load resistors are split into halves
-interdigitated A B B A, and the gate dividers are series chains side by side, mirrored. The in_n divider is
-one array of equal units (dummy, two units of the casc_n arm, the casc_p unit, dummy) beside the feedback
+In its own configuration each block is the only one extracted, and the row's deck takes the other blocks from
+their schematics.
+
+The input pair of the core is a common-centroid quad of quarter-device units (A B B A over B A A B) with a dummy
+at each row end. The cross-coupled cascodes are interdigitated with dummies, the load resistors are split into
+halves interdigitated A B B A, and the gate dividers are series chains side by side, mirrored. The in_n divider
+is one array of equal units (dummy, two units of the casc_n arm, the casc_p unit, dummy) beside the feedback
 resistor, with the 2 pF capacitor to its left. About 32 fF of the feedback network's wiring figure is the
 resistor bodies' own capacitance, which the kit's model already holds.
+
+In the offset loop both Gm1 pairs, the normal and the fast one, are two-row common centroids (A B B A over
+B A A B) with dummies, the fast pair's mirror is interdigitated, and the Gm2 pair is interdigitated with
+dummies. The vref divider is one array of 50 equal 12.82 um segments, 33 for the upper arm and 17 for the
+lower, with a dummy at each end. The integrator's MIM lies over the transistor rows as two plates of
+81.6 x 40.8 um, since one plate may not exceed 5625 um^2.
+
+In the bias block the constant-gm devices (1:4) are one row of equal 2 um units with dummies, and so are the two
+degeneration resistors. The V/R amplifier's pair and loads are each in common centroid. The V/R mirror's master
+and its four copies share one gate line of 3 um fingers, interdigitated symmetrically about the injector's
+finger, and the five tap segments are one array of 20 equal pieces with a dummy at each end.
+
+In the post-amplifier each CML pair is a two-row common centroid in its own n-well, with its load resistors
+placed symmetrically about the stage's axis. The StrongARM is mirror-symmetric about one vertical axis, and
+rst reaches both halves from one strap on that axis. In the injector the steering pair is mirrored about its
+axis with a dummy at each end.
 
 ![tia_core](layout_tia_core.png)
 
 ![tia_feedback](layout_tia_feedback.png)
 
+![offset_loop](layout_offset_loop.png)
+
+![bias](layout_bias.png)
+
+![post_amp](layout_post_amp.png)
+
+![injector](layout_injector.png)
+
 ## Area
 
-The sum of the elements' areas (MOS gates, resistor bodies, capacitor plates), from
-`tools/device_area.py blocks/*.sp`, is a lower bound of the layout area of the blocks that are not drawn yet.
+The drawn blocks take 24,838 um^2 (signoff's area figures in the CI run of commit 0a0686f), against 11,295 um^2 for the sum of their
+elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/device_area.py blocks/*.sp`).
 
-| block | MOS gates | resistors | capacitors | sum, um^2 |
-|---|---:|---:|---:|---:|
-| bias | 173 | 354 | 32 | 559 |
-| injector | 15 | 0 | 0 | 15 |
-| offset_loop | 473 | 358 | 7335 | 8166 |
-| post_amp | 164 | 98 | 0 | 263 |
-| tia_core | 261 | 274 | 320 | 855 |
-| tia_feedback | 0 | 105 | 1332 | 1437 |
-| total | | | | 11295 |
+| block | drawn, um^2 | MOS gates | resistors | capacitors | elements, um^2 | drawn over elements |
+|---|---:|---:|---:|---:|---:|---:|
+| tia_core | 4117 | 261 | 274 | 320 | 855 | 4.8 |
+| tia_feedback | 2028 | 0 | 105 | 1332 | 1437 | 1.4 |
+| offset_loop | 9548 | 473 | 358 | 7335 | 8166 | 1.2 |
+| bias | 5462 | 173 | 354 | 32 | 559 | 9.8 |
+| post_amp | 3420 | 164 | 98 | 0 | 263 | 13.0 |
+| injector | 263 | 15 | 0 | 0 | 15 | 17.6 |
+| total | 24838 | | | | 11295 | 2.2 |
 
-The 10 pF integrator of the offset loop takes more than half of it. The drawn core takes 4.8 times its
-elements' area, and the feedback network 1.4 times. The self-test logic takes 5958 um^2 of standard cells
-(make flow on commit b88b6cb).
+The offset loop's integrator, 10 pF, sets that block's size, and its MIM lies over the loop's transistors. The
+small blocks are wiring and spacing for most of their area. The blocks are not placed together yet, so the
+receiver's area with the routing between blocks is not known. The self-test logic takes 5958 um^2 of
+standard cells (make flow on commit b88b6cb).

@@ -345,3 +345,11 @@ shared the cores with them at the start and a second sign-off run stood beside C
 power bench's slow and fast runs, 8 to 9 minutes at 10 ps steps, started last and ended with the self-test.
 Running the drawn blocks' checks after the receiver's run, and the power bench at the link bench's 50 ps step,
 are the next things to try.
+
+With all six blocks extracted, merged fingers and KLU, `.ci/run` took 20.2 minutes on a clean clone of commit
+0a0686f, with seven configurations side by side. The order of the `[[bench]]` entries, which the receiver's
+configuration had set longest first for that run, did not move anything: signoff starts the runs in the order
+of the rows. The self-test bench started after the eight link runs (at 6.2 minutes), and the power bench's slow
+and fast runs, which the project's own tail-headroom row at the end of the list asks for, started after 15
+minutes and ended the run at 18.6. Listing that row first among the project's own rows would start them about
+5 minutes earlier, which was not tried. The bench entries are back in their first order.
