@@ -17,6 +17,15 @@ def case(name):
         return handle.read()
 
 
+def report_of(text):
+    """The report of one log with the given text."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "core.log")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return crossed_corners.report([path], "abc1234")
+
+
 class KnownAnswers(unittest.TestCase):
     def test_figures_by_place(self):
         figures, rows, status, schematics = crossed_corners.parse_log(case("crossed_ac.log"))
@@ -38,26 +47,15 @@ class KnownAnswers(unittest.TestCase):
 
     def test_columns_in_order_whatever_the_log_order(self):
         text = case("crossed_core.log").splitlines()
-        swapped = "\n".join([text[1], text[0]] + text[2:])
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "core.log")
-            with open(path, "w") as handle:
-                handle.write(swapped)
-            report = crossed_corners.report([path], "abc1234")
+        report = report_of("\n".join([text[1], text[0]] + text[2:]))
         self.assertIn("| figure | slow temp=-40 | slow temp=125 |", report)
         self.assertIn("| hysteresis_mv | 7.4e-07 | 5.8e-07 |", report)
-
 
     def test_views_named_from_the_logs(self):
         text = crossed_corners.report([os.path.join(CASES, "crossed_core.log")], "abc1234")
         self.assertIn("with bias, injector, offset_loop, post_amp from their schematics", text)
-        extracted = case("crossed_core.log").replace("Schematic of bias, offset_loop, post_amp, injector",
-                                                     "Configured netlists")
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "core.log")
-            with open(path, "w") as handle:
-                handle.write(extracted)
-            report = crossed_corners.report([path], "abc1234")
+        report = report_of(case("crossed_core.log").replace("Schematic of bias, offset_loop, post_amp, injector",
+                                                            "Configured netlists"))
         self.assertIn("with every block extracted from its layout.", report)
         self.assertNotIn("schematics", report.split("## Rows")[0])
 
