@@ -57,6 +57,15 @@ proc pin {name index layer x y} {
     }
 }
 
+# a port label over a whole rectangle
+proc pin_area {name index layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
 proc place {inst gencell x y args} {
     set cell [magic::gencell_makecell $gencell {*}$args doports 0]
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um

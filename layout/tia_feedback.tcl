@@ -20,22 +20,7 @@ set m2pad 0.07                 ;# terminal Metal2 pad inset from the body side
 set wire  0.6                  ;# strap width
 set sp    0.4                  ;# strap spacing
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc pin {name idx layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $idx
-    select clear
-}
-proc place {inst gencell x y args} {
-    set cell [magic::gencell_makecell $gencell {*}$args]
-    getcell $cell child 0 0 parent $x $y
-    identify $inst
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 drc off
 load tia_feedback
@@ -90,17 +75,17 @@ set yc [expr {$ytop + $wire + $sp}]
 rect m2 [expr {$xp - $hu}] $py [expr {$xp + $hu}] [expr {$yc + $wire}]
 rect m2 [expr {$rx - $hf}] [expr {$ry + $ryp}] [expr {$rx + $hf}] [expr {$yc + $wire}]
 rect m2 [expr {$xp - $hu}] $yc [expr {$rx + $hf}] [expr {$yc + $wire}]
-pin casc_p 1 m2 [expr {$xp + $hu}] $yc [expr {$rx - $hf}] [expr {$yc + $wire}]
+pin_area casc_p 1 m2 [expr {$xp + $hu}] $yc [expr {$rx - $hf}] [expr {$yc + $wire}]
 
 # casc_n: bottom of the outer xrdn unit
 set yn [expr {$ybot - 2 * $wire - $sp}]
 rect m2 [expr {$xb - $hu}] $yn [expr {$xb + $hu}] [expr {-$py}]
-pin casc_n 2 m2 [expr {$xb - $hu}] $yn [expr {$xb + $hu}] [expr {$yn + $wire}]
+pin_area casc_n 2 m2 [expr {$xb - $hu}] $yn [expr {$xb + $hu}] [expr {$yn + $wire}]
 
 # in_p: bottom of xrf
 set yp [expr {$ry - $rhy - $gpsd - $sp - $wire}]
 rect m2 [expr {$rx - $hf}] $yp [expr {$rx + $hf}] [expr {$ry - $ryp}]
-pin in_p 3 m2 [expr {$rx - $hf}] $yp [expr {$rx + $hf}] [expr {$yp + $wire}]
+pin_area in_p 3 m2 [expr {$rx - $hf}] $yp [expr {$rx + $hf}] [expr {$yp + $wire}]
 
 # in_n: bottoms of xrdp and the inner xrdn unit, up through Metal3..Metal5 to a TopMetal1 tab of the top plate
 rect m2 [expr {$xa - $hu}] [expr {$ybot - $wire}] [expr {$xa + $hu}] [expr {-$py}]
@@ -114,14 +99,14 @@ rect m3 $stx0 $ys0 $stx1 $ys1
 foreach v {via3 via4} { rect $v $stx0 $ys0 $stx1 $ys1 }
 rect via5 [expr {$stx0 + 0.45}] [expr {$ys0 + 0.45}] [expr {$stx1 - 0.45}] [expr {$ys1 - 0.45}]   ;# TV1.d: 0.42 of TopMetal1
 rect m6 [expr {$ct - 0.5}] $ys0 $stx1 $ys1
-pin in_n 4 m2 [expr {$xa + $hu}] [expr {$ybot - $wire}] [expr {$xp - $hu}] $ybot
+pin_area in_n 4 m2 [expr {$xa + $hu}] [expr {$ybot - $wire}] [expr {$xp - $hu}] $ybot
 
 # vssa: guard rings joined on Metal1, and Metal1..Metal5 to the bottom plate
 rect m1 [expr {$ax + $ahx - 0.08}] [expr {$ry - 1.0}] [expr {$rx - $rhx + 0.08}] [expr {$ry + 1.0}]
 rect m1 $stx0 -1.0 [expr {$ax - $ahx + 0.08}] 1.0
 foreach v {via1 via2 via3 via4} { rect $v $stx0 -1.0 $stx1 1.0 }
 rect m5 [expr {$cb - 0.5}] -1.0 $stx1 1.0
-pin vssa 5 m1 [expr {$stx1 + 0.1}] -1.0 [expr {$ax - $ahx - 0.1}] 1.0
+pin_area vssa 5 m1 [expr {$stx1 + 0.1}] -1.0 [expr {$ax - $ahx - 0.1}] 1.0
 
 select top cell
 file mkdir [file dirname $out]
