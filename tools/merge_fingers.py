@@ -10,10 +10,12 @@ Capacitors, resistors and every other line pass through unchanged.
 usage: python3 tools/merge_fingers.py EXTRACTED.spice > MERGED.spice
 """
 
-import re
+import os
 import sys
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import device_area  # noqa: E402
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
 KNOWN = set(SUMMED) | {"l", "ng", "pre_layout"}
 
@@ -23,10 +25,11 @@ class MergeError(Exception):
 
 
 def number(text, where):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise MergeError(f"{where}: cannot read '{text}'")
-    return float(match[1]) * SCALE[match[2]]
+    """A size or junction figure as Magic writes it (2u, 0.38p)."""
+    try:
+        return device_area.length(text, where)
+    except device_area.AreaError as error:
+        raise MergeError(str(error)) from None
 
 
 def logical_lines(text):
