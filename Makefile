@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rx.toml
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := tia_core tia_feedback injector post_amp offset_loop bias
+DRAWN := tia_core tia_feedback injector post_amp offset_loop bias rssi
 
 all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp layout merged
 
@@ -32,7 +32,10 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@# Magic exits 0 after an error in the script, which then leaves no GDS or a part of one
+	@if grep -q '^Error' build/layout/$*.log; then cat build/layout/$*.log; exit 1; fi
 	$(PYTHON) layout/finish_gds.py $@
 
 # Extracted netlists that every bench simulates: signoff's extraction with the parallel fingers merged
@@ -90,16 +93,27 @@ RECORD_LOGS := $(RECORD_CORNERS:%=build/records/params_%.log)
 RECORD_INPUTS := corners/records.toml benches/model.py benches/model/*.sp blocks/*.sp build/receiver.spice \
   $(DRAWN:%=build/layout/%.gds)
 
+BURST_LOG := build/records/burst_tt.log
+
 model-records: doc/model_records.md
 
-doc/model_records.md: $(RECORD_LOGS) tools/model_records.py model/receiver_model.sv model/receiver_model_tb.sv
-	$(PYTHON) tools/model_records.py --out $@ $(RECORD_LOGS)
+doc/model_records.md: $(RECORD_LOGS) $(BURST_LOG) tools/model_records.py model/receiver_model.sv model/receiver_model_tb.sv
+	$(PYTHON) tools/model_records.py --out $@ --burst $(BURST_LOG) $(RECORD_LOGS)
 
 build/records/params_%.log: $(RECORD_INPUTS) | all
 	mkdir -p build/records
 	rm -rf build/records/params_$*
 	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
 	$(SIGNOFF) sim corners/records.toml model_params --corner $* --samples 0 --out build/records/params_$* \
+	  >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
+	mv $@.tmp $@
+
+# the model bench at tt with a burst of twice the specification's peak
+$(BURST_LOG): $(RECORD_INPUTS) model/receiver_model.sv model/receiver_model_tb.sv | all
+	mkdir -p build/records
+	rm -rf build/records/burst_tt
+	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
+	$(SIGNOFF) sim corners/records.toml model_burst --corner tt --samples 0 --out build/records/burst_tt \
 	  >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
 	mv $@.tmp $@
 
@@ -111,8 +125,23 @@ build/records/wake_tt.log: $(RECORD_INPUTS) | all
 	  echo "exit = $$?" >> $@.tmp
 	mv $@.tmp $@
 
+# Clock-phase window of the slicer: link runs at tt with the clock moved in 100 ps steps, two at a time
+clock-window: doc/clock_window.md
+
+doc/clock_window.md: benches/link.sp tools/clock_window.py tools/link_check.py | all
+	rm -rf build/clock
+	$(PYTHON) tools/clock_window.py --commit "$$(git rev-parse --short HEAD)" --folder build/clock --out $@.tmp
+	mv $@.tmp $@
+
 # datasheet plots
-plots: doc/zt_corners.png doc/wakeup_tt.png doc/model_eye_tt.png
+plots: doc/zt_corners.png doc/wakeup_tt.png doc/model_eye_tt.png doc/rssi_corners.png
+
+# the rssi bench at the three corners; a run that misses a row still leaves its log for the plot
+doc/rssi_corners.png: benches/rssi.sp tools/rssi_plot.py | all
+	rm -rf build/rssi_plot
+	-$(SIGNOFF) sim $(CONFIG) rssi --corner tt,slow,fast --samples 0 --out build/rssi_plot > build/rssi_plot.log 2>&1
+	$(PYTHON) tools/rssi_plot.py $(foreach corner,tt slow fast,$(corner)=build/rssi_plot/spec/rssi/$(corner)/run.log) \
+	  --source "signoff sim signoff/rx.toml rssi on commit $$(git rev-parse --short HEAD), every block extracted" --out $@
 
 doc/zt_corners.png: $(RECORD_LOGS) tools/plots.py
 	$(PYTHON) tools/plots.py zt $(RECORD_LOGS) --out $@
@@ -127,4 +156,4 @@ doc/model_eye_tt.png: doc/model_records.md tools/plots.py
 clean:
 	rm -rf build
 
-.PHONY: all layout merged layout-png link signoff crossed test flow model-records plots clean
+.PHONY: all layout merged layout-png link signoff crossed test flow model-records plots clock-window clean

@@ -7,6 +7,7 @@ ac transimpedance of the receiver with 400 fF at the input
 .include blocks/offset_loop.sp
 .include blocks/post_amp.sp
 .include blocks/injector.sp
+.include blocks/rssi.sp
 
 * supplies and controls
 vdda vdda 0 {vdd}
@@ -24,7 +25,10 @@ vinj_en inj_en 0 0
 cpd pd 0 400f
 ipd pd 0 dc 50u ac 1
 
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi_out receiver
+* signal-strength output into an ADC input
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 .control

@@ -15,7 +15,10 @@ rclk clk_src clk 50
 vinj inj 0 0
 vinj_en inj_en 0 0
 
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi_out receiver
+* signal-strength output into an ADC input
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 * correction current at Gm2's pd side

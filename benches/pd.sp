@@ -7,6 +7,7 @@ power-down current of the receiver with the clock running
 .include blocks/offset_loop.sp
 .include blocks/post_amp.sp
 .include blocks/injector.sp
+.include blocks/rssi.sp
 .include benches/replicas.sp
 
 vdda vdda 0 {vdd}
@@ -19,12 +20,15 @@ vinj inj 0 0
 vinj_en inj_en 0 0
 
 cpd pd 0 400f
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi_out receiver
+* signal-strength output into an ADC input
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 * tails of the injector, Gm2 and the first CML stage
 xrep_inj_tail xrx.xinj.tail_sw xrx.ninj 0 0 replica_nmos w=20u l=0.5u ng=10
-xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=288u l=0.5u ng=48
+xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=300u l=0.5u ng=50
 xrep_cml1_tail xrx.xpost.cs1 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
 
 .save i(vdda) i(vddd) @n.xrep_inj_tail.xm.nsg13_lv_nmos[ids] @n.xrep_gm2_tail.xm.nsg13_lv_pmos[ids] @n.xrep_cml1_tail.xm.nsg13_lv_pmos[ids]

@@ -20,7 +20,10 @@ vinj_en inj_en 0 0
 cpd pd 0 400f
 xpd pd 0 pd_prbs7
 
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi_out receiver
+* signal-strength output into an ADC input
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 * every current-source tail, as a replica of its device
@@ -31,7 +34,7 @@ xrep_cml1_tail xrx.xpost.cs1 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u
 xrep_cml2_tail xrx.xpost.cs2 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
 xrep_cml3_tail xrx.xpost.cs3 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
 xrep_gm1_tail xrx.xloop.tail1_sw xrx.xloop.pgm1 vdda vdda replica_pmos w=0.6u l=1u ng=1
-xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=288u l=0.5u ng=48
+xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=300u l=0.5u ng=50
 xrep_bias_amp_tail xrx.xbias.tail xrx.xbias.pgm vdda vdda replica_pmos w=6u l=1u ng=1
 
 .save i(vdda) i(vddd) v(vdda) v(vddd)

@@ -53,7 +53,10 @@ abridge_out [inj_pin_d inj_en_d pass_d done_d e7_d e6_d e5_d e4_d e3_d e2_d e1_d
 xbuf_inj inj inj_logic vddd 0 sg13g2_buf_1
 xbuf_inj_en inj_en inj_en_logic vddd 0 sg13g2_buf_1
 
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi_out receiver
+* signal-strength output into an ADC input
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 * correction current and the injector tail

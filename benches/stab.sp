@@ -8,6 +8,7 @@ stability of the shunt-feedback loop and the offset loop by Tian's probe, and of
 .include blocks/offset_loop.sp
 .include blocks/post_amp.sp
 .include blocks/injector.sp
+.include blocks/rssi.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -24,6 +25,9 @@ xfb casc_p casc_n rf_end in_n 0 tia_feedback
 xloop vdda 0 tia_p tia_n loop_out fast en nbias ploop vint vref offset_loop
 xpost vdda 0 vddd 0 tia_p tia_n amp_p amp_n clk en dout ncml post_amp
 xinj 0 vdda pd 0 0 ninj injector
+xrssi vdda 0 vint vref ploop en in_n rssi_out rssi
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 * wire loads as in the receiver

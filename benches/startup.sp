@@ -7,6 +7,7 @@ bias start-up of the receiver after a supply ramp and after enable
 .include blocks/offset_loop.sp
 .include blocks/post_amp.sp
 .include blocks/injector.sp
+.include blocks/rssi.sp
 .include benches/replicas.sp
 
 * supply ramps in 1 us with en high, en drops at 1.5 us and rises again at 1.7 us
@@ -22,7 +23,10 @@ vinj inj 0 0
 vinj_en inj_en 0 0
 
 cpd pd 0 400f
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi_out receiver
+* signal-strength output into an ADC input
+rrssi rssi_out 0 40k
+crssi rssi_out 0 1p
 cdout dout 0 10f
 
 * the core tail's bias current

@@ -14,6 +14,8 @@ REPLICAS = {
     "xrep_gm2_tail": ("offset_loop", "xmt3"),
     "xrep_gm1_tail": ("offset_loop", "xmt1"),
     "xrep_fast_tail": ("offset_loop", "xmtf"),
+    "xrep_gm1_source": ("offset_loop", "xmp2"),
+    "xrep_gm1_sink": ("offset_loop", "xmm2"),
     "xrep_copycore": ("bias", "xmcopycore"),
     "xrep_bias_amp_tail": ("bias", "xmtail"),
     "xrep_inj_tail": ("injector", "xmtail"),

@@ -65,6 +65,15 @@ C {devices/lab_pin.sym} 20 -140 0 0 {name=l50 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l51 sig_type=std_logic lab=inj_en}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l52 sig_type=std_logic lab=ninj}
 C {devices/lab_pin.sym} 180 -180 2 0 {name=l53 sig_type=std_logic lab=pd}
+C {rssi.sym} 500 -200 0 0 {name=xrssi}
+C {devices/lab_pin.sym} 420 -180 0 0 {name=l200 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 420 -160 0 0 {name=l201 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 420 -140 0 0 {name=l202 sig_type=std_logic lab=vint}
+C {devices/lab_pin.sym} 420 -120 0 0 {name=l203 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l204 sig_type=std_logic lab=ploop}
+C {devices/lab_pin.sym} 420 -80 0 0 {name=l205 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 420 -60 0 0 {name=l206 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 580 -180 2 0 {name=l207 sig_type=std_logic lab=rssi}
 C {devices/iopin.sym} -1000 -500 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -1000 -460 0 0 {name=p2 lab=vssa}
 C {devices/iopin.sym} -1000 -420 0 0 {name=p3 lab=vddd}
@@ -76,6 +85,7 @@ C {devices/ipin.sym} -1000 -220 0 0 {name=p8 lab=clk}
 C {devices/ipin.sym} -1000 -180 0 0 {name=p9 lab=inj}
 C {devices/ipin.sym} -1000 -140 0 0 {name=p10 lab=inj_en}
 C {devices/opin.sym} -1000 -100 0 0 {name=p11 lab=dout}
+C {devices/opin.sym} -1000 -60 0 0 {name=p12 lab=rssi}
 C {devices/capa.sym} -700 100 0 0 {name=cw_pd m=1 value=20f}
 C {devices/lab_pin.sym} -700 70 0 0 {name=l54 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -700 130 0 0 {name=l55 sig_type=std_logic lab=vssa}

@@ -25,10 +25,29 @@ crossover to 2.8 MHz, with 145 kHz in normal mode and over 90 degrees of margin 
 fast mode at the fast corner (see below).
 
 ## Offset loop cannot reach zero correction
-With no light the loop still sources about 6 uA into pd, because the Gm1 output cannot rise far enough above
-the mid-range reference to turn the pd-side Gm2 device off. Lowering the reference from 0.4 to 0.37 of vdda
-helped only a little. Every bench runs with a mean current near 50 uA, where this does not matter, so it stays
-open for the corner work.
+With no light the loop still sourced 2.8 uA into pd at tt, 1.0 uA when slow and 16.3 uA when fast (schematic,
+scratch DC sweeps of the light with the loop closed, not kept). Gm1's output was the drain of its PMOS pair device, so vint
+stopped 40 to 70 mV below the pair's common source, near 0.67 V, while Gm2's pd-side device needs vint at
+0.71 V (tt), 0.61 V (slow) and 0.85 V (fast) to carry under 1 uA. Lowering the reference from 0.4 to 0.37 of
+vdda helped only a little. The attempts that followed, each a DC sweep of 0 to 100 uA at the three corners and
+at ss, 1.14 V, 125 C:
+
+- Gm1 as a symmetrical OTA, both pair drains on NMOS diodes and vint driven by a PMOS and an NMOS copy, all
+  mirrors 1u/8u. vint now swings to 0.2 V from vdda, and the dark correction fell to 0.77, 0.56 and 1.49 uA
+  (1.52 uA at the crossing). What was left is Gm1's systematic offset at high vint. At 125 C the 1u/8u sink
+  carried 5% more than its diode with 0.45 V more Vds, which the pair pays for with 2 mV of offset, and the
+  loop turns every millivolt at the TIA output into about 0.6 uA of correction.
+- A wider dump-side Gm2 device (48 and 96 um), to turn the pd side off at a lower vint. It moves the whole
+  range, so the top end fell short: 70 and 43 uA of correction at 100 uA when fast.
+- Every Gm1 mirror 16 um long. The PMOS diode's Vsg then rose near 1 V, its copy lost Vds, and the dark
+  correction went up to 3.5 uA when fast.
+- The fast path's hold switches at 0.3 um instead of 0.13 um, to cut their leak into vint. They leaked 4 times
+  more, since the halo implant makes the minimum length the one with the highest threshold.
+
+The loop now has the symmetrical Gm1 with its vint sink and diode at 2u/16u, the other NMOS pair at 2u/8u and
+the PMOS pair at 1u/8u. The dark correction is 0.21, 0.24 and 0.63 uA (0.92 uA at the crossing) on the
+schematic, and 0.09, 0.11 and 0.45 uA with the blocks extracted (`rssi` bench). At 100 uA of light the loop
+still reaches 95.8, 94.9 and 93.0 uA, as before the change.
 
 ## Fast mode dead at the fast corner
 The first full sign-off run had no fast-mode loop gain at the fast corner (stab: loop gain never above 1), and
@@ -353,3 +372,53 @@ of the rows. The self-test bench started after the eight link runs (at 6.2 minut
 and fast runs, which the project's own tail-headroom row at the end of the list asks for, started after 15
 minutes and ended the run at 18.6. Listing that row first among the project's own rows would start them about
 5 minutes earlier, which was not tried. The bench entries are back in their first order.
+
+## Signal-strength replica
+The replica's vint-side device works near triode, as Gm2's pd-side device does (0.13 V of Vsd at 50 uA, 0.06 V
+at 100 uA), so its share of the tail follows its drain voltage steeply. With the drain forced 50 mV above pd
+the reading fell 21% at 100 uA, and 50 mV below it rose 11% (scratch sweeps on the schematic, the drain held
+by an ideal source). The block has no pd pin, and no local voltage tracks pd closely enough. A divider at 0.72
+of vdda misses pd by -39 mV when slow and +52 mV when fast, and read 40% low at 50 uA when fast. A drop made
+from a ploop finger and a resistor misses by up to 12%, because the TIA's tail current follows its own headroom
+rather than the V/R reference. The TIA's reference input in_n sits within 2 mV of pd at DC, so the block takes
+it as `pdsense`, the gate of an amplifier that drives the cascode until the replica's drain sits there. Only a
+gate is added to in_n, and nothing to pd. A plain NMOS-pair amplifier could not pull the cascode gate below its
+own pair's sources (0.45 V), while the cascode needs about 0.4 V, so its output is a mirrored push-pull stage.
+
+The replica tail is five of Gm2's 6 um fingers, so Gm2's tail went from 48 to 50 fingers (125 uA of range),
+which makes the ratio exactly a tenth. Fingers of a tenth of the width (0.6 um) read 17 to 80% high, the
+narrow-width shift of the threshold. The pair at a tenth of Gm2's, in two 1.2 um fingers each, read 11% low
+at 10 uA, against 7% for one 2.4 um finger, since narrow fingers change the split at low current.
+
+In power-down the replica's nodes had no path to a rail, and the operating point of the `pd` bench failed. A
+switch now holds the cascode gate at vdda there.
+
+## Signal-strength error over mismatch
+Over 30 fixed-seed samples at tt the error of the reading at 50 uA has a sigma of 8.4%, where the row's 10% at
+three sigma needs 3.3% (`rssi` bench, schematic). Turning off the mismatch of all but one block at a time
+(the kit's mm_ok instance flag, scratch runs on the same seeds) shows that the TIA core alone gives 8.1%, the
+offset loop 1.0% and the replica 1.8%, and that within the core the input pair alone gives 7.8%. The loop
+nulls the TIA's output, so the pair's offset voltage, about 4 mV at one sigma for a 48u/0.13u pair, becomes a
+correction current through the 1.1 kohm of the feedback path, 3.9 uA at one sigma. The slicer never sees it,
+which is why the residual offset row holds, but the reading carries it. Three attempts:
+
+- The block as built, its replica pair in one 2.4 um finger: 27.9% at three sigma (`rssi`, 30 samples,
+  schematic).
+- The core's input pair twice as wide, 96u/0.13u: 25.1%, with twice the pair's capacitance on pd.
+- The core's input pair at 74u/0.2u, the same W/L: 19.3%, but the pair's headroom row then fails by 49 mV
+  at ff, 1.14 V, 125 C (core bench), which is why the pair is at the minimum length.
+
+Meeting 10% needs the pair's offset cut by about three, nine times its area, which would add about 350 fF to
+pd and halve the bandwidth. The row stays in the pending list as out of reach with this core.
+
+## Probes and a net named after a cell
+signoff renames the inner nets of a drawn block in a deck, xrx.xloop.tail2g to xrx.xloop_tail2g, on every
+line whose instance seems to be of that cell. It takes a node named `rssi` on the receiver's line for an
+instance of the cell `rssi`, so every probe of the receiver was renamed, the probes floated, and the operating
+point failed. The benches call that node `rssi_out`.
+
+## Planted fault of the feedback network
+The feedback network's planted fault swaps its casc_p and casc_n labels. Once its layout script moved to the
+shared drawing primitives, the patch no longer applied, and no run had noticed. It was remade against the
+script's present label lines.
+
