@@ -4,6 +4,7 @@ parameters, a transistor wake-up of its own is the reference, and the model repe
 
 As a signoff command bench it works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 With --params-only it stops after writing model_params.svh, for the long records on the model.
+--peak-ua sets the light's peak for both wake-ups, 100 uA by default as in the specification.
 """
 
 import argparse
@@ -27,6 +28,10 @@ WAKE_STOP_NS = 184.0
 BIT_NS = 2.0
 # bits from here on fix the latency in the short wake-up runs
 SETTLED_NS = 100.0
+# Above this output current of Gm1, its sensed difference times GmNormalS, the loop has not settled.
+# It is a tenth of Gm1's 1 uA tail, well above what its few mV of systematic offset give.
+GM1_SETTLED_A = 100e-9
+PEAK_UA = 100.0
 
 
 class BenchError(Exception):
@@ -82,11 +87,12 @@ def write_includes(folder):
             handle.write("set num_threads=1\n")
 
 
-def write_stimulus(folder):
+def write_stimulus(folder, peak_ua=PEAK_UA):
     """The link bench's light: PRBS7 from the rise of en, at the phase worst for the fall of fast."""
     with open(os.path.join(folder, "pd_prbs7.inc"), "w") as handle:
         subprocess.run([sys.executable, os.path.join(ROOT, "tools", "prbs7.py"), "--phase", "worst",
-                        "--start-ns", str(START_NS), "--window-end-ns", str(FAST_OFF_NS - START_NS)],
+                        "--start-ns", str(START_NS), "--window-end-ns", str(FAST_OFF_NS - START_NS),
+                        "--high-ua", str(peak_ua)],
                        stdout=handle, check=True)
     pattern, start_ns, bit_ns = link_check.read_stimulus(os.path.join(folder, "pd_prbs7.inc"))
     with open(os.path.join(folder, "pattern.txt"), "w") as handle:
@@ -126,8 +132,12 @@ def block_parameters(folder, vdd):
     if gm_normal >= 0 or gm_total >= gm_normal:
         raise BenchError(f"integrator current has the wrong sign: {gm_normal:g}, {gm_total:g} A/V")
     params["GmNormalS"] = -gm_normal
+    # The fast Gm's bandwidth is the input filter's. The normal Gm adds the pole of its slow mirrors.
+    freqs, (gm_fast_mag,) = model_fit.read_columns(os.path.join(folder, "loop_fast_ac.dat"), 1)
+    params["SensePoleHz"] = model_fit.bandwidth(freqs, gm_fast_mag, gm_fast_mag[0])
     freqs, (gm_mag,) = model_fit.read_columns(os.path.join(folder, "loop_ac.dat"), 1)
-    params["SensePoleHz"] = model_fit.bandwidth(freqs, gm_mag, gm_mag[0])
+    params["NormalPoleHz"] = model_fit.second_pole(model_fit.bandwidth(freqs, gm_mag, gm_mag[0]),
+                                                   params["SensePoleHz"])
     params["GmFastS"] = gm_normal - gm_total
     pd_levels, (icor_pd,) = model_fit.read_columns(os.path.join(folder, "loop_pd.dat"), 1)
     params["PdKneeV"], params["PdSpanV"] = model_fit.triode_fit(pd_levels, icor_pd)
@@ -188,7 +198,31 @@ def block_parameters(folder, vdd):
     if slope >= 0:
         raise BenchError("the loop's reference does not recover after en")
     params["VrefDipV"], params["VrefTauS"] = math.exp(intercept), -1.0 / slope
+
+    # TIA output limits, from a dc sweep of the input current with Gm2 turned off
+    ngspice(folder, "limit.sp")
+    params["ZtLimitHighV"], params["ZtLimitLowV"] = output_limits(os.path.join(folder, "limit.dat"))
+
+    # signal-strength replica against the correction current, the loop settled at the mean light
+    params["RssiRatio"] = rssi_ratio(ngspice(folder, "rssi.sp"), params["GmNormalS"])
     return params
+
+
+def output_limits(path):
+    """TIA output limits above and below zero from limit.sp's sweep, whose Gm2 must carry no current."""
+    currents, (vout, icor) = model_fit.read_columns(path, 2)
+    if max(abs(value) for value in icor) > 0.1e-6:
+        raise BenchError(f"{path}: Gm2 still carries current with vint at vdda")
+    return model_fit.output_limits(currents, vout, 10e-6)
+
+
+def rssi_ratio(text, gm_normal):
+    """RssiRatio from the log of rssi.sp, whose loop must have settled at a true operating point."""
+    if "transient op" in text.lower():
+        raise BenchError("rssi.sp: the operating point did not converge and ngspice ran a transient instead")
+    values = {name: echoed(text, "op", name) for name in ("icor_a", "rssi_a", "gm2_vsd_v", "sensed_v")}
+    return model_fit.rssi_ratio(values["rssi_a"], values["icor_a"], values["gm2_vsd_v"],
+                                gm_normal * values["sensed_v"], GM1_SETTLED_A)
 
 
 def write_parameters(folder, params):
@@ -200,7 +234,7 @@ def write_parameters(folder, params):
     return path
 
 
-def run_model(folder, stop_ns, decisions, extra=()):
+def run_model(folder, stop_ns, decisions, extra=(), peak_ua=PEAK_UA):
     image = os.path.join(folder, "receiver_model_tb.vvp")
     compile_command = ["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", folder, "-o", image,
                        os.path.join(ROOT, "model", "receiver_model_tb.sv"),
@@ -210,7 +244,7 @@ def run_model(folder, stop_ns, decisions, extra=()):
         raise BenchError(f"model compile failed: {result.stderr.strip()}")
     command = ["vvp", "-n", image, f"+pattern={os.path.join(folder, 'pattern.txt')}", f"+start_ns={START_NS}",
                f"+stop_ns={stop_ns}", f"+fast_on_ns={FAST_ON_NS}", f"+fast_off_ns={FAST_OFF_NS}",
-               f"+decisions={decisions}", *extra]
+               f"+peak_ua={peak_ua}", f"+decisions={decisions}", *extra]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model run failed: {result.stdout.strip()} {result.stderr.strip()}")
@@ -244,7 +278,7 @@ def wake(decisions, pattern, start_ns, bit_ns):
     return latency, wake_ns
 
 
-def compare(folder, pattern, start_ns, bit_ns, vdd, vddd):
+def compare(folder, pattern, start_ns, bit_ns, vdd, vddd, peak_ua=PEAK_UA):
     """Transistor and model wake-up on the same light, and the correction current at the fall of fast."""
     ngspice(folder, "wake.sp")
     clock, dout, _in_n, _vout, icor = link_check.read_wrdata(os.path.join(folder, "wake.dat"), 7)[:5]
@@ -255,7 +289,7 @@ def compare(folder, pattern, start_ns, bit_ns, vdd, vddd):
 
     decisions_path = os.path.join(folder, "model_decisions.txt")
     output = run_model(folder, WAKE_STOP_NS, decisions_path,
-                       [f"+trace={os.path.join(folder, 'model_trace.txt')}", "+trace_from_ns=0"])
+                       [f"+trace={os.path.join(folder, 'model_trace.txt')}", "+trace_from_ns=0"], peak_ua)
     model = wake(model_decisions(decisions_path), pattern, start_ns, bit_ns)
     trace_times, (_out, icor_model) = read_trace(os.path.join(folder, "model_trace.txt"))
     icor_model_mean = model_fit.mean_over(trace_times, icor_model, fall - bit_ns * 1e-9, fall)
@@ -286,6 +320,7 @@ def read_trace(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params-only", action="store_true")
+    parser.add_argument("--peak-ua", type=float, default=PEAK_UA)
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -295,7 +330,9 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ["SIGNOFF_VDDD"])
         write_includes(folder)
-        pattern, start_ns, bit_ns = write_stimulus(folder)
+        if not args.peak_ua > 0:
+            raise BenchError("the light's peak must be positive")
+        pattern, start_ns, bit_ns = write_stimulus(folder, args.peak_ua)
         params = block_parameters(folder, vdd)
         write_parameters(folder, params)
         for name in sorted(params):
@@ -303,7 +340,7 @@ def main(argv=None):
         if args.params_only:
             return 0
         (latency_t, wake_t), (latency_m, wake_m), icor_t, icor_m = compare(folder, pattern, start_ns, bit_ns,
-                                                                           vdd, vddd)
+                                                                           vdd, vddd, args.peak_ua)
     except (BenchError, model_fit.FitError, link_check.LinkError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
@@ -313,6 +350,10 @@ def main(argv=None):
     print(f"in_n_tau_ns = {params['InNTauS'] * 1e9:.2f}")
     print(f"bias_start_ns = {params['BiasStartS'] * 1e9:.2f}")
     print(f"fade_time_ns = {params['FadeTimeS'] * 1e9:.1f}")
+    print(f"zt_limit_high_mv = {params['ZtLimitHighV'] * 1e3:.1f}")
+    print(f"zt_limit_low_mv = {params['ZtLimitLowV'] * 1e3:.1f}")
+    print(f"rssi_ratio = {params['RssiRatio']:.5f}")
+    print(f"peak_ua = {args.peak_ua:g}")
     print(f"wake_transistor_ns = {wake_t:.3f}")
     print(f"wake_model_ns = {wake_m:.3f}")
     print(f"latency_transistor_bits = {latency_t}")

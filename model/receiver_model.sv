@@ -1,13 +1,15 @@
 `timescale 1ps / 1fs
 
 // Real-number model of the receiver, stepped every 10 ps. The photodiode and injector currents,
-// less the offset loop's correction, drive a two-pole transimpedance. in_n starts at vdda and
-// settles to its operating point with its own time constant, and its excess adds to the output
-// that the loop senses. The loop integrates the sensed output through its normal and fast-settle
-// transconductances into a tanh-limited correction current, and the fast tail fades after the fall
-// of fast until its switch opens. While pd is still high after a wake-up, Gm2's pd-side device
-// runs short of headroom and the correction current sags. A tanh limiter with a pole and a clocked
-// slicer give dout. Every tail waits for the bias start-up.
+// less the offset loop's correction, drive a two-pole transimpedance whose output saturates toward
+// a limit on each side. in_n starts at vdda and settles to its operating point with its own time
+// constant, and its excess adds to the output that the loop senses. The loop integrates the sensed
+// output through its input filter and its normal and fast-settle transconductances, the normal one
+// behind its own mirror pole, into a tanh-limited correction current, and the fast tail fades after
+// the fall of fast until its switch opens. While pd is still high after a wake-up, Gm2's pd-side
+// device runs short of headroom and the correction current sags. A tanh limiter with a pole and a
+// clocked slicer give dout, and rssi carries the replica's share of the correction current. Every
+// tail waits for the bias start-up.
 module receiver_model #(
   // supply and bias
   parameter real VddaV          = 1.2,
@@ -16,6 +18,8 @@ module receiver_model #(
   parameter real ZtOhm          = 1520.0,
   parameter real ZtPoleHz       = 640e6,
   parameter real ZtQ            = 0.62,
+  parameter real ZtLimitHighV   = 0.44,
+  parameter real ZtLimitLowV    = 0.69,
   // input node
   parameter real PdV            = 0.857,
   parameter real ZinOhm         = 590.0,
@@ -27,6 +31,7 @@ module receiver_model #(
   parameter real InNGain        = -2.0,
   // offset loop
   parameter real SensePoleHz    = 14e6,
+  parameter real NormalPoleHz   = 3.6e6,
   parameter real GmNormalS      = 5e-6,
   parameter real GmFastS        = 400e-6,
   parameter real CintF          = 10e-12,
@@ -41,6 +46,8 @@ module receiver_model #(
   parameter real HoldDelayS     = 220e-9,
   // injector
   parameter real InjectA        = 100e-6,
+  // signal strength, rssi current over the correction current
+  parameter real RssiRatio      = 0.1,
   // limiter and slicer
   parameter real LimiterGain    = 16.0,
   parameter real LimiterSwingV  = 0.45,
@@ -54,7 +61,8 @@ module receiver_model #(
   input  logic inj_en_i,
   input  real  pd_ua_i,
   output logic dout_o,
-  output real  icor_ua_o
+  output real  icor_ua_o,
+  output real  rssi_ua_o
 );
 
   localparam real StepS   = 10e-12;
@@ -66,7 +74,7 @@ module receiver_model #(
   logic   biased;
   real    in_n_v;
   real    drive_v, out_v, out_slope_v;
-  real    sense_v;
+  real    sense_v, normal_v;
   real    vint_v;
   real    fast_tail;
   logic   fast_switch;
@@ -93,6 +101,14 @@ module receiver_model #(
     end
   endfunction
 
+  // TIA output, linear for a small drive and limited on each side
+  function automatic real tia_limit(input real drive);
+    begin
+      if (drive >= 0.0) tia_limit = ZtLimitHighV * tanh_real(drive / ZtLimitHighV);
+      else tia_limit = ZtLimitLowV * tanh_real(drive / ZtLimitLowV);
+    end
+  endfunction
+
   initial begin
     enable_time_s = 0.0;
     fall_time_s   = -1.0;
@@ -101,6 +117,7 @@ module receiver_model #(
     out_v         = 0.0;
     out_slope_v   = 0.0;
     sense_v       = 0.0;
+    normal_v      = 0.0;
     vint_v        = 0.0;
     fast_tail     = 0.0;
     fast_switch   = 1'b0;
@@ -127,6 +144,7 @@ module receiver_model #(
       out_v       = 0.0;
       out_slope_v = 0.0;
       sense_v     = 0.0;
+      normal_v    = 0.0;
       vint_v      = 0.0;
       fast_tail   = 0.0;
       fast_switch = 1'b0;
@@ -148,15 +166,16 @@ module receiver_model #(
       input_a  = pd_ua_i * 1e-6 + inject_a - icor_a;
 
       // the excess of in_n unbalances the pair
-      drive_v = ZtOhm * input_a + InNGain * (in_n_v - InNFinalV);
+      drive_v = tia_limit(ZtOhm * input_a) + InNGain * (in_n_v - InNFinalV);
 
       // two-pole transimpedance
       out_slope_v = out_slope_v + StepS * (ZtOmega * ZtOmega * (drive_v - out_v)
                                            - ZtOmega / ZtQ * out_slope_v);
       out_v       = out_v + StepS * out_slope_v;
 
-      // offset loop: sense filter, fast tail, integrator
-      sense_v = sense_v + StepS * TwoPi * SensePoleHz * (out_v - sense_v);
+      // offset loop: input filter, the normal Gm's mirror pole, fast tail, integrator
+      sense_v  = sense_v + StepS * TwoPi * SensePoleHz * (out_v - sense_v);
+      normal_v = normal_v + StepS * TwoPi * NormalPoleHz * (sense_v - normal_v);
 
       if (fast_q && !fast_i) fall_time_s = now_s;
 
@@ -173,8 +192,8 @@ module receiver_model #(
         fast_switch = 1'b0;
       end
 
-      vint_v = vint_v - StepS * (GmNormalS + (fast_switch ? GmFastS * fast_tail : 0.0))
-                        * sense_v / CintF;
+      vint_v = vint_v - StepS * (GmNormalS * normal_v + (fast_switch ? GmFastS * fast_tail : 0.0) * sense_v)
+                        / CintF;
 
       // limiter
       limiter_v = limiter_v + StepS * TwoPi * LimiterPoleHz
@@ -183,6 +202,7 @@ module receiver_model #(
 
     fast_q    = biased && fast_i;
     icor_ua_o = icor_a * 1e6;
+    rssi_ua_o = RssiRatio * icor_a * 1e6;
   end
 
   // Slicer, deciding on the rising clock edge and latching until the next one

@@ -14,6 +14,7 @@ module receiver_model_tb;
   real  pd_ua  = 0.0;
   logic dout;
   real  icor_ua;
+  real  rssi_ua;
 
   receiver_model dut (
     .clk_i     (clk),
@@ -23,7 +24,8 @@ module receiver_model_tb;
     .inj_en_i  (inj_en),
     .pd_ua_i   (pd_ua),
     .dout_o    (dout),
-    .icor_ua_o (icor_ua)
+    .icor_ua_o (icor_ua),
+    .rssi_ua_o (rssi_ua)
   );
 
 `ifdef MODEL_PARAMS
@@ -31,11 +33,11 @@ module receiver_model_tb;
 `endif
 
   // Settings
-  string  pattern_file, decisions_file, trace_file;
-  real    start_ns, stop_ns, fast_on_ns, fast_off_ns, trace_from_ns;
+  string  pattern_file, decisions_file, trace_file, rssi_file;
+  real    start_ns, stop_ns, fast_on_ns, fast_off_ns, trace_from_ns, peak_ua;
   integer bits;
   logic   pattern [0:65535];
-  integer handle, decisions, trace, code;
+  integer handle, decisions, trace, rssi_trace, code;
   logic   bit_value;
 
   initial begin
@@ -46,6 +48,8 @@ module receiver_model_tb;
     if (!$value$plusargs("fast_on_ns=%f", fast_on_ns)) fast_on_ns = 80.0;
     if (!$value$plusargs("fast_off_ns=%f", fast_off_ns)) fast_off_ns = 180.0;
     if (!$value$plusargs("trace_from_ns=%f", trace_from_ns)) trace_from_ns = -1.0;
+    if (!$value$plusargs("peak_ua=%f", peak_ua)) peak_ua = 100.0;
+    if (peak_ua <= 0.0) $fatal(1, "+peak_ua must be positive");
 
     bits   = 0;
     handle = $fopen(pattern_file, "r");
@@ -69,6 +73,11 @@ module receiver_model_tb;
       trace = $fopen(trace_file, "w");
       if (trace == 0) $fatal(1, "cannot write %s", trace_file);
     end
+    rssi_trace = 0;
+    if ($value$plusargs("rssi_trace=%s", rssi_file)) begin
+      rssi_trace = $fopen(rssi_file, "w");
+      if (rssi_trace == 0) $fatal(1, "cannot write %s", rssi_file);
+    end
   end
 
   // Controls, at the middle of the transistor bench's edges
@@ -90,7 +99,7 @@ module receiver_model_tb;
     end
   end
 
-  // Photocurrent with linear 100 ps edges
+  // Photocurrent of peak_ua with linear 100 ps edges
   real    since_ps, previous_ua, target_ua;
   integer index;
 
@@ -100,8 +109,8 @@ module receiver_model_tb;
       pd_ua = 0.0;
     end else begin
       index       = $rtoi(since_ps / BitPs);
-      target_ua   = (index < bits && pattern[index]) ? 100.0 : 0.0;
-      previous_ua = (index > 0 && index - 1 < bits && pattern[index - 1]) ? 100.0 : 0.0;
+      target_ua   = (index < bits && pattern[index]) ? peak_ua : 0.0;
+      previous_ua = (index > 0 && index - 1 < bits && pattern[index - 1]) ? peak_ua : 0.0;
       if (since_ps - index * BitPs < EdgePs) begin
         pd_ua = previous_ua + (target_ua - previous_ua) * (since_ps - index * BitPs) / EdgePs;
       end else begin
@@ -133,10 +142,16 @@ module receiver_model_tb;
       $fdisplay(trace, "%.5e %.6e %.4f", $realtime * 1e-12, dut.out_v, icor_ua);
   end
 
+  // Signal-strength current every 1 ns
+  always #1000 begin
+    if (rssi_trace != 0) $fdisplay(rssi_trace, "%.6e %.5f", $realtime * 1e-12, rssi_ua);
+  end
+
   initial begin
     #(stop_ns * 1000.0);
     $fclose(decisions);
     if (trace != 0) $fclose(trace);
+    if (rssi_trace != 0) $fclose(rssi_trace);
     $finish;
   end
 

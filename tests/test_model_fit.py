@@ -5,6 +5,7 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import model_fit  # noqa: E402
@@ -123,6 +124,110 @@ class StaticFitTest(unittest.TestCase):
     def test_triode_without_current_fails(self):
         with self.assertRaises(model_fit.FitError):
             model_fit.triode_fit([0.5, 0.6, 0.7], [-1e-6, -2e-6, -3e-6])
+
+
+def tia_sweep(high, low, ohms, offset=0.0, step=2e-6):
+    """Input currents and outputs of a TIA whose output is L tanh(x / L) on each side."""
+    currents = [index * step for index in range(-100, 151)]
+    outputs = []
+    for current in currents:
+        drive = ohms * current
+        limit = high if drive >= 0 else low
+        outputs.append(offset + limit * math.tanh(drive / limit))
+    return currents, outputs
+
+
+class OutputLimitTest(unittest.TestCase):
+    def test_limits_on_both_sides(self):
+        currents, outputs = tia_sweep(0.45, 0.70, 1550.0, offset=2e-3)
+        high, low = model_fit.output_limits(currents, outputs, 10e-6)
+        self.assertAlmostEqual(high, 0.45, delta=0.005)
+        self.assertAlmostEqual(low, 0.70, delta=0.01)
+
+    def test_sides_in_the_other_order(self):
+        currents, outputs = tia_sweep(0.70, 0.45, 1550.0)
+        high, low = model_fit.output_limits(currents, outputs, 10e-6)
+        self.assertAlmostEqual(high, 0.70, delta=0.01)
+        self.assertAlmostEqual(low, 0.45, delta=0.005)
+
+    def test_inverted_transfer_keys_the_limits_by_output(self):
+        currents, outputs = tia_sweep(0.45, 0.70, 1550.0)
+        high, low = model_fit.output_limits(currents, [-value for value in outputs], 10e-6)
+        self.assertAlmostEqual(high, 0.70, delta=0.01)
+        self.assertAlmostEqual(low, 0.45, delta=0.005)
+
+    def test_fold_back_past_the_peak_is_left_out(self):
+        currents, outputs = tia_sweep(0.45, 0.70, 1550.0)
+        folded = [value - 200 * (current - 280e-6) if current > 280e-6 else value
+                  for current, value in zip(currents, outputs)]
+        high, _ = model_fit.output_limits(currents, folded, 10e-6)
+        self.assertAlmostEqual(high, 0.45, delta=0.005)
+
+    def test_linear_or_broken_sweeps_fail(self):
+        currents = [index * 2e-6 for index in range(-100, 151)]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.output_limits(currents, [1550.0 * current for current in currents], 10e-6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.output_limits(currents, [0.0] * len(currents), 10e-6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.output_limits(currents[100:], [1550.0 * current for current in currents[100:]], 10e-6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.output_limits(currents, [float("nan")] * len(currents), 10e-6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.output_limits(currents, currents[:-1], 10e-6)
+
+    def test_sweep_file(self):
+        high, low = model_bench.output_limits(os.path.join(CASES, "model_limit.dat"))
+        self.assertAlmostEqual(high, 0.45, delta=0.005)
+        self.assertAlmostEqual(low, 0.70, delta=0.01)
+
+    def test_sweep_with_gm2_on_or_garbled_fails(self):
+        for name in ("model_limit_gm2_on.dat", "model_limit_garbled.dat", "model_no_such_limit.dat"):
+            with self.subTest(name=name), self.assertRaises((model_bench.BenchError, model_fit.FitError)):
+                model_bench.output_limits(os.path.join(CASES, name))
+
+
+class RssiRatioTest(unittest.TestCase):
+    def test_ratio(self):
+        self.assertAlmostEqual(model_fit.rssi_ratio(4.946e-6, 49.5e-6, 0.14, 28e-9, 100e-9), 0.09992, places=5)
+        self.assertAlmostEqual(model_fit.rssi_ratio(9.9e-6, 49.5e-6, 0.14, -28e-9, 100e-9), 0.2, places=5)
+
+    def test_unsettled_loop_fails_in_both_directions(self):
+        for gm1 in (150e-9, -150e-9):
+            with self.subTest(gm1=gm1), self.assertRaises(model_fit.FitError):
+                model_fit.rssi_ratio(4.946e-6, 49.5e-6, 0.14, gm1, 100e-9)
+
+    def test_wrong_directions_fail(self):
+        for args in ((4.946e-6, 49.5e-6, -0.09, 0.0), (-4.946e-6, 49.5e-6, 0.14, 0.0),
+                     (4.946e-6, -49.5e-6, 0.14, 0.0), (4.946e-6, float("nan"), 0.14, 0.0)):
+            with self.subTest(args=args), self.assertRaises(model_fit.FitError):
+                model_fit.rssi_ratio(*args, 100e-9)
+
+    def test_operating_point_log(self):
+        with open(os.path.join(CASES, "model_rssi_op.log")) as handle:
+            text = handle.read()
+        self.assertAlmostEqual(model_bench.rssi_ratio(text, 20e-6), 4.94593e-6 / 4.94953e-5, places=7)
+
+    def test_failed_or_unsettled_operating_point_fails(self):
+        for name in ("model_rssi_transient.log", "model_rssi_unsettled.log", "model_rssi_reversed.log",
+                     "model_rssi_missing.log"):
+            with open(os.path.join(CASES, name)) as handle:
+                text = handle.read()
+            with self.subTest(name=name), self.assertRaises((model_bench.BenchError, model_fit.FitError)):
+                model_bench.rssi_ratio(text, 20e-6)
+
+
+class SecondPoleTest(unittest.TestCase):
+    def test_recovers_the_slower_pole(self):
+        freqs = log_grid(1e5, 1e9, 400)
+        mags = [20e-6 / abs((1 + 1j * f / 14.6e6) * (1 + 1j * f / 3.6e6)) for f in freqs]
+        measured = model_fit.bandwidth(freqs, mags, mags[0])
+        self.assertAlmostEqual(model_fit.second_pole(measured, 14.6e6), 3.6e6, delta=0.02 * 3.6e6)
+
+    def test_bandwidth_above_the_first_pole_fails(self):
+        for bandwidth in (20e6, 14.6e6, 0.0):
+            with self.subTest(bandwidth=bandwidth), self.assertRaises(model_fit.FitError):
+                model_fit.second_pole(bandwidth, 14.6e6)
 
 
 class ReadTest(unittest.TestCase):

@@ -1,5 +1,6 @@
 """Known-answer tests of the long records' measurements on the model."""
 
+import math
 import os
 import shutil
 import sys
@@ -129,6 +130,94 @@ class Eye(unittest.TestCase):
         self.assertEqual(late, pattern[0:8])
 
 
+class SignalStrength(unittest.TestCase):
+    light = 100 * 64 / 127
+
+    def test_settling_of_an_exponential(self):
+        times, currents = model_records.read_rssi_trace(case("records_rssi_trace.txt"))
+        readings = [10 * current for current in currents]
+        # within 10% once exp(-t / 50 ns) < 0.1, 115.1 ns after en, at the next 1 ns sample
+        settle = model_records.settling_time(times, readings, 20e-9, self.light, 0.1)
+        self.assertAlmostEqual(settle, 116e-9, delta=1e-12)
+        self.assertAlmostEqual(model_records.settling_time(times, readings, 20e-9, self.light, 0.5), 35e-9,
+                               delta=1e-12)
+
+    def test_a_late_excursion_counts_in_either_order(self):
+        times = [index * 1e-9 for index in range(100)]
+        early = [50.0 if 10 <= index < 30 or index >= 60 else 20.0 for index in range(100)]
+        late = [20.0 if 10 <= index < 40 else 50.0 for index in range(100)]
+        self.assertAlmostEqual(model_records.settling_time(times, early, 0.0, 50.0, 0.1), 60e-9, delta=1e-12)
+        self.assertAlmostEqual(model_records.settling_time(times, late, 0.0, 50.0, 0.1), 40e-9, delta=1e-12)
+
+    def test_a_trace_inside_from_its_start_settles_at_its_first_sample(self):
+        times = [index * 1e-9 for index in range(100)]
+        self.assertAlmostEqual(model_records.settling_time(times, [50.0] * 100, 20.5e-9, 50.0, 0.1), 0.5e-9,
+                               delta=1e-15)
+
+    def test_swapped_sign_or_halved_reading_never_settles(self):
+        times = [index * 1e-9 for index in range(100)]
+        for reading in (-50.0, 25.0):
+            with self.subTest(reading=reading), self.assertRaises(model_records.RecordError):
+                model_records.settling_time(times, [reading] * 100, 0.0, 50.0, 0.1)
+
+    def test_readings_of_a_trace(self):
+        times, currents = model_records.read_rssi_trace(case("records_rssi_trace.txt"))
+        record = model_records.rssi_readings(times, currents, self.light, (0.25, 0.38))
+        self.assertAlmostEqual(record["settle_ns"], 116.0, places=6)
+        # the period up to the last reading holds the tail of the exponential, exp(-126 / 50) to exp(-380 / 50)
+        tail = self.light * 50 * (math.exp(-126 / 50) - math.exp(-380 / 50)) / 254
+        self.assertAlmostEqual(record["error_ua"], -tail, delta=0.01)
+        self.assertAlmostEqual(record["error_pct"], -100 * tail / self.light, delta=0.02)
+        self.assertAlmostEqual(record["ripple_ua"], self.light * (math.exp(-126 / 50) - math.exp(-380 / 50)),
+                               delta=0.01)
+        at, reading, mean = record["samples"][0]
+        self.assertEqual(at, 0.25)
+        self.assertAlmostEqual(reading, self.light * (1 - math.exp(-5)), delta=0.01)
+        # dark for the 4 ns of the period before en, then the exponential's rise
+        self.assertAlmostEqual(mean, self.light * (250 - 50 * (1 - math.exp(-5))) / 254, delta=0.01)
+
+    def test_a_trace_shorter_than_the_readings_fails(self):
+        times, currents = model_records.read_rssi_trace(case("records_rssi_trace.txt"))
+        with self.assertRaises(model_records.RecordError):
+            model_records.rssi_readings(times, currents, self.light, (0.3, 0.5))
+        with self.assertRaises(model_records.RecordError):
+            model_records.rssi_readings(times[:250], currents[:250], self.light, (0.3,))
+
+    def test_moving_mean_of_a_ramp_and_a_step(self):
+        times = [index * 1e-9 for index in range(101)]
+        ramp = [2.0 * index for index in range(101)]
+        out_times, means = model_records.moving_mean(times, ramp, 10e-9)
+        self.assertAlmostEqual(out_times[0], 10e-9)
+        self.assertEqual(len(means), 91)
+        # a ramp's mean over the window is its value half a window back
+        self.assertAlmostEqual(means[0], 10.0)
+        self.assertAlmostEqual(means[-1], 190.0)
+        step = [0.0 if index < 50 else 1.0 for index in range(101)]
+        _, means = model_records.moving_mean(times, step, 10.5e-9)
+        # the 1 ns edge from 49 to 50 ns, then 5 ns of the high level in a 10.5 ns window ending at 55 ns
+        self.assertAlmostEqual(means[55 - 11], 5.5 / 10.5, places=9)
+        self.assertAlmostEqual(means[-1], 1.0)
+
+    def test_period_mean_settles_later_than_a_level_and_sooner_than_its_ripple(self):
+        times = [index * 1e-9 for index in range(2000)]
+        # a step to the target at 100 ns with a ripple of 8% that the band's 10% still holds
+        readings = [0.0 if index < 100 else 50.0 * (1 + 0.08 * (1 if index % 20 < 10 else -1))
+                    for index in range(2000)]
+        self.assertAlmostEqual(model_records.settling_time(times, readings, 0.0, 50.0, 0.1), 100e-9, delta=1e-12)
+        mean_times, means = model_records.moving_mean(times, readings, 200e-9)
+        # the period mean reaches 90% once 180 of its 200 ns hold the level, 280 ns in
+        self.assertAlmostEqual(model_records.settling_time(mean_times, means, 0.0, 50.0, 0.1), 280e-9, delta=3e-9)
+
+    def test_moving_mean_longer_than_the_trace_fails(self):
+        with self.assertRaises(model_records.RecordError):
+            model_records.moving_mean([0.0, 1e-9, 2e-9], [1.0, 1.0, 1.0], 5e-9)
+
+    def test_gapped_garbled_or_missing_trace_fails(self):
+        for name in ("records_rssi_trace_gap.txt", "records_trace.txt", "records_no_such_rssi.txt"):
+            with self.subTest(name=name), self.assertRaises(model_records.RecordError):
+                model_records.read_rssi_trace(case(name))
+
+
 class Files(unittest.TestCase):
     def test_trace_past_ten_microseconds(self):
         first, outs, icors = model_records.read_trace(case("records_trace.txt"))
@@ -150,6 +239,29 @@ class Files(unittest.TestCase):
                     text.replace("icor_fast_fall_ua", "icor_fall"), text + text):
             with self.subTest(bad=bad), self.assertRaises(model_records.RecordError):
                 model_records.fall_current(bad)
+
+    def test_fitted_parameters(self):
+        params = model_records.read_params(case("records_params.svh"))
+        self.assertAlmostEqual(params["RssiRatio"], 0.09992727)
+        self.assertAlmostEqual(params["ZtLimitLowV"], 0.6944073)
+        self.assertEqual(len(params), 6)
+        for name in ("records_params_garbled.svh", "records_model_output.txt", "records_no_such.svh"):
+            with self.subTest(name=name), self.assertRaises(model_records.RecordError):
+                model_records.read_params(case(name))
+
+    def test_burst_figures(self):
+        with open(case("records_burst.log")) as handle:
+            text = handle.read()
+        figures = model_records.burst_figures(text)
+        self.assertAlmostEqual(figures["wake_transistor_ns"], 36.076)
+        self.assertAlmostEqual(figures["wake_model_ns"], 34.075)
+        self.assertAlmostEqual(figures["wake_error_pct"], 5.55)
+        self.assertAlmostEqual(figures["zt_limit_low_mv"], 694.4)
+        for bad in (text.replace("peak_ua=200", "peak_ua=100"), text.replace("wake_model_ns=34.075", "wake_model_ns=nan"),
+                    text.replace("wake_model_ns=34.075", "wake_model_ns=3a.075"),
+                    text.replace(", wake_error_pct=5.55", ""), text + text):
+            with self.subTest(bad=bad), self.assertRaises(model_records.RecordError):
+                model_records.burst_figures(bad)
 
     def test_failed_or_unfinished_params_run_fails(self):
         for name in ("records_params_failed.log", "records_params_unfinished.log"):

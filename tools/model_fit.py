@@ -245,3 +245,92 @@ def triode_fit(voltages, currents):
         knee_low, knee_high = knee - knee_step, knee + knee_step
         span_low, span_high = max(0.005, span - span_step), span + span_step
     return best[1], best[2]
+
+
+def saturation_limit(drives, outputs):
+    """Limit L of L * tanh(x / L) closest to outputs against drives on one side of zero.
+
+    Both lists hold magnitudes. The search runs from the largest output up, on a log grid refined three
+    times, and a best limit at the top of the range means the outputs never bent away from the drives.
+    """
+    points = [(x, y) for x, y in zip(drives, outputs) if x > 0]
+    if len(points) < 5:
+        raise FitError("fewer than five points for a limit")
+    low, high = max(y for _, y in points), 50 * max(x for x, _ in points)
+    if low <= 0:
+        raise FitError("no output to limit")
+
+    def error(limit):
+        return sum((y - limit * math.tanh(x / limit)) ** 2 for x, y in points)
+
+    best = None
+    log_low, log_high = math.log(low), math.log(high)
+    for _ in range(4):
+        for index in range(81):
+            limit = math.exp(log_low + (log_high - log_low) * index / 80)
+            value = error(limit)
+            if best is None or value < best[0]:
+                best = (value, limit)
+        step = (log_high - log_low) / 40
+        log_low, log_high = max(math.log(low), math.log(best[1]) - step), math.log(best[1]) + step
+    if best[1] >= 0.5 * high:
+        raise FitError("the output does not saturate within the sweep")
+    return best[1]
+
+
+def output_limits(currents, outputs, half_width):
+    """Limits of the TIA's output above and below its zero-input level, from a dc sweep of its input.
+
+    The drive is the small-signal slope within half_width of zero input times the current. Each side is
+    fitted from zero out to its largest output, since past that the transfer may fold back. Returns the
+    limit of the positive outputs first, whatever the sign of the slope.
+    """
+    if len(currents) != len(outputs) or len(currents) < 10:
+        raise FitError("a sweep needs ten points, each with an output")
+    if any(not math.isfinite(value) for value in list(currents) + list(outputs)):
+        raise FitError("the sweep holds a number that is not finite")
+    if not min(currents) < 0 < max(currents):
+        raise FitError("the sweep does not cross zero input")
+    slope = slope_at(currents, outputs, 0.0, half_width)
+    if slope == 0:
+        raise FitError("the output does not follow the input")
+    offset = interpolate(currents, outputs, 0.0)
+    points = [(slope * i, v - offset) for i, v in zip(currents, outputs)]
+
+    limits = {}
+    for sign in (1.0, -1.0):
+        side = sorted((sign * x, sign * y) for x, y in points if sign * x > 0)
+        if not side:
+            raise FitError("the sweep has no points on one side")
+        peak = max(range(len(side)), key=lambda index: side[index][1])
+        limits[sign] = saturation_limit([x for x, _ in side[:peak + 1]], [y for _, y in side[:peak + 1]])
+    return limits[1.0], limits[-1.0]
+
+
+def rssi_ratio(rssi_a, correction_a, source_over_pd_v, gm1_output_a, settled_a):
+    """Signal-strength current over the correction current at an operating point of the closed loop.
+
+    correction_a is the magnitude that the replica of Gm2's pd-side device reads, and source_over_pd_v
+    tells its direction, into pd only while the pair's source sits above pd. gm1_output_a is Gm1's
+    output current there. Beyond settled_a the loop had not settled, or the operating point is a
+    transient's end, and the ratio means nothing.
+    """
+    for value in (rssi_a, correction_a, source_over_pd_v, gm1_output_a):
+        if not math.isfinite(value):
+            raise FitError("an operating-point value is not finite")
+    if abs(gm1_output_a) > settled_a:
+        raise FitError(f"the loop has not settled: Gm1 still gives {gm1_output_a * 1e9:.1f} nA")
+    if source_over_pd_v <= 0:
+        raise FitError("Gm2's pd-side device draws current out of pd")
+    if correction_a <= 0:
+        raise FitError("the loop sources no correction current into pd")
+    if rssi_a <= 0:
+        raise FitError("rssi sources no current into its load")
+    return rssi_a / correction_a
+
+
+def second_pole(bandwidth_hz, first_pole_hz):
+    """Pole that, with one at first_pole_hz, gives a -3 dB bandwidth of bandwidth_hz."""
+    if not 0 < bandwidth_hz < first_pole_hz:
+        raise FitError(f"a bandwidth of {bandwidth_hz:g} Hz needs a first pole above it, not {first_pole_hz:g} Hz")
+    return bandwidth_hz / math.sqrt(2 / (1 + (bandwidth_hz / first_pole_hz) ** 2) - 1)

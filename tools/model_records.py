@@ -46,6 +46,25 @@ RECORD_TRACE_FROM_NS = 1000.0
 EYE_STEPS = 100
 LATENCIES = range(0, 8)
 
+# signal strength over 5 us of light, the replica a tenth of the correction current
+RSSI_STOP_NS = START_NS + 5000.0
+RSSI_SCALE = 10.0
+RSSI_BAND = 0.10
+RSSI_STEP_S = 1e-9
+RSSI_READ_US = (0.3, 0.5, 1.0, 2.0, 3.0, 4.0, 5.0)
+RSSI_FINAL_NS = BIT_NS * prbs7.PERIOD
+
+# model against transistors with a burst above the specification's peak, at tt
+BURST_PEAK_UA = 200.0
+WAKE_BUDGET_PCT = 15.0
+BURST_FIGURES = ("peak_ua", "wake_transistor_ns", "wake_model_ns", "wake_error_pct", "icor_fall_ua",
+                 "icor_fall_model_ua", "zt_limit_high_mv", "zt_limit_low_mv")
+
+# fitted parameters that the report lists for each corner, with their scale and unit
+REPORTED_PARAMS = (("RssiRatio", 1.0, "", "{:.5f}"), ("ZtLimitHighV", 1e3, "mV", "{:.1f}"),
+                   ("ZtLimitLowV", 1e3, "mV", "{:.1f}"), ("ZtOhm", 1.0, "ohm", "{:.0f}"),
+                   ("SensePoleHz", 1e-6, "MHz", "{:.2f}"), ("NormalPoleHz", 1e-6, "MHz", "{:.2f}"))
+
 # Icarus runs that share the machine
 WORKERS = 2
 
@@ -212,6 +231,154 @@ def eye(pattern, first_s, outs):
     return latency, offsets, openings, edges, labels
 
 
+def read_rssi_trace(path, step_s=RSSI_STEP_S):
+    """Times and rssi currents of the model bench's signal-strength trace, one row every step_s."""
+    times, currents = [], []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 2:
+                    raise RecordError(f"{path}:{number}: expected two numbers")
+                try:
+                    time_s, current = (float(field) for field in fields)
+                except ValueError:
+                    raise RecordError(f"{path}:{number}: not a number in '{line.strip()}'")
+                if not (math.isfinite(time_s) and math.isfinite(current)):
+                    raise RecordError(f"{path}:{number}: not a finite number")
+                if times and abs(time_s - times[-1] - step_s) > 0.01 * step_s:
+                    raise RecordError(f"{path}:{number}: time {time_s:g} s is off the {step_s * 1e9:g} ns grid")
+                times.append(time_s)
+                currents.append(current)
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}")
+    if len(times) < 3:
+        raise RecordError(f"{path}: no trace")
+    return times, currents
+
+
+def settling_time(times, values, start, target, band):
+    """Time after start from which values stay within band (a fraction) of target.
+
+    It is the first sample after the last one outside the band, or the first sample from start when
+    none is outside, so a trace that ends outside has not settled.
+    """
+    if target == 0:
+        raise RecordError("the target is zero")
+    after = [index for index, t in enumerate(times) if t >= start]
+    if not after:
+        raise RecordError(f"the trace ends before {start * 1e9:g} ns")
+    outside = [index for index in after if abs(values[index] / target - 1) > band]
+    if not outside:
+        return times[after[0]] - start
+    if outside[-1] == len(times) - 1:
+        raise RecordError(f"not within {band * 100:g}% of {target:g} by the end of the trace")
+    return times[outside[-1] + 1] - start
+
+
+def moving_mean(times, values, span):
+    """Mean of a trace over the span before each sample, from the first sample a whole span in."""
+    if len(times) < 2 or times[-1] - times[0] < span:
+        raise RecordError(f"the trace is shorter than {span * 1e9:g} ns")
+    area = [0.0]
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        area.append(area[-1] + (v0 + v1) / 2 * (t1 - t0))
+    out_times, means = [], []
+    first = 0
+    for index, t in enumerate(times):
+        if t - times[0] < span - 1e-15:
+            continue
+        while times[first + 1] <= t - span + 1e-15:
+            first += 1
+        # the window's start falls between two samples, so the part before it is taken out by interpolation
+        start = t - span
+        fraction = (start - times[first]) / (times[first + 1] - times[first])
+        at_start = values[first] + (values[first + 1] - values[first]) * fraction
+        before = (values[first] + at_start) / 2 * (start - times[first])
+        out_times.append(t)
+        means.append((area[index] - area[first] - before) / span)
+    return out_times, means
+
+
+def rssi_readings(times, currents, pattern_mean_ua, read_us=RSSI_READ_US):
+    """Signal-strength figures of one trace: its settling, and at each of read_us after en the reading
+    and its mean over the PRBS7 period up to then. The last period's mean gives the final error, and
+    its spread the ripple."""
+    readings = [RSSI_SCALE * current for current in currents]
+    enable = START_NS * 1e-9
+    period = RSSI_FINAL_NS * 1e-9
+    samples = []
+    try:
+        for at in read_us:
+            end = enable + at * 1e-6
+            samples.append((at, model_fit.interpolate(times, readings, end),
+                            model_fit.mean_over(times, readings, end - period, end)))
+    except model_fit.FitError as error:
+        raise RecordError(str(error))
+    end = enable + read_us[-1] * 1e-6
+    last = [value for t, value in zip(times, readings) if end - period <= t <= end]
+    final = samples[-1][2]
+    mean_times, means = moving_mean(times, readings, period)
+    return {"settle_ns": 1e9 * settling_time(times, readings, enable, pattern_mean_ua, RSSI_BAND),
+            "mean_settle_ns": 1e9 * settling_time(mean_times, means, enable, pattern_mean_ua, RSSI_BAND),
+            "final_ua": final, "error_ua": final - pattern_mean_ua, "error_pct": 100 * (final / pattern_mean_ua - 1),
+            "ripple_ua": max(last) - min(last), "samples": samples}
+
+
+def read_params(path):
+    """Name and value of every defparam line of a model_params.svh."""
+    params = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}")
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("//"):
+            continue
+        found = re.fullmatch(r"defparam dut\.(\w+) = (\S+);", line.strip())
+        if not found:
+            raise RecordError(f"{path}:{number}: not a defparam line")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in '{line.strip()}'")
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: not a finite number")
+        params[found.group(1)] = value
+    if not params:
+        raise RecordError(f"{path}: no parameters")
+    return params
+
+
+def printed(text, name):
+    """The one value of name in signoff's line of a bench's figures."""
+    found = re.findall(rf"[:,] {name}=([^,\s]+)(?=,|$)", text, re.M)
+    if len(found) != 1:
+        raise RecordError(f"no single {name} among the figures")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RecordError(f"{name} is not a number: '{found[0]}'")
+    if not math.isfinite(value):
+        raise RecordError(f"{name} is not finite")
+    return value
+
+
+def burst_figures(text):
+    """The figures of the model bench's run with a burst of BURST_PEAK_UA."""
+    figures = {name: printed(text, name) for name in BURST_FIGURES}
+    if figures["peak_ua"] != BURST_PEAK_UA:
+        raise RecordError(f"the burst peaked at {figures['peak_ua']:g} uA, not {BURST_PEAK_UA:g}")
+    return figures
+
+
+def burst_record(log):
+    """Model against transistors at tt for a burst of BURST_PEAK_UA, from the run of the model bench."""
+    run_folder(log, "wake.dat")
+    return {"figures": burst_figures(read_log(log)), "commit": run_commit(log), "schematics": run_schematics(log)}
+
+
 def read_pattern(path):
     try:
         with open(path) as handle:
@@ -240,15 +407,18 @@ def compile_model(params_folder, folder):
     return image
 
 
-def run_model(image, folder, name, pattern, stop_ns, trace_from_ns):
-    """One model run; its pattern, decisions and trace go to files named after the run."""
+def run_model(image, folder, name, pattern, stop_ns, trace_from_ns, rssi=False):
+    """One model run; its pattern, decisions and traces go to files named after the run."""
     folder = os.path.abspath(folder)
-    files = {kind: os.path.join(folder, f"{name}_{kind}.txt") for kind in ("pattern", "decisions", "trace")}
+    kinds = ("pattern", "decisions", "trace") + (("rssi",) if rssi else ())
+    files = {kind: os.path.join(folder, f"{name}_{kind}.txt") for kind in kinds}
     with open(files["pattern"], "w") as handle:
         handle.write("".join(f"{bit}\n" for bit in pattern))
     command = ["vvp", "-n", image, f"+pattern={files['pattern']}", f"+start_ns={START_NS}", f"+stop_ns={stop_ns}",
                f"+fast_on_ns={FAST_ON_NS}", f"+fast_off_ns={FAST_OFF_NS}", f"+decisions={files['decisions']}",
                f"+trace={files['trace']}", f"+trace_from_ns={trace_from_ns}"]
+    if rssi:
+        command.append(f"+rssi_trace={files['rssi']}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise RecordError(f"model run {name} failed: {result.stdout.strip()} {result.stderr.strip()}")
@@ -293,6 +463,17 @@ def long_record(image, folder):
             "horizontal_ps": 1e12 * horizontal_opening(offsets, openings),
             "widest_mv": 1e3 * max(openings), "widest_ps": 1e12 * offsets[openings.index(max(openings))],
             "eyes": len(edges)}
+
+
+def rssi_record(image, folder, phase):
+    """The signal-strength reading over RSSI_STOP_NS of PRBS7 at one phase."""
+    pattern = rotated(phase, math.ceil((RSSI_STOP_NS - START_NS) / BIT_NS))
+    # a few samples past the last reading, which the trace must cover
+    _output, files = run_model(image, folder, "rssi", pattern, RSSI_STOP_NS + 5.0, -1, rssi=True)
+    times, currents = read_rssi_trace(files["rssi"])
+    record = rssi_readings(times, currents, LIGHT_MEAN_UA)
+    record["phase"] = phase
+    return record
 
 
 def read_log(log):
@@ -374,8 +555,11 @@ def corner_records(log, work):
     start = time.monotonic()
     record = long_record(image, folder)
     record_s = time.monotonic() - start
+    phase, _error = worst_phase({key: value[1] for key, value in sweep.items()})
+    rssi = rssi_record(image, folder, phase)
+    params = read_params(os.path.join(source, "model_params.svh"))
     return {"sweep": sweep, "record": record, "sweep_s": sweep_s, "record_s": record_s, "commit": commit,
-            "schematics": schematics}
+            "schematics": schematics, "rssi": rssi, "params": params}
 
 
 # Report
@@ -384,7 +568,84 @@ def link_phase():
     return prbs7.worst_phase(prbs7.prbs7(), BIT_NS, FAST_OFF_NS - START_NS, 50.0)
 
 
-def report(results):
+def rssi_summary(results):
+    out = ["## Signal strength", "",
+           f"| corner | phase | reading within {RSSI_BAND * 100:g}% (ns after en) | period mean within "
+           f"{RSSI_BAND * 100:g}% (ns after en) | {RSSI_SCALE:g} x rssi over the last period (uA) | error (uA) | "
+           "error (%) | ripple over the last period (uA p-p) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        if "failure" in result:
+            out.append(f"| {corner} | FAILED | | | | | | |")
+            continue
+        rssi = result["rssi"]
+        out.append(f"| {corner} | {rssi['phase']} | {rssi['settle_ns']:.0f} | {rssi['mean_settle_ns']:.0f} | "
+                   f"{rssi['final_ua']:.2f} | {rssi['error_ua']:+.2f} | {rssi['error_pct']:+.2f} | "
+                   f"{rssi['ripple_ua']:.2f} |")
+    out += ["",
+            f"The table compares the model's rssi_ua_o, the current that the rssi pin sources, times "
+            f"{RSSI_SCALE:g} with the mean light of {LIGHT_MEAN_UA:.2f} uA over {RSSI_STOP_NS - START_NS:g} ns of "
+            f"PRBS7 from the rise of en, with fast high from {FAST_ON_NS:g} to {FAST_OFF_NS:g} ns. Each corner runs "
+            "the phase whose error after the fade is the largest. "
+            f"The reading is sampled every {RSSI_STEP_S * 1e9:g} ns, and its time to within "
+            f"{RSSI_BAND * 100:g}% is the first sample after the last one outside that band. The period mean is "
+            f"the reading's mean over the PRBS7 period before each sample, {RSSI_FINAL_NS:g} ns, which takes out "
+            "the ripple of the loop following the pattern's runs and leaves its settling. It is known from one "
+            "period into the run, so its time cannot be shorter than that. The error is that of "
+            "the period mean at the end, and holds the replica's fitted ratio as well as what the loop has not "
+            "settled. The ripple is the spread of the samples over that last period, and where it nears the band "
+            "it, not the loop's settling, sets the reading's time. The ratio comes from an operating point of the "
+            "receiver with the loop "
+            "settled on the mean light (benches/model/rssi.sp). The 40 kohm and 1 pF load on the pin is not "
+            "in the model.", ""]
+    return out
+
+
+def params_summary(results):
+    out = ["## Fitted parameters", "",
+           "| corner | " + " | ".join(f"{name} ({unit})" if unit else name for name, _, unit, _ in REPORTED_PARAMS)
+           + " |",
+           "|---|" + "---|" * len(REPORTED_PARAMS)]
+    for corner, result in results.items():
+        if "failure" in result:
+            out.append(f"| {corner} |" + " |" * len(REPORTED_PARAMS))
+            continue
+        cells = []
+        for name, scale, _unit, form in REPORTED_PARAMS:
+            value = result["params"].get(name)
+            cells.append("missing" if value is None else form.format(value * scale))
+        out.append(f"| {corner} | " + " | ".join(cells) + " |")
+    out += ["",
+            "ZtLimitHighV and ZtLimitLowV are the TIA's output limits above and below zero, each the L of "
+            "L tanh(x / L) fitted to a dc sweep of the input current with Gm2 off (benches/model/limit.sp), up to "
+            "the sweep's largest output on that side. SensePoleHz is the input filter's pole from the fast-mode "
+            "transconductance, and NormalPoleHz the further pole of the normal Gm's mirrors.", ""]
+    return out
+
+
+def burst_summary(burst):
+    out = [f"## Wake-up with a {BURST_PEAK_UA:g} uA burst at tt", ""]
+    if "failure" in burst:
+        return out + [f"FAILED: {burst['failure']}", ""]
+    figures = burst["figures"]
+    verdict = "met" if figures["wake_error_pct"] <= WAKE_BUDGET_PCT else "MISSED"
+    out += [f"From `signoff sim corners/records.toml model_burst --corner tt` on commit {burst['commit']}, with "
+            f"{views(burst['schematics'])}. The transistors and the model wake from power-down on the model "
+            f"bench's PRBS7 light with a peak of {figures['peak_ua']:g} uA, twice the specification's, and are "
+            "judged by the model_wakeup row's rule, the first of 16 correctly sliced bits. The model's TIA "
+            f"limits at tt are {figures['zt_limit_high_mv']:.1f} mV above zero and {figures['zt_limit_low_mv']:.1f} "
+            "mV below it.", "",
+            "| figure | transistors | model |", "|---|---|---|",
+            f"| wake-up after en (ns) | {figures['wake_transistor_ns']:.3f} | {figures['wake_model_ns']:.3f} |",
+            f"| correction current over the last bit before the fall of fast (uA) | {figures['icor_fall_ua']:.2f} | "
+            f"{figures['icor_fall_model_ua']:.2f} |",
+            "",
+            f"The model's wake-up differs by {figures['wake_error_pct']:.2f}% against the {WAKE_BUDGET_PCT:g}% "
+            f"of the model_wakeup row: {verdict}.", ""]
+    return out
+
+
+def report(results, burst=None):
     link = link_phase()
     ran = {corner: result["commit"] for corner, result in results.items() if "commit" in result}
     source = commits(ran) if ran else "no commit, since no corner ran"
@@ -427,6 +688,9 @@ def report(results):
             f"rising clock edges ({CLOCK_NS} ns into each bit), with the latency in whole bits that opens it most, "
             "and its horizontal opening is the width of the offsets from those edges at which that opening stays "
             "positive.", ""]
+    out += rssi_summary(results) + params_summary(results)
+    if burst is not None:
+        out += burst_summary(burst)
 
     for corner, result in results.items():
         out += [f"## {corner}", ""]
@@ -460,6 +724,16 @@ def report(results):
             out.append(f"| {key} | {fall:.2f} | {value:.2f} | {'met' if value <= BUDGET_UA else 'MISSED'} |")
         out.append("")
 
+        rssi = result["rssi"]
+        out += ["### Signal strength", "",
+                f"At phase {rssi['phase']} the reading stays within {RSSI_BAND * 100:g}% of the mean light from "
+                f"{rssi['settle_ns']:.0f} ns after en, and its period mean from {rssi['mean_settle_ns']:.0f} ns.", "",
+                f"| time after en (us) | {RSSI_SCALE:g} x rssi (uA) | its mean over the period before (uA) | "
+                "that mean against the light (%) |", "|---|---|---|---|"]
+        for at, reading, mean in rssi["samples"]:
+            out.append(f"| {at:g} | {reading:.2f} | {mean:.2f} | {100 * (mean / LIGHT_MEAN_UA - 1):+.2f} |")
+        out.append("")
+
     out += ["## Cost", "",
             f"Wall time of each record, {WORKERS} model runs at a time for the sweep of phases.", "",
             "| corner | phases (s) | long record (s) |", "|---|---|---|"]
@@ -474,6 +748,7 @@ def main(argv=None):
     parser.add_argument("logs", nargs="+", help="build/records/params_CORNER.log of each corner")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "records", "model"))
     parser.add_argument("--out", required=True)
+    parser.add_argument("--burst", help=f"log of the model bench at tt with a {BURST_PEAK_UA:g} uA burst")
     args = parser.parse_args(argv)
 
     results = {}
@@ -489,9 +764,18 @@ def main(argv=None):
             results[corner] = {"failure": str(error)}
             print(f"model_records: {corner}: {error}", file=sys.stderr)
 
+    burst = None
+    if args.burst:
+        try:
+            burst = burst_record(args.burst)
+        except RecordError as error:
+            burst = {"failure": str(error)}
+            print(f"model_records: burst: {error}", file=sys.stderr)
+
     with open(args.out, "w") as handle:
-        handle.write(report(results))
-    return 1 if any("failure" in result for result in results.values()) else 0
+        handle.write(report(results, burst))
+    failed = any("failure" in result for result in results.values()) or (burst is not None and "failure" in burst)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

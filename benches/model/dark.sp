@@ -17,7 +17,10 @@ vinj inj 0 0
 vinj_en inj_en 0 0
 
 cpd pd 0 400f
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi receiver
+* signal-strength output into an ADC input
+rrssi rssi 0 40k
+crssi rssi 0 1p
 cdout dout 0 10f
 
 * core tail bias and correction current

@@ -61,6 +61,13 @@ ac dec 20 100k 1g
 let gm_mag = mag(i(vhold))
 wrdata loop_ac.dat gm_mag
 
+* the same in fast mode, where the fast Gm's share leaves the input filter's pole alone
+alter vfast dc=$vdd_level
+ac dec 20 100k 1g
+let gm_fast_mag = mag(i(vhold))
+wrdata loop_fast_ac.dat gm_fast_mag
+alter vfast dc=0
+
 op
 let inject = -i(vpd_inj)
 echo "op inject_a = $&inject"

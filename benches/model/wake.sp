@@ -23,7 +23,10 @@ vinj_en inj_en 0 0
 cpd pd 0 400f
 xpd pd 0 pd_prbs7
 
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi receiver
+* signal-strength output into an ADC input
+rrssi rssi 0 40k
+crssi rssi 0 1p
 cdout dout 0 10f
 
 * correction current, fast tail and core tail bias

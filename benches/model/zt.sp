@@ -21,7 +21,10 @@ ipd pd 0 dc 50u ac 1
 * test current into in_n, off for the transimpedance
 iinn 0 xrx.in_n dc 0 ac 0
 
-xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout receiver
+xrx vdda 0 vddd 0 pd en fast clk inj inj_en dout rssi receiver
+* signal-strength output into an ADC input
+rrssi rssi 0 40k
+crssi rssi 0 1p
 cdout dout 0 10f
 
 .control
