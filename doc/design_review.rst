@@ -3,7 +3,8 @@ Design review of the receiver plan
 
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
 They worked by hand calculation and small nodal models, without circuit simulation. A second reading of
-the plan and the specification added S1 to S3, and the review of the first cut added R11 and S4 to S6. Each row names the bench or run that now covers the case.
+the plan and the specification added S1 to S3, and the review of the first cut added R11 and S4 to S6.
+The review of the additions beyond the specification gave D1 to D5. Each row names the bench or run that now covers the case.
 "Pending" means the covering run does not exist yet and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -157,6 +158,37 @@ the plan and the specification added S1 to S3, and the review of the first cut a
      - ``tests/test_bench_replicas.py`` holds every replica's size and terminals equal to its block device's
        and fails on an unnamed replica; ``link``, ``startup``, ``pd``, ``power``, ``selftest``, ``offset`` and
        ``model`` run on the six extracted blocks at every corner
+   * - D2
+     - Dual channel, A receiving when B's enable rises. On shared bias lines B's core sink and Gm2 tail leave
+       zero Vds and kick ncore and ploop by an estimated 20 to 30 mV, enough to move A's correction by 10 to
+       20 uA.
+     - bit errors on the other channel
+     - a set of bias lines for each channel, each with its own reference diodes fed from the shared mirror
+     - Pending: the second channel is not built (``signoff/pending``)
+   * - D3
+     - Dark input, every corner. The loop still sourced 2.8 to 16 uA into pd with no light, because Gm1's
+       output stopped below the vint that turns Gm2's pd-side device off, so the signal-strength output read
+       light in the dark, and a row that tests only 10 to 100 uA never sees it.
+     - misreads dark
+     - Gm1 as a symmetrical OTA whose push-pull output swings to within 0.2 V of vdda, with 16 um sink
+       devices against the hot corner's output conductance; rows over 0, 5, 10, 25, 50 and 100 uA with an
+       error limit of 10% or 1 uA, whichever is larger, and the dark correction under 1 uA
+     - ``rssi`` at every corner (rows rssi_error and dark_correction), each operating point checked for a
+       settled loop
+   * - D4
+     - Settling of the reading. Judged against its value at the end of a run, it depends on the run's length,
+       and the normal-mode loop needs several 1.3 us time constants to be final, ten times a link run.
+     - misjudges the reading
+     - the reference is the DC reading at the same 50.4 uA mean, taken from an operating point in the link
+       deck before its transient, and the figure is the reading's mean over 440 to 520 ns of the link run
+     - ``link`` at every corner (row rssi_settle)
+   * - D5
+     - Dual victim run. The victim's error count can pass with no bit compared, and settling A from
+       power-down first costs about 900 ns of two channels.
+     - hides errors, costs CI time
+     - A starts settled from an operating point at its mean light, B wakes at 20 ns, the run ends at 320 ns,
+       and a row counts A's bits compared from the rise of B's enable
+     - Pending: the second channel is not built (``signoff/pending``)
    * - L1
      - Six blocks extracted, every corner. Magic extracts each gate finger as a device, 634 PSP instances
        against 183 in the schematics, with about 1,750 wiring capacitors. The power-down bench took 255 s

@@ -74,9 +74,10 @@ def run_offset(config, offset_ps, folder):
     command = ["signoff", "sim", config, "link", "--corner", "tt", "--samples", "0",
                "--at", f"tclk={delay_ns:.3f}n", "--out", out]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(glob.glob(os.path.join(out, "spec", "link", "*", "run.log")))
+    # the checker's figures are in post.log, beside the deck's run.log
+    logs = sorted(glob.glob(os.path.join(out, "spec", "link", "*", "post.log")))
     if len(logs) != 1:
-        raise WindowError(f"offset {offset_ps} ps: {len(logs)} run logs under {out}\n{result.stdout}{result.stderr}")
+        raise WindowError(f"offset {offset_ps} ps: {len(logs)} checker logs under {out}\n{result.stdout}{result.stderr}")
     with open(logs[0]) as handle:
         return parse_run(handle.read(), logs[0])
 

@@ -17,6 +17,8 @@ current and checks the sliced bits.
         |   RF 1.25k, weighted in_n     |    v   v     v
         |   divider, 2 pF               |  [post_amp] CML x3 -> StrongARM -> NOR latch -> dout
         +--[offset_loop]<--- tia_p/tia_n   gm-C, preset, fast-settle
+        |        | vint, vref
+        |    [rssi] tenth of Gm2, drain held at in_n --> rssi
         +--[injector]<-- inj, inj_en from the self-test logic
            [bias] constant gm and V/R currents, start-up, en gates every tail
 ```
@@ -129,23 +131,24 @@ Targets outside CI, whose results are committed:
 
 | target | what it writes |
 |---|---|
-| `make -j4 crossed` | `doc/crossed_corners.md`, the short benches at the crossings of the ranges |
+| `make -j4 crossed` | `doc/crossed_corners.md`, the short benches and the signal-strength bench at the crossings of the ranges |
 | `make -j2 model-records` | `doc/model_records.md`, the model's sweep of the fall of fast over 127 PRBS7 phases and its 10,160-bit eye at each corner, in 13 to 16 minutes |
-| `make plots` | the datasheet's plots in `doc/`, after the records, in about 7 minutes (it needs matplotlib: `python3 -m pip install matplotlib`) |
+| `make plots` | the datasheet's plots in `doc/`, among them the signal-strength reading at three corners, after the records, in about 7 minutes (it needs matplotlib: `python3 -m pip install matplotlib`) |
+| `make clock-window` | `doc/clock_window.md`, the link bench at tt with the slicer's clock moved in 100 ps steps both ways until bits fail, two runs at a time |
 | `make layout-png` | the pictures of the drawn blocks in `doc/` |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit per block |
+| `blocks/` | one SPICE subcircuit per block, seven with the signal-strength replica |
 | `layout/` | a Magic script per block, their shared drawing primitives, the GDS post-step and the picture script |
 | `xschem/` | the top-level schematic `receiver.sch` and a symbol per block |
 | `benches/` | ngspice decks, one per bench of the sign-off, the replicas of devices inside drawn blocks, the model's bench and its block decks, the logic's benches |
 | `model/` | the real-number model of the receiver and its bench |
 | `rtl/` | the self-test logic and its co-simulation wrapper |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the self-test logic |
-| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report and the merging of extracted fingers |
+| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report, the merging of extracted fingers, the clock-phase sweep and the signal-strength plot |
 | `tests/` | unit tests of the tools, the Icarus bench of the logic, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `corners/` | the configurations of the crossed corners and of the model records, outside CI |

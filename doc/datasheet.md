@@ -25,6 +25,7 @@ of the logic's flow say so where they appear.
 | clk | in | 500 MHz sampling clock, gated inside by en |
 | inj, inj_en | in | test-current data and enable from the self-test logic |
 | dout | out | sliced bit, high for light, valid from 0.5 ns after a rising clk edge to the next one |
+| rssi | analog out | signal strength, a tenth of the mean photocurrent sourced into a load to vssa (0 to 12.5 uA), off in power-down |
 
 ## Operation
 
@@ -54,6 +55,24 @@ the model bench's block simulation), so the fast window acquires the injector's 
 The plot was made by `make plots` (tools/plots.py) from the transistor wake-up of `signoff sim signoff/rx.toml
 model --corner tt` on commit b88b6cb, with only the core and the feedback network extracted, and was not remade
 for this version.
+
+## Signal strength
+
+Once the offset loop has settled, Gm2's pd-side device carries the photodiode's mean current. The block `rssi`
+holds a tenth of Gm2: its tail is five of the fifty 6 um fingers of Gm2's tail, mirrored from the same ploop
+line, and its pair has a tenth of Gm2's width with its gates on vint and vref. The vint-side device sources its
+share into the pin `rssi`, and the vref-side device dumps the rest to vssa. So 10 x I(rssi) reads the mean
+light, with no device added on pd. The benches load the pin with 40 kohm and 1 pF, as an ADC input would, so
+the pin stays between 0 and 0.5 V.
+
+Gm2's pd-side device works near triode, with 0.06 to 0.18 V of Vsd, so its current follows its drain voltage
+steeply. The replica's drain is therefore held at pd's voltage by a cascode. A small amplifier compares the
+drain with in_n, the TIA's reference input, which sits within 2 mV of pd at DC, and drives the cascode's gate.
+In power-down the replica's tail is off and the cascode's gate is held at vdda.
+
+The reading carries the loop's errors. The loop's correction differs from the light by the TIA's input offset,
+which the loop turns into current on purpose, so the slicer sees no offset. That term dominates the spread of
+the reading over mismatch. At the dark end the loop now turns Gm2's pd side off, so an idle link reads dark.
 
 ## Conditions
 
@@ -312,7 +331,8 @@ resistor bodies' own capacitance, which the kit's model already holds.
 
 In the offset loop both Gm1 pairs, the normal and the fast one, are two-row common centroids (A B B A over
 B A A B) with dummies, the fast pair's mirror is interdigitated, and the Gm2 pair is interdigitated with
-dummies. The vref divider is one array of 50 equal 12.82 um segments, 33 for the upper arm and 17 for the
+dummies. Gm1's three output mirrors each sit as a matched pair side by side, and Gm2's tail is two halves of
+25 fingers with a well tie on each side. The vref divider is one array of 50 equal 12.82 um segments, 33 for the upper arm and 17 for the
 lower, with a dummy at each end. The integrator's MIM lies over the transistor rows as two plates of
 81.6 x 40.8 um, since one plate may not exceed 5625 um^2.
 
@@ -320,6 +340,10 @@ In the bias block the constant-gm devices (1:4) are one row of equal 2 um units 
 degeneration resistors. The V/R amplifier's pair and loads are each in common centroid. The V/R mirror's master
 and its four copies share one gate line of 3 um fingers, interdigitated symmetrically about the injector's
 finger, and the five tap segments are one array of 20 equal pieces with a dummy at each end.
+
+The signal-strength block repeats Gm2's arrangement at a tenth: its tail's five 6 um fingers sit between two
+well ties beside its switch, and its pair is one finger each side by side with a dummy at each end. The
+amplifier's mirrors sit in matched pairs, and the cascode gate's 10 x 10 um MIM lies over the amplifier.
 
 In the post-amplifier each CML pair is a two-row common centroid in its own n-well, with its load resistors
 placed symmetrically about the stage's axis. The StrongARM is mirror-symmetric about one vertical axis, and
@@ -337,6 +361,8 @@ axis with a dummy at each end.
 ![post_amp](layout_post_amp.png)
 
 ![injector](layout_injector.png)
+
+![rssi](layout_rssi.png)
 
 ## Area
 

@@ -422,3 +422,20 @@ The feedback network's planted fault swaps its casc_p and casc_n labels. Once it
 shared drawing primitives, the patch no longer applied, and no run had noticed. It was remade against the
 script's present label lines.
 
+## Settling of the reading
+The `link` run's reading over 440 to 520 ns stands 11.8% above the DC reading at the same mean at tt (extracted
+blocks), 10.9% at tt, 17.4% at the fast corner and 6.3% at the slow one (schematic). The loop's correction is
+then 3.0 to 5.2 uA above the mean light, the part of the worst phase's PRBS7 disparity that fast mode followed
+up to its fall and that the fading fast tail has not yet averaged out, and the replica, whose drain sits at
+in_n's DC level while pd swings with the data, adds 2 to 4%. A run to 2.4 us with a longer PRBS7 (scratch
+copy of the link deck, schematic) brought the reading to 5.1% above the DC reading when fast and 2.9% at tt
+over 2146 to 2400 ns, so the window sees settling, not a wrong final value. Three attempts:
+
+- The block as built, figures above.
+- The integrator at half its area: 14.3% at tt. Fast mode then followed more of the ripple, and the
+  correction stood at 64 uA instead of 62 uA at the fall of fast.
+- Gm1 at twice its current with its mirrors twice as wide, for twice the normal-mode loop gain: 11.1% at tt
+  and 17.5% when fast. The window lies inside the fade, where the fast transconductor still sets the loop.
+
+Only a different fast-settle scheme would meet it, and that risks the wake-up and the loop's error after fast,
+which hold now. The row stays in the pending list as out of reach.
