@@ -32,6 +32,15 @@ SETTLED_NS = 100.0
 # It is a tenth of Gm1's 1 uA tail, well above what its few mV of systematic offset give.
 GM1_SETTLED_A = 100e-9
 PEAK_UA = 100.0
+# light step of step.sp, 10 uA with its 10 ps edge centred here
+STEP_AT_S = 5.005e-9
+STEP_A = 10e-6
+# The transimpedance's poles and shelf are fitted from a quarter bit after the step, since before
+# that two poles cannot follow the transistors' delay and the slicer never samples there.
+STEP_FIT_S = (0.5e-9, 10e-9)
+STEP_SAMPLE_S = 0.1e-9
+# the step's transimpedance must match the ac run's at 10 MHz within this fraction
+STEP_AGREEMENT = 0.02
 
 
 class BenchError(Exception):
@@ -104,21 +113,27 @@ def block_parameters(folder, vdd):
     """Every model parameter, from the block decks."""
     params = {"VddaV": vdd}
 
-    # transimpedance, in_n gain and limiter
+    # operating point, input node and limiter
     text = ngspice(folder, "zt.sp")
-    operating = {name: echoed(text, "op", name) for name in ("tia_cm", "pd_v", "vref_v")}
+    operating = {name: echoed(text, "op", name) for name in ("tia_cm", "pd_v", "vref_v", "vint_v")}
     params["PdPerInN"] = echoed(text, "ac", "pd_per_inn")
     params["ZinOhm"] = echoed(text, "ac", "zin_ohm")
     params["PdV"] = operating["pd_v"]
-    freqs, (zt_mag, zt_phase, lim_mag, lim_phase) = model_fit.read_columns(os.path.join(folder, "zt.dat"), 4)
-    z0, f0, q = model_fit.fit_two_pole(freqs, zt_mag, zt_phase, (10e6, 50e6), (10e6, 2e9))
-    params["ZtOhm"], params["ZtPoleHz"], params["ZtQ"] = z0, f0, q
+    freqs, (zt_mag, _, lim_mag, _) = model_fit.read_columns(os.path.join(folder, "zt.dat"), 4)
     params["LimiterGain"] = model_fit.interpolate(freqs, lim_mag, 10e6)
     params["LimiterPoleHz"] = model_fit.bandwidth(freqs, lim_mag, params["LimiterGain"])
 
     with open(os.path.join(folder, "operating_point.spice"), "w") as handle:
         handle.write("* operating point of the receiver from zt.sp\n")
         handle.write("".join(f".param {name}={value:.6g}\n" for name, value in operating.items()))
+
+    # transimpedance, its poles and its shelf, from a step of the light with the loop's correction held
+    ngspice(folder, "step.sp")
+    shape = tia_step(os.path.join(folder, "step.dat"))
+    params["ZtOhm"], params["ZtPoleHz"], params["ZtQ"], params["ZtShelfShare"], params["ZtShelfHz"] = shape
+    zt_ac = model_fit.interpolate(freqs, zt_mag, 10e6)
+    if abs(abs(params["ZtOhm"]) / zt_ac - 1) > STEP_AGREEMENT:
+        raise BenchError(f"the step gives {params['ZtOhm']:.0f} ohm against {zt_ac:.0f} ohm at 10 MHz in zt.sp")
 
     # offset loop and injector
     text = ngspice(folder, "loop.sp")
@@ -206,6 +221,22 @@ def block_parameters(folder, vdd):
     # signal-strength replica against the correction current, the loop settled at the mean light
     params["RssiRatio"] = rssi_ratio(ngspice(folder, "rssi.sp"), params["GmNormalS"])
     return params
+
+
+def tia_step(path):
+    """ZtOhm, ZtPoleHz, ZtQ, ZtShelfShare and ZtShelfHz from step.sp's response to its light step."""
+    times, (vout,) = model_fit.read_columns(path, 1)
+    if times[-1] < STEP_AT_S + STEP_FIT_S[1] + 5e-9:
+        raise BenchError(f"{path}: the run ends before the response has settled")
+    before = model_fit.mean_over(times, vout, STEP_AT_S - 1e-9, STEP_AT_S - 0.1e-9)
+    after = model_fit.mean_over(times, vout, times[-1] - 5e-9, times[-1])
+    if after == before:
+        raise BenchError(f"{path}: the step does not move the output")
+    count = int(round(STEP_FIT_S[1] / STEP_SAMPLE_S))
+    grid = [index * STEP_SAMPLE_S for index in range(count + 1)]
+    response = [(model_fit.interpolate(times, vout, STEP_AT_S + t) - before) / (after - before) for t in grid]
+    f0, q, share, tau = model_fit.fit_shelf_step(grid, response, STEP_FIT_S)
+    return (after - before) / STEP_A, f0, q, share, 1 / (2 * math.pi * tau)
 
 
 def output_limits(path):
@@ -347,6 +378,8 @@ def main(argv=None):
 
     print(f"zt_model_dbohm = {20 * math.log10(abs(params['ZtOhm'])):.3f}")
     print(f"zt_pole_mhz = {params['ZtPoleHz'] / 1e6:.1f}")
+    print(f"zt_shelf_pct = {params['ZtShelfShare'] * 100:.2f}")
+    print(f"zt_shelf_mhz = {params['ZtShelfHz'] / 1e6:.1f}")
     print(f"in_n_tau_ns = {params['InNTauS'] * 1e9:.2f}")
     print(f"bias_start_ns = {params['BiasStartS'] * 1e9:.2f}")
     print(f"fade_time_ns = {params['FadeTimeS'] * 1e9:.1f}")

@@ -2,22 +2,25 @@
 
 // Real-number model of the receiver, stepped every 10 ps. The photodiode and injector currents,
 // less the offset loop's correction, drive a two-pole transimpedance whose output saturates toward
-// a limit on each side. in_n starts at vdda and settles to its operating point with its own time
-// constant, and its excess adds to the output that the loop senses. The loop integrates the sensed
-// output through its input filter and its normal and fast-settle transconductances, the normal one
-// behind its own mirror pole, into a tanh-limited correction current, and the fast tail fades after
-// the fall of fast until its switch opens. While pd is still high after a wake-up, Gm2's pd-side
-// device runs short of headroom and the correction current sags. A tanh limiter with a pole and a
-// clocked slicer give dout, and rssi carries the replica's share of the correction current. Every
-// tail waits for the bias start-up.
+// a limit on each side. A share of the transimpedance passes a slower pole first, a shelf that
+// gives the step its tail of a few ns. in_n starts at vdda and settles to its operating point with
+// its own time constant, and its excess adds to the output that the loop senses. The loop
+// integrates the sensed output through its input filter and its normal and fast-settle
+// transconductances, the normal one behind its own mirror pole, into a tanh-limited correction
+// current, and the fast tail fades after the fall of fast until its switch opens. While pd is still
+// high after a wake-up, Gm2's pd-side device runs short of headroom and the correction current
+// sags. A tanh limiter with a pole and a clocked slicer give dout, and rssi carries the replica's
+// share of the correction current. Every tail waits for the bias start-up.
 module receiver_model #(
   // supply and bias
   parameter real VddaV          = 1.2,
   parameter real BiasStartS     = 3.6e-9,
   // transimpedance, tia_p - tia_n
   parameter real ZtOhm          = 1520.0,
-  parameter real ZtPoleHz       = 640e6,
-  parameter real ZtQ            = 0.62,
+  parameter real ZtPoleHz       = 700e6,
+  parameter real ZtQ            = 0.6,
+  parameter real ZtShelfShare   = 0.09,
+  parameter real ZtShelfHz      = 110e6,
   parameter real ZtLimitHighV   = 0.44,
   parameter real ZtLimitLowV    = 0.69,
   // input node
@@ -73,7 +76,7 @@ module receiver_model #(
   real    enable_time_s, fall_time_s, now_s;
   logic   biased;
   real    in_n_v;
-  real    drive_v, out_v, out_slope_v;
+  real    shelf_v, drive_v, out_v, out_slope_v;
   real    sense_v, normal_v;
   real    vint_v;
   real    fast_tail;
@@ -114,6 +117,7 @@ module receiver_model #(
     fall_time_s   = -1.0;
     biased        = 1'b0;
     in_n_v        = VddaV;
+    shelf_v       = 0.0;
     out_v         = 0.0;
     out_slope_v   = 0.0;
     sense_v       = 0.0;
@@ -141,6 +145,7 @@ module receiver_model #(
 
     if (!biased) begin
       // tails off: both outputs at vdda, vint held at its mid-range reference
+      shelf_v     = 0.0;
       out_v       = 0.0;
       out_slope_v = 0.0;
       sense_v     = 0.0;
@@ -165,8 +170,12 @@ module receiver_model #(
       inject_a = (inj_en_i && inj_i) ? InjectA : 0.0;
       input_a  = pd_ua_i * 1e-6 + inject_a - icor_a;
 
+      // shelf, the slow share of the transimpedance
+      shelf_v = shelf_v + StepS * TwoPi * ZtShelfHz * (ZtOhm * input_a - shelf_v);
+
       // the excess of in_n unbalances the pair
-      drive_v = tia_limit(ZtOhm * input_a) + InNGain * (in_n_v - InNFinalV);
+      drive_v = tia_limit((1.0 - ZtShelfShare) * ZtOhm * input_a + ZtShelfShare * shelf_v)
+                + InNGain * (in_n_v - InNFinalV);
 
       // two-pole transimpedance
       out_slope_v = out_slope_v + StepS * (ZtOmega * ZtOmega * (drive_v - out_v)

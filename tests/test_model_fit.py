@@ -12,36 +12,86 @@ import model_fit  # noqa: E402
 import model as model_bench  # noqa: E402
 
 
+def scratch_file(test, text):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+    handle.write(text)
+    handle.close()
+    test.addCleanup(os.unlink, handle.name)
+    return handle.name
+
+
 def log_grid(low, high, count):
     return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
 
 
-class TwoPoleTest(unittest.TestCase):
-    def fit(self, z0, f0, q):
-        freqs = log_grid(1e6, 5e9, 160)
-        response = [model_fit.two_pole(z0, f0, q, f) for f in freqs]
-        mags = [abs(h) for h in response]
-        phases = [math.atan2(h.imag, h.real) for h in response]
-        return model_fit.fit_two_pole(freqs, mags, phases, (10e6, 50e6), (10e6, 2e9))
+class ShelfStepTest(unittest.TestCase):
+    def test_shelf_behind_fast_poles_is_one_exponential(self):
+        times = [0.0, 1.5e-9, 3e-9, 60e-9]
+        response = model_fit.shelf_step(100e9, 0.7, 0.09, 1.5e-9, times)
+        for t, value in zip(times[1:], response[1:]):
+            self.assertAlmostEqual(value, 1 - 0.09 * math.exp(-t / 1.5e-9), delta=1e-3)
+        self.assertAlmostEqual(response[0], 0.0, delta=1e-9)
 
-    def test_recovers_gain_frequency_and_q(self):
-        z0, f0, q = self.fit(1500.0, 640e6, 0.62)
-        self.assertAlmostEqual(z0, 1500.0, delta=15)
-        self.assertAlmostEqual(f0, 640e6, delta=0.02 * 640e6)
-        self.assertAlmostEqual(q, 0.62, delta=0.02)
+    def test_two_poles_alone_overshoot_by_their_q(self):
+        q = 0.8
+        damping = 1 / (2 * q)
+        overshoot = math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+        peak_time = 1 / (700e6 * math.sqrt(1 - damping ** 2) * 2)
+        response = model_fit.shelf_step(700e6, q, 0.0, 1e-9, [peak_time])
+        self.assertAlmostEqual(response[0], 1 + overshoot, delta=1e-6)
 
-    def test_peaking_response(self):
-        _, f0, q = self.fit(1000.0, 400e6, 1.2)
-        self.assertAlmostEqual(f0, 400e6, delta=0.02 * 400e6)
-        self.assertAlmostEqual(q, 1.2, delta=0.03)
-
-    def test_inverted_response_keeps_its_sign(self):
-        z0, _, _ = self.fit(-1500.0, 640e6, 0.62)
-        self.assertLess(z0, 0)
-
-    def test_too_few_points_fail(self):
+    def test_coinciding_poles_fail(self):
         with self.assertRaises(model_fit.FitError):
-            model_fit.fit_two_pole([1e6, 2e6], [1, 1], [0, 0], (10e6, 50e6), (10e6, 2e9))
+            model_fit.shelf_step(700e6, 0.5, 0.09, 1.5e-9, [1e-9])
+
+    def fit(self, f0, q, share, tau):
+        times = [index * 0.1e-9 for index in range(101)]
+        return model_fit.fit_shelf_step(times, model_fit.shelf_step(f0, q, share, tau, times), (0.5e-9, 10e-9))
+
+    def test_recovers_poles_and_shelf(self):
+        f0, q, share, tau = self.fit(700e6, 0.6, 0.09, 1.5e-9)
+        self.assertAlmostEqual(f0, 700e6, delta=0.02 * 700e6)
+        self.assertAlmostEqual(q, 0.6, delta=0.02)
+        self.assertAlmostEqual(share, 0.09, delta=0.005)
+        self.assertAlmostEqual(tau, 1.5e-9, delta=0.05e-9)
+
+    def test_two_poles_without_a_shelf(self):
+        f0, q, share, _ = self.fit(640e6, 0.75, 0.0, 1.5e-9)
+        self.assertAlmostEqual(f0, 640e6, delta=0.02 * 640e6)
+        self.assertAlmostEqual(q, 0.75, delta=0.02)
+        self.assertLess(share, 0.005)
+
+    def test_short_or_broken_responses_fail(self):
+        times = [index * 0.1e-9 for index in range(101)]
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_shelf_step(times[:10], [1.0] * 10, (0.5e-9, 10e-9))
+        with self.assertRaises(model_fit.FitError):
+            model_fit.fit_shelf_step(times, [float("nan")] * len(times), (0.5e-9, 10e-9))
+
+    def test_step_file(self):
+        ohms, f0, q, share, shelf_hz = model_bench.tia_step(os.path.join(CASES, "model_step.dat"))
+        self.assertAlmostEqual(ohms, 1500.0, delta=1.0)
+        self.assertAlmostEqual(f0, 700e6, delta=0.02 * 700e6)
+        self.assertAlmostEqual(q, 0.6, delta=0.02)
+        self.assertAlmostEqual(share, 0.09, delta=0.005)
+        self.assertAlmostEqual(shelf_hz, 1 / (2 * math.pi * 1.5e-9), delta=0.04 / (2 * math.pi * 1.5e-9))
+
+    def test_inverted_step_keeps_its_sign(self):
+        with open(os.path.join(CASES, "model_step.dat")) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+        path = scratch_file(self, "".join(f"{t} {-float(v):.8e}\n" for t, v in rows))
+        ohms, _, _, share, _ = model_bench.tia_step(path)
+        self.assertAlmostEqual(ohms, -1500.0, delta=1.0)
+        self.assertAlmostEqual(share, 0.09, delta=0.005)
+
+    def test_garbled_short_or_missing_step_fails(self):
+        with open(os.path.join(CASES, "model_step.dat")) as handle:
+            short = "".join(line for line in handle if float(line.split()[0]) < 12e-9)
+        paths = [os.path.join(CASES, "model_step_garbled.dat"), os.path.join(CASES, "model_no_such_step.dat"),
+                 scratch_file(self, short)]
+        for path in paths:
+            with self.subTest(path=path), self.assertRaises((model_bench.BenchError, model_fit.FitError)):
+                model_bench.tia_step(path)
 
 
 class TimeFitTest(unittest.TestCase):
@@ -232,11 +282,7 @@ class SecondPoleTest(unittest.TestCase):
 
 class ReadTest(unittest.TestCase):
     def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+        return scratch_file(self, text)
 
     def test_reads_pairs(self):
         path = self.write("0 1 0 2\n1 3 1 4\n2 5 2 6\n")

@@ -67,50 +67,85 @@ def slope_at(xs, ys, x, half_width):
     return line_fit([a for a, _ in near], [b for _, b in near])[0]
 
 
-def two_pole(z0, f0, q, frequency):
-    s = 2j * math.pi * frequency
-    w0 = 2 * math.pi * f0
-    return z0 * w0 * w0 / (s * s + s * w0 / q + w0 * w0)
+def shelf_step(f0, q, share, tau, times):
+    """Step response, settling to 1, of two poles behind a shelf, at each time after the step.
 
-
-def fit_two_pole(freqs, mags, phases, flat_band, fit_band):
-    """Flat-band gain, natural frequency and Q of the two-pole response closest to the measured one.
-
-    The gain is the mean magnitude over flat_band (Hz, Hz); f0 and Q minimise the log-magnitude
-    and phase error over fit_band on a grid refined three times.
+    The shelf passes 1 - share of the input at once and the rest through a pole of time constant tau.
+    The response is the sum of the residues of four poles, so poles that coincide raise FitError.
     """
-    flat = [mag for f, mag in zip(freqs, mags) if flat_band[0] <= f <= flat_band[1]]
-    points = [(f, mag, phase) for f, mag, phase in zip(freqs, mags, phases) if fit_band[0] <= f <= fit_band[1]]
-    if not flat or len(points) < 5:
-        raise FitError("too few points in the flat or the fitted band")
-    z0 = sum(flat) / len(flat)
-    phase0 = sum(phase for f, _, phase in points if f <= flat_band[1]) / max(1, sum(1 for f, _, _ in points if f <= flat_band[1]))
-    sign = -1.0 if abs(phase0) > math.pi / 2 else 1.0
+    w0 = 2 * math.pi * f0
+    root = cmath.sqrt(complex(w0 * w0 / (4 * q * q) - w0 * w0))
+    poles = [0.0, -w0 / (2 * q) + root, -w0 / (2 * q) - root, -1.0 / tau]
+    residues = []
+    for index, pole in enumerate(poles):
+        denominator = 1.0
+        for other_index, other in enumerate(poles):
+            if other_index != index:
+                denominator *= pole - other
+        if abs(denominator) < 1e-9 * w0 ** 3:
+            raise FitError("two poles of the step response coincide")
+        residues.append(w0 * w0 / tau * (1 + (1 - share) * pole * tau) / denominator)
+    return [sum((residue * cmath.exp(pole * t)).real for pole, residue in zip(poles, residues)) for t in times]
 
-    def error(f0, q):
-        total = 0.0
-        for f, mag, phase in points:
-            model = sign * two_pole(z0, f0, q, f)
-            total += math.log(abs(model) / mag) ** 2
-            total += (cmath.phase(model * cmath.exp(-1j * phase))) ** 2
-        return total
+
+def fit_shelf_step(times, values, window):
+    """Natural frequency, Q, share and time constant of the shelf_step() closest to a measured step.
+
+    times are seconds after the step and values the response scaled to settle from 0 to 1. Only the
+    points within window (start, stop) count. f0, Q and tau come from a grid refined five times, and
+    for each of them the share from a linear least-squares fit, since the response is linear in it.
+    """
+    points = [(t, v) for t, v in zip(times, values) if window[0] <= t <= window[1]]
+    if len(points) < 20:
+        raise FitError("fewer than twenty points in the fitted window")
+    if any(not math.isfinite(v) for _, v in points):
+        raise FitError("the step response holds a number that is not finite")
+    grid = [t for t, _ in points]
+    measured = [v for _, v in points]
+
+    def best_share(fast, slow):
+        difference = [b - a for a, b in zip(fast, slow)]
+        power = sum(d * d for d in difference)
+        if power == 0:
+            return None
+        share = sum(d * (m - a) for d, m, a in zip(difference, measured, fast)) / power
+        share = min(max(share, 0.0), 0.99)
+        error = sum((m - a - share * d) ** 2 for m, a, d in zip(measured, fast, difference))
+        return error, share
 
     best = None
-    log_f_low, log_f_high = math.log(fit_band[0]), math.log(20 * fit_band[1])
+    log_f_low, log_f_high = math.log(50e6), math.log(20e9)
     q_low, q_high = 0.2, 3.0
-    for _ in range(4):
-        for i in range(41):
-            f0 = math.exp(log_f_low + (log_f_high - log_f_low) * i / 40)
-            for j in range(41):
-                q = q_low + (q_high - q_low) * j / 40
-                value = error(f0, q)
-                if best is None or value < best[0]:
-                    best = (value, f0, q)
-        _, f0, q = best
-        log_span, q_span = (log_f_high - log_f_low) / 8, (q_high - q_low) / 8
-        log_f_low, log_f_high = math.log(f0) - log_span, math.log(f0) + log_span
+    log_tau_low, log_tau_high = math.log(0.1e-9), math.log(30e-9)
+    steps = 12
+    for _ in range(5):
+        for i in range(steps + 1):
+            f0 = math.exp(log_f_low + (log_f_high - log_f_low) * i / steps)
+            for j in range(steps + 1):
+                q = q_low + (q_high - q_low) * j / steps
+                # the two poles alone, where the shelf's time constant plays no part
+                try:
+                    fast = shelf_step(f0, q, 0.0, 1e-9, grid)
+                except FitError:
+                    continue
+                for k in range(steps + 1):
+                    tau = math.exp(log_tau_low + (log_tau_high - log_tau_low) * k / steps)
+                    try:
+                        fit = best_share(fast, shelf_step(f0, q, 1.0, tau, grid))
+                    except FitError:
+                        continue
+                    if fit is not None and (best is None or fit[0] < best[0]):
+                        best = (fit[0], f0, q, fit[1], tau)
+        if best is None:
+            raise FitError("no step response on the grid")
+        _, f0, q, _, tau = best
+        log_f_span = (log_f_high - log_f_low) / 8
+        q_span = (q_high - q_low) / 8
+        log_tau_span = (log_tau_high - log_tau_low) / 8
+        log_f_low, log_f_high = math.log(f0) - log_f_span, math.log(f0) + log_f_span
         q_low, q_high = max(0.05, q - q_span), q + q_span
-    return sign * z0, best[1], best[2]
+        log_tau_low, log_tau_high = math.log(tau) - log_tau_span, math.log(tau) + log_tau_span
+    return best[1], best[2], best[3], best[4]
 
 
 def bandwidth(freqs, mags, reference):
