@@ -319,6 +319,17 @@ from `sense`. The margin is 76 to 80 degrees at 39 to 50 MHz (stab, schematic bi
   of the threshold in both simulations (+2.2 mV on the transistors, +4.6 mV in the model), so 2 ns of the
   difference is one marginal bit.
 
+- With the signal-strength block and the new Gm1 the extracted transistors woke at 36.1 ns at tt instead of
+  28.1 ns, and the model stayed at 28.1 ns (22%, model bench). The whole difference is bit 16, a 0 after three
+  1s, which the transistors sliced 4 mV on the wrong side. The same run with the previous loop, with Gm2's tail
+  at 48 fingers, or with the block's pdsense off in_n woke at 36.1 ns too (link, schematic, scratch copies).
+  An ac run with vint held shows no low-frequency rise of Zt, but a light step with vint held reaches only
+  93% of its final value at 1 ns and 98.5% at 3 ns, where the two-pole fit overshot to 104% at 1 ns. Bit 16 is
+  sliced 1.5 ns after its edge, inside that tail. The model now passes 9.1 to 9.4% of the drive through a
+  pole near 100 MHz, fitted with the two poles to that step (step.sp), and wakes at 38.1, 36.1 and 28.1 ns
+  against 44.1, 36.1 and 28.1 ns. Bit 16 still sits within 3 mV of the threshold in the model (+2.8 mV), so
+  tt agrees by that margin.
+
 ## The model's phase sweep against the link bench
 The model's sweep of the fall of fast over 127 PRBS7 phases (`doc/model_records.md`) gives a worst error
 after the fade of 1.41, 1.91 and 3.15 uA at slow, tt and fast. The link bench run at the model's worst
