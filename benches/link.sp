@@ -50,9 +50,9 @@ cdout dout 0 10f
 xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
 xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
 
-* Gm1's output stage, whose difference is the current into the integrator
-xrep_gm1_source xrx.vint xrx.xloop.pmir vdda vdda replica_pmos w=1u l=8u
-xrep_gm1_sink xrx.vint xrx.xloop.mirror 0 0 replica_nmos w=2u l=16u
+* Gm1's output pair device and mirror, whose difference is the current into the integrator
+xrep_gm1_source xrx.vint xrx.xloop.sense_p xrx.xloop.tail1 vdda replica_pmos w=40u l=1u ng=8
+xrep_gm1_sink xrx.vint xrx.xloop.mirror 0 0 replica_nmos w=1u l=8u
 
 .save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids] i(vdda) i(vrssi)
 

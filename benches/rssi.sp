@@ -31,9 +31,9 @@ crssi rssi_load 0 1p
 
 * correction current at Gm2's pd side
 xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
-* Gm1's output stage, whose difference is the current into the integrator
-xrep_gm1_source xrx.vint xrx.xloop.pmir vdda vdda replica_pmos w=1u l=8u
-xrep_gm1_sink xrx.vint xrx.xloop.mirror 0 0 replica_nmos w=2u l=16u
+* Gm1's output pair device and mirror, whose difference is the current into the integrator
+xrep_gm1_source xrx.vint xrx.xloop.sense_p xrx.xloop.tail1 vdda replica_pmos w=40u l=1u ng=8
+xrep_gm1_sink xrx.vint xrx.xloop.mirror 0 0 replica_nmos w=1u l=8u
 
 * photodiode, DC light
 cpd pd 0 400f

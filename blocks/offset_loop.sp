@@ -24,20 +24,10 @@ xms1 tail1 en_b tail1_sw vdda sg13_lv_pmos w=1u l=0.13u
 
 * Gm1 input pair, 40 um^2 for a 0.5 mV offset
 xmg1a mirror sense_n tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
-xmg1b mirrorb sense_p tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
-* Both pair drains sit on diodes and vint is driven by a mirrored push-pull output, which swings to
-* within 0.2 V of vdda. With vint on the pair's drain it stopped near 0.67 V, below the 0.7 to 0.85 V
-* that turns Gm2's pd-side device off, and the loop sourced 3 to 16 uA into pd with no light.
-* 16 um long: at 125 C a 1u/8u sink at 0.8 V of Vds carried 5% more than its diode, an offset
-* that left 1.5 uA of correction in the dark. 2 um wide keeps it out of triode at 0.1 V, where
-* the loop sits at 100 uA of light.
-xmm1 mirror mirror vssa vssa sg13_lv_nmos w=2u l=16u
-xmm2 vint mirror vssa vssa sg13_lv_nmos w=2u l=16u
-* turns the other side's current over to the PMOS source on vint
-xmm1b mirrorb mirrorb vssa vssa sg13_lv_nmos w=2u l=8u
-xmm3 pmir mirrorb vssa vssa sg13_lv_nmos w=2u l=8u
-xmp1 pmir pmir vdda vdda sg13_lv_pmos w=1u l=8u
-xmp2 vint pmir vdda vdda sg13_lv_pmos w=1u l=8u
+xmg1b vint sense_p tail1 vdda sg13_lv_pmos w=40u l=1u ng=8
+* narrow and long, so its Vgs at 0.5 uA sits near vint and the systematic offset stays low
+xmm1 mirror mirror vssa vssa sg13_lv_nmos w=1u l=8u
+xmm2 vint mirror vssa vssa sg13_lv_nmos w=1u l=8u
 
 * fast-settle Gm, 80 uA
 * When fast falls, its tail fades over a few hundred ns instead of stopping, so the loop's corner

@@ -5,8 +5,7 @@ array set size {
     xmeninv_p {1 0.13 1}    xmeninv_n {0.5 0.13 1}   xmfinv_p {1 0.13 1}     xmfinv_n {0.5 0.13 1}
     xmref {2 1 1}           xmpdio {6 1 1}           xmpoff {1 0.13 1}
     xmt1 {0.6 1 1}          xms1 {1 0.13 1}          xmg1a {40 1 8}          xmg1b {40 1 8}
-    xmm1 {2 16 1}           xmm2 {2 16 1}            xmm1b {2 8 1}           xmm3 {2 8 1}
-    xmp1 {1 8 1}            xmp2 {1 8 1}
+    xmm1 {1 8 1}            xmm2 {1 8 1}
     xmtf {48 1 8}           xmsf {4 0.13 1}          xmg1fa {40 1 8}         xmg1fb {40 1 8}
     xmm1f {8 2 2}           xmm2f {8 2 2}
     xmholdp {6 1 1}         xmholdn {0.15 8 1}       xmholdoff {0.5 0.13 1}
@@ -175,18 +174,18 @@ set x_start 2.0
 # Row N1: mirrors, bias and logic NMOS
 set cursor $x_start
 row n1 nmos [half_height 4] {vssa nbias fast en vref} \
-    {{mirrorb pgm1 dnf_sw en_b} {pmir vint} {mirrorf pgmf hold_b} outf hold {dnf dump} fast_b}
+    {{mirror pgm1 dnf_sw en_b} vint {mirrorf pgmf hold_b} outf hold {dnf dump} fast_b}
 row_tie
-unit xmm1b xmm1b 1 mirrorb vssa
-unit xmm3 xmm3 1 pmir vssa 0.5
-gate mirrorb up {xmm1b xmm3}
+unit xmm1 xmm1 1 mirror vssa
+unit xmm2 xmm2 1 vint vssa 0.5
+gate mirror up {xmm1 xmm2}
 # fast mirror interdigitated A B B A (A = xmm1f)
 unit xmm1f_0 xmm1f 1 mirrorf vssa
 unit xmm2f_1 xmm2f 1 outf vssa 0.5
 unit xmm2f_2 xmm2f 1 outf vssa 0.5
 unit xmm1f_3 xmm1f 1 mirrorf vssa 0.5
 gate mirrorf up {xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3}
-foreach name {xmm1b xmm3 xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3} { terminals $name up down }
+foreach name {xmm1 xmm2 xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3} { terminals $name up down }
 row_tie
 narrow_unit xmholdn xmholdn hold vssa
 unit xmref xmref 1 pgm1 vssa 0.5
@@ -257,15 +256,13 @@ row_well
 # Rows P2 and P3: both Gm1 pairs in a two-dimensional common centroid
 # Row P2 is A B B A and row P3 B A A B for each pair (A on sense_n); each unit is a quarter of
 # its device, with a dummy at each end so that every unit sees the same neighbours.
-foreach name {p2 p3} order {{a b b a} {b a a b}} \
-    below {{vdda tail1 tailf sense_n} {{vdda vssa} tail1 tailf sense_n}} \
-    above {{{mirror pmir} {mirrorb vint} mirrorf outf sense_p} {mirror mirrorb {mirrorf vint} outf sense_p}} {
+foreach name {p2 p3} order {{a b b a} {b a a b}} {
     set cursor $x_start
-    row $name pmos [half_height 5] $below $above
+    row $name pmos [half_height 5] {vdda tail1 tailf sense_n} {mirror vint mirrorf outf sense_p}
     row_tie
     set a_units {}
     set b_units {}
-    foreach pair {g1 g1f} tail {tail1 tailf} drain_a {mirror mirrorf} drain_b {mirrorb outf} {
+    foreach pair {g1 g1f} tail {tail1 tailf} drain_a {mirror mirrorf} drain_b {vint outf} {
         dummy ${name}_xd${pair}_l xm${pair}a vdda 0.9
         set space 0.5
         foreach side $order i {0 1 2 3} {
@@ -282,31 +279,7 @@ foreach name {p2 p3} order {{a b b a} {b a a b}} \
     set cursor [expr {$stack_x + 0.15}]
     row_tie
     row_well
-    set pair_row($name) [array get row]
-    set pair_end($name) $cursor
 }
-
-# Row P2, right: Gm1's PMOS output mirror in the same well
-array set row $pair_row(p2)
-set cursor $pair_end(p2)
-unit xmp1 xmp1 1 pmir vdda
-unit xmp2 xmp2 1 vint vdda 0.5
-gate pmir up {xmp1 xmp2}
-foreach name {xmp1 xmp2} { terminals $name up down }
-row_tie
-row_well
-
-# Row P3, right: Gm1's NMOS mirror on the substrate, a tie at each end (LU.b)
-# The first tie's diffusion is kept 0.5 um from the row's well, which NW.f allows down to 0.24 um.
-array set row $pair_row(p3)
-set row(kind) nmos
-set cursor [expr {$pair_end(p3) + 0.2}]
-row_tie
-unit xmm1 xmm1 1 mirror vssa
-unit xmm2 xmm2 1 vint vssa 0.5
-gate mirror up {xmm1 xmm2}
-foreach name {xmm1 xmm2} { terminals $name up down }
-row_tie
 
 # Row P4: Gm2 tail, its switch and pair
 set cursor $x_start
@@ -442,24 +415,23 @@ set vref_island [top_plate $vref_x $cref_top]
 # Metal4 straps
 # Each gives its net, x, the channels joined and any further points reached, such as its vias to
 # Metal5. The vint straps rise to the xcint bottom plate, which joins them.
-set vint_vias [list {49.0 25.0} [list 71.3 [expr {$lane_y(p4_below,vint) + 1.5}]]]
+set vint_vias [list {14.0 20.0} {14.0 60.0} {49.0 25.0} [list 71.3 [expr {$lane_y(p4_below,vint) + 1.5}]]]
 set cref_via [list [expr {$cref_left + 1.0}] [expr {$cref_bottom + 1.5}]]
 set straps [list \
     vdda $vdda_x {p1_below p2_below p3_below p4_below band_below} [list $vdda_island] \
     vssa 1.5 {n1_below band_below} {} \
     vssa [lindex $cref_via 0] {band_below} [list [lindex $cref_via 1]] \
-    mirror 11.5 {p2_above p3_above} {} \
-    mirrorb 14.0 {n1_above p2_above p3_above} {} \
+    mirror 11.5 {n1_above p2_above p3_above} {} \
+    vint 14.0 {n1_above p2_above p3_above} {20.0 60.0} \
     tail1 17.0 {p1_above p2_below p3_below} {} \
     mirrorf 30.0 {n1_above p2_above p3_above} {} \
     outf 32.0 {n1_above p2_above p3_above} {} \
     tailf 36.5 {p1_above p2_below p3_below} {} \
     hold 40.0 {n1_above p1_above} {} \
-    pmir 43.0 {n1_above p2_above} {} \
     sense_n 45.0 {p2_below p3_below band_above} {} \
     sense_p 46.0 {p2_above p3_above band_above} {} \
     pgm1 47.5 {n1_above p1_above} {} \
-    vint 49.0 {n1_above p1_above p2_above} {25.0} \
+    vint 49.0 {n1_above p1_above} {25.0} \
     outf 50.5 {n1_above p1_above} {} \
     pgmf 51.8 {n1_above p1_above} {} \
     dnf 52.8 {n1_above p1_above} {} \
@@ -469,8 +441,7 @@ set straps [list \
     en_b 59.6 {n1_above p1_above p4_above} {} \
     en 61.0 {n1_below p1_below} {} \
     dump 62.6 {n1_above p4_above} {} \
-    vssa 66.0 {n1_below p3_below} {} \
-    vint 71.3 {p3_above p4_below} [list [lindex $vint_vias end 1]] \
+    vint 71.3 {p4_below} [list [lindex $vint_vias end 1]] \
     vref 72.5 {n1_below p1_below p4_above band_above} {} \
     vref $vref_x {band_above} [list $vref_island] \
 ]
@@ -495,11 +466,15 @@ foreach point $vint_vias {
     rect via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 # A Metal5 path of its own joins the vint vias, so that vint does not depend on the plate's size.
-lassign $vint_vias first last
-lassign $first x1 y1
-lassign $last x2 y2
-rect metal5 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y1 + 0.5}]
-rect metal5 [expr {$x2 - 0.5}] [expr {min($y1, $y2) - 0.5}] [expr {$x2 + 0.5}] [expr {max($y1, $y2) + 0.5}]
+lassign [lindex $vint_vias 0] x0 y0
+lassign [lindex $vint_vias 1] x1 y1
+lassign [lindex $vint_vias 2] x2 y2
+lassign [lindex $vint_vias 3] x3 y3
+rect metal5 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 0.5}] [expr {$y1 + 0.5}]
+rect metal5 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y0 + 0.5}]
+rect metal5 [expr {$x2 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+rect metal5 [expr {$x2 - 0.5}] [expr {$y2 - 0.5}] [expr {$x3 + 0.5}] [expr {$y2 + 0.5}]
+rect metal5 [expr {$x3 - 0.5}] [expr {min($y2, $y3) - 0.5}] [expr {$x3 + 0.5}] [expr {max($y2, $y3) + 0.5}]
 lassign $cref_via x y
 rect via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 
@@ -540,7 +515,7 @@ lane_pin fast 6 n1_below
 lane_pin en 7 n1_below
 lane_pin nbias 8 n1_below
 lane_pin ploop 9 p4_below
-pin vint 10 metal4 49.0 20.0
+pin vint 10 metal4 14.0 30.0
 lane_pin vref 11 band_above
 lane_pin tail2g 0 p4_below
 lane_pin tail2g_sw 0 p4_above
@@ -552,9 +527,8 @@ lane_pin hold 0 p1_above
 lane_pin tail1 0 p1_above
 lane_pin tailf 0 p1_above
 lane_pin outf 0 n1_above
-lane_pin mirror 0 p2_above
-lane_pin mirrorb 0 n1_above
-lane_pin pmir 0 p2_above
+lane_pin mirror 0 n1_above
+lane_pin sense_p 0 band_above
 lane_pin mirrorf 0 n1_above
 
 # Magic leaves EXTBlock out of the rppd bodies: layout/finish_gds.py adds it to this file.

@@ -14,7 +14,7 @@ REPLICAS = {
     "xrep_gm2_tail": ("offset_loop", "xmt3"),
     "xrep_gm1_tail": ("offset_loop", "xmt1"),
     "xrep_fast_tail": ("offset_loop", "xmtf"),
-    "xrep_gm1_source": ("offset_loop", "xmp2"),
+    "xrep_gm1_source": ("offset_loop", "xmg1b"),
     "xrep_gm1_sink": ("offset_loop", "xmm2"),
     "xrep_copycore": ("bias", "xmcopycore"),
     "xrep_bias_amp_tail": ("bias", "xmtail"),

@@ -44,10 +44,12 @@ at ss, 1.14 V, 125 C:
 - The fast path's hold switches at 0.3 um instead of 0.13 um, to cut their leak into vint. They leaked 4 times
   more, since the halo implant makes the minimum length the one with the highest threshold.
 
-The loop now has the symmetrical Gm1 with its vint sink and diode at 2u/16u, the other NMOS pair at 2u/8u and
-the PMOS pair at 1u/8u. The dark correction is 0.21, 0.24 and 0.63 uA (0.92 uA at the crossing) on the
-schematic, and 0.09, 0.11 and 0.45 uA with the blocks extracted (`rssi` bench). At 100 uA of light the loop
-still reaches 95.8, 94.9 and 93.0 uA, as before the change.
+The third attempt was drawn and run in CI: the symmetrical Gm1 with its vint sink and diode at 2u/16u, the
+other NMOS pair at 2u/8u and the PMOS pair at 1u/8u. The dark correction was 0.09, 0.11 and 0.45 uA at tt,
+slow and fast with the blocks extracted (CI run of commit 64b796f), but the residual offset over mismatch
+then missed its row (see "Residual offset and the dark end"), so the first Gm1 is back and the dark
+correction stays in the pending list as out of reach, with the signal-strength error, whose 0 uA point it
+sets. The records are in `doc/attempts/`.
 
 ## Fast mode dead at the fast corner
 The first full sign-off run had no fast-mode loop gain at the fast corner (stab: loop gain never above 1), and
@@ -450,3 +452,22 @@ over 2146 to 2400 ns, so the window sees settling, not a wrong final value. Thre
 
 Only a different fast-settle scheme would meet it, and that risks the wake-up and the loop's error after fast,
 which hold now. The row stays in the pending list as out of reach.
+
+## Residual offset and the dark end
+With Gm1 rebuilt to reach dark, the residual offset over 30 fixed-seed samples at tt spans -2.88 to 6.04 uA at
+three sigma about its mean, against 5 uA (CI run of 64b796f, extracted blocks). Its mean is 1.58 uA and its
+sigma 1.49 uA, where the first Gm1 gave about -0.1 and 1.0 uA. Turning off the mismatch of all but one block at a
+time on the same seeds (scratch reruns of that run's decks) gives a sigma of 1.17 uA from the post-amplifier,
+0.81 uA from the offset loop and 0.37 uA from the core. Adding devices to the receiver also changed which
+random draws the post-amplifier's devices get, so part of the change is the sample set.
+
+The mean is Gm1's systematic offset. At the 50 uA mean (vint near 0.44 V) the NMOS copy of the vint sink
+carries 1.3% more than its diode and the NMOS copy that feeds the PMOS mirror 5.4% more than its own, because
+pmir sits 0.2 V above mirrorb (DC operating points, schematic, tt). The pair settles 4% out of balance, about
+1.4 mV at the TIA output, which the loop holds as 1.2 uA too little correction. In the dark vint sits near
+0.76 V, the sink's excess rises to 6%, and the two nearly cancel, which is what keeps the dark correction
+near zero. Any uniform shift of that offset moves the dark correction by the same current, and the fast
+corner has 0.55 uA of room there, so the mean can't come down by the 1.05 uA the row needs. Sinks of 4u/32u
+and 4u/16u copies, for less output conductance, left the offset at 50 uA within 0.1 uA of where it was
+(scratch DC sweeps, schematic). A wide-swing output that holds both copies at their diodes' Vds is what the
+row needs, and it is not built yet. The first Gm1 was restored, which meets the row again.
