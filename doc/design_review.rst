@@ -166,22 +166,23 @@ The review of the additions beyond the specification gave D1 to D5. Each row nam
      - a set of bias lines for each channel, each with its own reference diodes fed from the shared mirror
      - Pending: the second channel is not built (``signoff/pending``)
    * - D3
-     - Dark input, every corner. The loop still sourced 2.8 to 16 uA into pd with no light, because Gm1's
-       output stopped below the vint that turns Gm2's pd-side device off, so the signal-strength output read
+     - Dark input, every corner. The loop still sources 3.2 to 17.6 uA into pd with no light, because Gm1's
+       output stops below the vint that turns Gm2's pd-side device off, so the signal-strength output reads
        light in the dark, and a row that tests only 10 to 100 uA never sees it.
      - misreads dark
-     - Gm1 as a symmetrical OTA whose push-pull output swings to within 0.2 V of vdda, with 16 um sink
-       devices against the hot corner's output conductance; rows over 0, 5, 10, 25, 50 and 100 uA with an
-       error limit of 10% or 1 uA, whichever is larger, and the dark correction under 1 uA
+     - rows over 0, 5, 10, 25, 50 and 100 uA with an error limit of 10% or 1 uA, whichever is larger, and the
+       dark correction under 1 uA. A push-pull Gm1 met both but cost the residual offset row over mismatch,
+       so it was taken out again (``doc/attempts/``)
      - ``rssi`` at every corner (rows rssi_error and dark_correction), each operating point checked for a
-       settled loop
+       settled loop. Pending: both rows out of reach (``signoff/pending``)
    * - D4
      - Settling of the reading. Judged against its value at the end of a run, it depends on the run's length,
        and the normal-mode loop needs several 1.3 us time constants to be final, ten times a link run.
      - misjudges the reading
      - the reference is the DC reading at the same 50.4 uA mean, taken from an operating point in the link
        deck before its transient, and the figure is the reading's mean over 440 to 520 ns of the link run
-     - ``link`` at every corner (row rssi_settle)
+     - ``link`` at every corner (row rssi_settle). Pending: 12.2% at the fast corner, out of reach
+       (``signoff/pending``)
    * - D5
      - Dual victim run. The victim's error count can pass with no bit compared, and settling A from
        power-down first costs about 900 ns of two channels.

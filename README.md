@@ -25,9 +25,9 @@ current and checks the sliced bits.
 
 ## Results
 
-All six blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
+All seven blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
 layouts, simulated in ngspice 45 with the kit's models in the CI run (`.ci/run` on a clean clone with an empty
-HOME) of commit 0a0686f. signoff simulates Magic's extraction of each block, which `make` takes through LVS
+HOME) of commit 43a85cc. signoff simulates Magic's extraction of each block, which `make` takes through LVS
 against the schematic (`signoff extract`) and then merges the parallel fingers of each device back into one
 instance (`tools/merge_fingers.py`). The wire loads between the blocks are estimates, since the top level is not
 drawn. The column heads are the locked corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high
@@ -36,75 +36,78 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 
 | row | limit | slow | tt | fast | unit |
 |---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.44 | 63.54 | 62.30 | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.41 | 62.52 | 61.59 | dBohm |
-| -3 dB bandwidth | at least 400 | 522.6 | 560.9 | 569.8 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 446.9 | 477.8 | 516.8 | MHz |
+| transimpedance at 50 MHz | at least 60 | 64.46 | 63.58 | 62.36 | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.47 | 62.58 | 61.65 | dBohm |
+| -3 dB bandwidth | at least 400 | 524.5 | 563.4 | 573.1 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 449.4 | 480.4 | 519.7 | MHz |
 | droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
-| flatness, 1 to 50 MHz (printed, no limit) | | 0.29 | 0.26 | 0.25 | dB |
 | input noise (estimate from .noise) | at most 1.5 | 0.33 | 0.39 | 0.46 | uA rms |
-| wake-up from power-down | at most 200 | 44.1 | 28.1 | 28.1 | ns |
+| wake-up from power-down | at most 200 | 44.1 | 36.1 | 28.1 | ns |
 | bit errors, 149 bits after 200 ns | 0 | 0 | 0 | 0 | |
 | bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | |
 | self-test pass and errors, routed logic delays | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | |
-| analog power | at most 8 | | 4.54 | | mW |
-| power-down current | at most 20 | 3.10 | 3.59 | 6.65 | uA |
-| phase margin, shunt feedback | at least 45 | 105.4 | 106.2 | 112.1 | deg |
-| phase margin, offset loop | at least 45 | 83.5 | 84.5 | 88.2 | deg |
-| phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.8 | deg |
-| core hysteresis at -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
-| input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 56.6 | 47.3 | 42.5 | mV |
-| smallest tail Vds - Vdsat while slicing, 200 to 300 ns | at least 30 | 42.7 | 72.3 | 129.5 | mV |
-| injector tail Vds - Vdsat during the self-test | at least 30 | 144.2 | 260.4 | 351.0 | mV |
+| analog power | at most 8 | | 4.57 | | mW |
+| power-down current | at most 20 | 3.11 | 3.59 | 6.84 | uA |
+| phase margin, shunt feedback | at least 45 | 105.0 | 105.5 | 110.9 | deg |
+| phase margin, offset loop | at least 45 | 83.1 | 84.0 | 87.4 | deg |
+| phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | deg |
 | bias start-up | at most 100 | 4.5 | 3.8 | 5.9 | ns |
-| residual offset, settled loop | at most 5 | 0.03 | 0.39 | 1.29 | uA |
-| loop error after fast | at most 10 | 1.0 | 2.8 | 5.0 | uA |
+| input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 56.6 | 47.3 | 42.5 | mV |
+| smallest tail Vds - Vdsat while slicing, 200 to 300 ns | at least 30 | 37.8 | 66.8 | 127.8 | mV |
+| injector tail Vds - Vdsat during the self-test | at least 30 | 144.4 | 260.4 | 351.1 | mV |
+| residual offset, settled loop | at most 5 | 0.00 | 0.44 | 1.41 | uA |
+| loop error after fast | at most 10 | 1.1 | 3.1 | 5.6 | uA |
 | model against transistors, wake-up (model) | at most 15 | 13.6 | 0 | 0 | % |
+| signal-strength error, 0 to 100 uA DC (pending) | at most 10 | 10.7 | 30.3 | 173.5 | % |
+| dark correction (pending) | at most 1 | 1.16 | 3.24 | 17.63 | uA |
+| signal-strength settling, 440 to 520 ns against DC (pending) | at most 10 | 4.2 | 7.9 | 12.2 | % |
 
-The self-test logic's bench around the model finds no failure and its reset test no unknown output. Its
-OpenROAD flow (in the same CI run, figures identical to `make flow` on commit b88b6cb) routes 403 cells in
-5958 um^2 with no routing, antenna or DRC violation, and with a 5% derate its worst setup and hold slacks are
-0.028 and 0.295 ns at the slow Liberty corner and 0.489 and 0.125 ns at the fast one.
+The signal-strength error is taken against the light, or against 10 uA below 10 uA.
+
+**Not met.** The four signal-strength rows are the project's own and none is met at every corner, so each
+stands in the pending list with three recorded attempts (`doc/attempts/`). With no light the offset loop
+still sources 3.2, 1.2 and 17.6 uA into pd at tt, slow and fast, against 1 uA, and the reading at low light
+carries it. A push-pull Gm1 that swings near vdda brought the dark correction to 0.45 uA at worst and met the
+signal-strength error in CI (commit 64b796f), but it left 1.2 uA of systematic offset at the 50 uA mean, and
+the residual offset over mismatch, a row met before, then spanned -2.88 to 6.04 uA against 5 uA. The first
+Gm1 is back (`doc/design_notes.md`, "Residual offset and the dark end"). The reading's spread over mismatch
+(-22.4 to 26.9% at three sigma against 10%) comes from the TIA's input-pair offset, which the loop turns into
+correction current, and the reading over 440 to 520 ns of the link run still carries the fall of fast at the
+fast corner (12.2% against 10%).
 
 Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed between 28.1 and 36.1 ns with no bit
 errors, the core (10 samples at each temperature end) showed no hysteresis, and the residual offset (30
-samples) stayed within -3.09 to 2.90 uA at three sigma. The rows from the pair's headroom down, the early bit
-errors, the bias amplifier's margin, the residual offset and the loop error are the project's own, from the
-plan's budgets and its reviews. Each drawn block also passes DRC, LVS and its own row on its extracted netlist
-in its own configuration, and the six take 24,838 um^2 (`doc/datasheet.md`, Area). At the crossings of the
-ranges (`doc/crossed_corners.md`, `make crossed` on commit d08e63e) the worst figures are 61.53 dBohm,
-446.1 MHz and 42.5 mV of pair headroom, and every row that the short benches print is met. The Gm2 tail keeps
-only 16.5 mV at ss, 1.14 V and 125 C, which the pending list holds as out of reach. `doc/datasheet.md` has
-the figures behind each row.
+samples) stayed within -3.58 to 3.33 uA at three sigma. The rows from the pair's
+headroom down are the project's own, from the plan's budgets and its reviews. Each drawn block also passes
+DRC, LVS and its own row on its extracted netlist in its own configuration, and the seven take 25,948 um^2
+(`doc/datasheet.md`, Area). At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed` on commit
+d2f6221, with the push-pull Gm1 that was later taken out) the short benches meet every row they print, and
+the signal-strength bench misses its reading at 100 uA at the four hot crossings, where the loop's correction
+tops out at 85 to 91 uA. The clock-phase window at tt runs from 0.775 to 2.475 ns into the 2 ns bit
+(`doc/clock_window.md`, `make clock-window` on commit d2f6221). `doc/datasheet.md` has the figures behind each
+row.
 
-Every configuration ended SIGNOFF PASS in that CI run, the receiver's with all 38 rows met and its three
-planted faults caught. Rows that are not met and parts not built are listed in `signoff/pending`, which CI
-prints. It holds one item, the Gm2 tail's headroom at ss, 1.14 V and 125 C, which is the project's own bound
-rather than a row of the sign-off, out of reach after three attempts.
+The configurations of the seven drawn blocks ended SIGNOFF PASS. Three of the receiver's four planted faults
+and the feedback network's are caught, and the signal-strength fault stands in the pending list while its row
+fails without it. Rows that are not met and parts not built are listed in `signoff/pending`,
+which CI prints: the Gm2 tail's headroom at ss, 1.14 V and 125 C, the four signal-strength rows out of reach,
+the signal-strength fault, and the second channel, which is not built yet.
 
 ### CI time
 
-`.ci/run` took 20.2 minutes (1214 s) on a clean clone of commit 0a0686f on this 8-core machine, against the
-30 minutes aimed at. The tests and the seven configurations run side by side, and the receiver's own spec
-check took 18.6 minutes. The drawn blocks' configurations ended within 5 minutes. The longest benches, each
-run on one core:
+`.ci/run` took 39.3 minutes on a clean clone of commit 43a85cc on this 8-core machine, against the 30 minutes
+aimed at, while `make model-records` ran beside it on one to two cores (a load of 12 to 16). The run of commit
+0a0686f, with six blocks and nothing beside it, took 20.2 minutes. This run added the signal-strength bench
+(three corners and 30 samples), an operating point in each link run, the model bench's step deck and a fourth
+planted fault, and the receiver's spec check took 35 minutes of it. It was not repeated on an idle machine,
+so the time that CI takes alone with these benches is not measured.
 
-| bench | runs | minutes a run |
-|---|---|---|
-| selftest, logic co-simulated in Icarus | 3 corners | 8.3 to 8.8 |
-| flow, the OpenROAD flow of the logic and its timing | 1 | 6.5 |
-| link | 3 corners and 5 samples | 5.7 to 6.3 |
-| link at tt, in the post-amplifier's own configuration | 1 | 4.9 |
-| model, block simulations, a transistor wake-up and the model | 3 corners | 4.2 to 4.7 |
-| power | 3 corners | 2.9 to 3.6 |
-| logic, the logic's bench and reset test in Icarus | 1 | 0.2 |
-
-signoff starts the runs in the order of the rows, so the self-test waited for the eight link runs (6.2 minutes),
-and the power bench's slow and fast runs, which serve the project's own tail-headroom row at the end of the
-list, started last, after 15 minutes, and ended the run. Two levers brought the extracted blocks within the
-time: the merged fingers (634 device instances down to 164) and KLU for the transient decks, which took the
-link bench at tt from 1159 s to 360 s on the merged netlist. The power bench now prints every 50 ps instead of
-10 ps, which took it from 344 to 227 s with its figures unchanged to within 0.03 mV (`doc/design_notes.md`).
+The run ended with every drawn block's configuration at SIGNOFF PASS, the tests at 183 passed and 0 failed,
+and the receiver's at SIGNOFF FAIL on one item: the signal-strength fault, whose row already fails without it.
+signoff asks for that fault to be listed as pending until its row is met, and it now is
+(`rx:faults:rssi_drains_swapped`), which makes the receiver's verdict SIGNOFF OPEN. That last change of the
+pending list was checked with `signoff run signoff/rx.toml --only faults` on the same clone, not with a whole
+CI run.
 
 ## Commands
 

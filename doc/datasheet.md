@@ -6,9 +6,12 @@ offset loop sources the photodiode's mean current. With `en` low every tail is o
 held at mid-range, so the receiver draws a few uA between bursts, and it wakes and slices within 45 ns. A
 self-test logic block checks the whole path through an on-chip test current.
 
-All six blocks are drawn in Magic. Every transistor figure here comes from their extracted layouts, simulated
-with ngspice 45 and the kit's models in the CI run of commit 0a0686f (`.ci/run` on a clean clone, `signoff run
-signoff/rx.toml`), unless a line names another run. The simulated netlist is Magic's extraction, which passes
+All seven blocks are drawn in Magic. The signal-strength section's figures come from the CI run of commit
+43a85cc. The tables of Characteristics, Wake-up, Residual offset, Power-down and Headroom come from the CI run
+of commit 0a0686f (`.ci/run` on a clean clone, `signoff run signoff/rx.toml`), before the signal-strength block
+and Gm2's fifty tail fingers, and were not refreshed; the README's results table holds the rows of the run of
+43a85cc. Each figure is from the extracted layouts, simulated with ngspice 45 and the kit's models, unless a
+line names another run. The simulated netlist is Magic's extraction, which passes
 LVS against the schematic, with the parallel fingers of each device merged into one instance. Wire loads on
 the nets between blocks are estimates, since the top level is not drawn. Figures of the real-number model and
 of the logic's flow say so where they appear.
@@ -72,7 +75,34 @@ In power-down the replica's tail is off and the cascode's gate is held at vdda.
 
 The reading carries the loop's errors. The loop's correction differs from the light by the TIA's input offset,
 which the loop turns into current on purpose, so the slicer sees no offset. That term dominates the spread of
-the reading over mismatch. At the dark end the loop now turns Gm2's pd side off, so an idle link reads dark.
+the reading over mismatch. At the dark end the loop cannot turn Gm2's pd side off, so with no light it still
+sources a few uA into pd (17.6 uA at the fast corner), and the reading holds that current at low light.
+
+| row (the project's own) | limit | slow | tt | fast | unit |
+|---|---|---|---|---|---|
+| signal-strength error, DC light of 0 to 100 uA, against the light or 10 uA | at most 10 | 10.7 | 30.3 | 173.5 | % |
+| the same, from 50 uA up | | 3.4 | 2.1 | 3.5 | % |
+| dark correction | at most 1 | 1.16 | 3.24 | 17.63 | uA |
+| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -22.4 to 26.9 | | % |
+| reading over 440 to 520 ns of the link run against the DC reading | at most 10 | 4.2 | 7.9 | 12.2 | % |
+
+Every figure comes from the CI run of commit 43a85cc with every block extracted (`rssi` and `link`). All four
+rows stand
+in the pending list, with three recorded attempts each (`doc/attempts/`, and `doc/design_notes.md`).
+
+![signal strength at three corners](rssi_corners.png)
+
+The plot was made by `make doc/rssi_corners.png` (tools/rssi_plot.py) from the `rssi` bench on commit 43a85cc,
+with every block extracted.
+
+## Clock-phase window
+
+The slicer's clock was moved in 100 ps steps from its nominal edge, 1.575 ns into each 2 ns bit, in the `link`
+bench at tt until bits failed (`make clock-window` on commit d2f6221, every block extracted). The receiver
+slices with no error from the wake-up on with the edge anywhere from 0.775 to 2.475 ns into the bit, a window
+of 1.7 ns. At 0.675 ns it made 28 errors, and at 2.575 ns one before 200 ns. The offset loop of that commit
+was the push-pull Gm1 that was later taken out, and the window was not run again with the first Gm1.
+`doc/clock_window.md` has every run.
 
 ## Conditions
 
@@ -195,7 +225,10 @@ corner keeps (power on `corners/crossed.toml` at that crossing, commit aeb2ff3).
 ## Real-number model
 
 `model/receiver_model.sv` is a SystemVerilog real-number model stepped every 10 ps in Icarus. The light and
-the injector's current, less the loop's correction, drive a two-pole transimpedance. in_n starts at vdda and
+the injector's current, less the loop's correction, drive a two-pole transimpedance, beside which about 9% of
+the drive passes a pole near 100 MHz, the 1.5 ns tail of the TIA's step response. A tanh with its own limit
+above and below zero holds the output to the TIA's swing. The model's `rssi_ua_o` is the correction current
+times the replica's ratio. in_n starts at vdda and
 settles with its own time constant, and its excess adds to the output that the loop senses. The loop
 integrates the sensed output through its input filter and its normal and fast-settle transconductances into
 a tanh-limited correction current. While pd is high after a wake-up, a triode factor takes current from the
@@ -203,7 +236,9 @@ Gm2 device on pd, and the loop's reference recovers from its kick at `en`. A tan
 clocked slicer give dout. The model has no mismatch and no noise.
 
 Its parameters come from block simulations that the `model` bench runs at the same corner (`benches/model/`):
-the receiver's transimpedance, input impedance and limiter from an ac run, the loop's transconductances,
+the transimpedance's poles and tail from a step of the light with vint held, its output limits from a DC sweep
+of the input with Gm2 off, the replica's ratio from an operating point at the 50.4 uA mean with the loop
+settled, the input impedance and limiter from an ac run, the loop's transconductances,
 integrator, Gm2 and its fall with the pd level from dc and ac runs of the loop block, the fast tail's fade from
 a transient of the loop block, the bias start-up, in_n settling, the output that in_n's excess leaves and the
 reference's kick from a dark wake-up, and the slicer's delay from a transient of the post-amplifier. The bench then runs a
@@ -318,6 +353,7 @@ DRC and LVS in its own configuration and meets its row there on its extracted ne
 | bias | 5462 um^2 | 53.9 x 101.3 um | 411 fF | startup, 3.8 to 5.9 ns |
 | post_amp | 3420 um^2 | 86.3 x 39.6 um | 503 fF | function_typical, 0 bit errors at tt |
 | injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 3.2 to 6.8 uA |
+| rssi | 1110 um^2 | 29.3 x 37.9 um | | powerdown |
 
 In its own configuration each block is the only one extracted, and the row's deck takes the other blocks from
 their schematics.
@@ -366,18 +402,19 @@ axis with a dummy at each end.
 
 ## Area
 
-The drawn blocks take 24,838 um^2 (signoff's area figures in the CI run of commit 0a0686f), against 11,295 um^2 for the sum of their
+The drawn blocks take 25,948 um^2 (signoff's area figures in the CI run of commit 43a85cc), against 11,475 um^2 for the sum of their
 elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/device_area.py blocks/*.sp`).
 
 | block | drawn, um^2 | MOS gates | resistors | capacitors | elements, um^2 | drawn over elements |
 |---|---:|---:|---:|---:|---:|---:|
 | tia_core | 4117 | 261 | 274 | 320 | 855 | 4.8 |
 | tia_feedback | 2028 | 0 | 105 | 1332 | 1437 | 1.4 |
-| offset_loop | 9548 | 473 | 358 | 7335 | 8166 | 1.2 |
+| offset_loop | 9548 | 479 | 358 | 7335 | 8172 | 1.2 |
 | bias | 5462 | 173 | 354 | 32 | 559 | 9.8 |
 | post_amp | 3420 | 164 | 98 | 0 | 263 | 13.0 |
 | injector | 263 | 15 | 0 | 0 | 15 | 17.6 |
-| total | 24838 | | | | 11295 | 2.2 |
+| rssi | 1110 | 74 | 0 | 100 | 174 | 6.4 |
+| total | 25948 | | | | 11475 | 2.3 |
 
 The offset loop's integrator, 10 pF, sets that block's size, and its MIM lies over the loop's transistors. The
 small blocks are wiring and spacing for most of their area. The blocks are not placed together yet, so the

@@ -471,3 +471,10 @@ corner has 0.55 uA of room there, so the mean can't come down by the 1.05 uA the
 and 4u/16u copies, for less output conductance, left the offset at 50 uA within 0.1 uA of where it was
 (scratch DC sweeps, schematic). A wide-swing output that holds both copies at their diodes' Vds is what the
 row needs, and it is not built yet. The first Gm1 was restored, which meets the row again.
+
+## Planted fault of the signal-strength replica
+The replica's planted fault first swapped its pair's gates, which the layout script could not draw (no lane
+for vref below the row), so the fault's build failed, which signoff counts as no catch. It now swaps the pair's
+drains, the same circuit, which the script draws. Its row, rssi_error, fails without the fault while the dark
+correction is out of reach, so signoff takes the fault as able to catch nothing, and it stands in the pending
+list until that row is met.
