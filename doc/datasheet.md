@@ -268,15 +268,15 @@ side (the model bench's transistor wake-up), and the model, with the in_n gain f
 too. At slow the model finds its 16 good bits three bits before the transistors, 13.6% against the 15% of
 the row, the narrowest margin of any row at the locked corners.
 
-The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit d08e63e,
-its parameters from the six extracted blocks). Over all 127 PRBS7 phases of the fall of fast, the correction
-current once the fast tail has faded lies within 3.32, 3.17 and 3.96 uA of the mean light at slow, tt and fast,
-against the 10 uA budget. The model has no
-offsets, so these figures hold only the pattern-dependent part of the error. The link bench's transistor figure
-above (loop error after fast) also holds the loop's fixed offset. Over 10,160 bits of PRBS7 at each corner the
-model makes no bit errors, and the eye of the TIA output at the clock edge is open by 157.0, 138.9 and 116.9 mV
-and over 1984, 1986 and 1983 ps of the 2 ns bit. The widest vertical opening lies 140 ps before the clock edge
-at slow and 300 ps before it at tt and fast.
+The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 43a85cc,
+its parameters from the seven extracted blocks). Over all 127 PRBS7 phases of the fall of fast, the correction
+current once the fast tail has faded lies within 2.28, 2.44 and 3.19 uA of the mean light at slow, tt and fast,
+against the 10 uA budget. The model has no offsets, so these figures hold only the pattern-dependent part of
+the error. Over 10,160 bits of PRBS7 at each corner the model makes no bit errors, and the eye of the TIA output
+at the clock edge is open by 144.7, 129.3 and 109.7 mV and over 1968, 1971 and 1969 ps of the 2 ns bit. Over
+5 us of PRBS7 the model's reading, averaged over one PRBS7 period, comes within 10% of the light 235 to 242 ns
+after `en`, and ends 0.2 to 1.3% above it. With a 200 uA peak burst at tt the model wakes at 36.1 ns against
+28.1 ns on the transistors, 28.5% against 15%, which the pending list holds.
 
 ![model eye at tt](model_eye_tt.png)
 
