@@ -105,9 +105,9 @@ so the time that CI takes alone with these benches is not measured.
 The run ended with every drawn block's configuration at SIGNOFF PASS, the tests at 183 passed and 0 failed,
 and the receiver's at SIGNOFF FAIL on one item: the signal-strength fault, whose row already fails without it.
 signoff asks for that fault to be listed as pending until its row is met, and it now is
-(`rx:faults:rssi_drains_swapped`), which makes the receiver's verdict SIGNOFF OPEN. That last change of the
-pending list was checked with `signoff run signoff/rx.toml --only faults` on the same clone, not with a whole
-CI run.
+(`rx:faults:rssi_drains_swapped`), which should make the receiver's verdict SIGNOFF OPEN. That last change
+of the pending list has not been run: a `signoff run signoff/rx.toml --only faults` on the same clone was
+stopped by its 10-minute time-out before it ended, and no whole CI run followed.
 
 ## Commands
 
