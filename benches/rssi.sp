@@ -40,30 +40,36 @@ cpd pd 0 400f
 ipd pd 0 dc 0
 
 .control
-* An operating point that fails to converge becomes a transient one, which can stop before the
-* integrator settles. Each point therefore checks that Gm1 feeds the integrator under 0.1 uA.
-* Results are kept in variables, since each operating point opens a new plot.
+* One continuation sweep of the light in 5 uA steps: each point starts from the one before, which
+* converges in seconds where six fresh operating points took a minute and could fall back to a
+* transient one. tools/op_check.py fails the run on any such fallback in the log.
+save i(vrssi) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_gm1_source.xm.nsg13_lv_pmos[ids]
++ @n.xrep_gm1_sink.xm.nsg13_lv_nmos[ids]
+dc ipd 0 100u 5u
+let reading_ua = 10 * abs(i(vrssi)) * 1e6
+let icor_ua = @n.xrep_gm2.xm.nsg13_lv_pmos[ids] * 1e6
+let gm1_ua = (@n.xrep_gm1_source.xm.nsg13_lv_pmos[ids] - @n.xrep_gm1_sink.xm.nsg13_lv_nmos[ids]) * 1e6
+
+* Each point checks that Gm1 feeds the integrator under 0.1 uA, so the loop has settled.
 compose light values 0 5 10 25 50 100
 set worst = 0
 set unsettled = 0
 set measured = 0
 let index = 0
 while index < 6
-  let level = light[index] * 1e-6
-  alter ipd dc = level
-  op
-  let reading_ua = 10 * abs(i(vrssi)) * 1e6
-  let icor_ua = @n.xrep_gm2.xm.nsg13_lv_pmos[ids] * 1e6
-  let gm1_ua = (@n.xrep_gm1_source.xm.nsg13_lv_pmos[ids] - @n.xrep_gm1_sink.xm.nsg13_lv_nmos[ids]) * 1e6
   let light_ua = light[index]
-  let error_ua = reading_ua - light_ua
+  let point = light_ua / 5
+  let reading = reading_ua[point]
+  let correction = icor_ua[point]
+  let gm1 = gm1_ua[point]
+  let error_ua = reading - light_ua
   let scale_ua = light_ua
   if scale_ua < 10
     let scale_ua = 10
   end
   let error_pct = abs(error_ua) / scale_ua * 100
-  echo "light $&light_ua uA: reading $&reading_ua uA, correction $&icor_ua uA, Gm1 output $&gm1_ua uA"
-  if abs(gm1_ua) > 0.1
+  echo "light $&light_ua uA: reading $&reading uA, correction $&correction uA, Gm1 output $&gm1 uA"
+  if abs(gm1) > 0.1
     let count = $unsettled + 1
     set unsettled = "$&count"
     echo "loop not settled at $&light_ua uA"
@@ -73,8 +79,8 @@ while index < 6
     set worst = "$&error_pct"
   end
   if light_ua = 0
-    set dark = "$&icor_ua"
-    set dark_reading = "$&reading_ua"
+    set dark = "$&correction"
+    set dark_reading = "$&reading"
   end
   if light_ua = 50
     let signed_pct = error_ua / light_ua * 100
@@ -82,7 +88,6 @@ while index < 6
   end
   let count = $measured + 1
   set measured = "$&count"
-  setplot const
   let index = index + 1
 end
 echo "unsettled_points = $unsettled"
