@@ -61,7 +61,7 @@ link: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# Short benches where the specification's ranges cross, outside CI; make -j4 crossed runs four at a time.
+# Short benches and the power bench where the specification's ranges cross, outside CI; make -j6 crossed runs six at a time.
 # A run that misses a row or fails still leaves its log, which the report lists.
 CROSSED_CORNERS := slow ff_low_supply_hot tt_low_supply_hot ss_low_supply_hot ff_hot_high_rc ss_cold_low_rc
 CROSSED_BENCHES := ac noise stab core startup pd rssi power

@@ -212,3 +212,20 @@ The review of the additions beyond the specification gave D1 to D5. Each row nam
      - hides a tail in triode
      - each tail's smallest Vds - Vdsat over the slicing window, 200 to 300 ns, from saved vectors
      - ``power`` at every corner (row tail_headroom)
+   * - L4
+     - CI on a two-core machine. The receiver's configuration spent 186 to 215 CPU minutes on commit f03770b, and the
+       signal-strength bench ran six fresh operating points in each of its 36 runs, some by source stepping, and
+       could end at a point found only by ngspice's transient fallback.
+     - CI past its 120 minutes on two cores, a wrong point that looks settled
+     - the light is one continuation DC sweep, with the same figures to five digits at 12 s a run against 60 s,
+       and ``tools/op_check.py`` fails a run whose log shows the transient fallback
+     - ``.ci/run`` prints each configuration's CPU minutes and each bench's minutes; 100.7 CPU minutes in the
+       CI run of commit 3a515d4; ``tests/test_op_check.py`` and ``tests/test_bench_minutes.py``
+   * - L5
+     - Crossings of the ranges. ``make crossed`` ran no power bench, so the tails' headroom at the crossings
+       came from single runs by hand, and the cold crossing with low resistance was never run.
+     - hides a tail near triode
+     - ``make crossed`` runs the power bench at every crossing; the Gm2 tail keeps 11.0 mV at ss, 1.14 V,
+       125 C and 9.4 mV at ss, 1.14 V, -40 C with low resistance, against 30 mV, so both stand in the
+       pending list
+     - ``make crossed`` on commit 749a473 (``doc/crossed_corners.md``). Pending: ``tail_headroom_crossing``

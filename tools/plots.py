@@ -20,7 +20,7 @@ import model_records  # noqa: E402
 
 SIZE = (8.0, 5.0)
 DPI = 100
-EXTRACTED = "extracted core and feedback network, other blocks from their schematics"
+EXTRACTED = "every block extracted from its layout"
 
 
 def figure(title, source):
@@ -116,7 +116,7 @@ def eye(log, work, out):
     corner = model_records.corner_name(log)
     fig = figure(f"Eye of the TIA output out_v at {corner}, {len(pattern)} bits of PRBS7, real-number model",
                  f"make model-records at commit {commit}: the model with parameters from the block simulations "
-                 "of the extracted core")
+                 "of the extracted blocks")
     axes = fig.add_axes([0.1, 0.2, 0.86, 0.68])
     counts, x_edges, y_edges = numpy.histogram2d(xs, ys, bins=(200, 300))
     axes.pcolormesh(x_edges, y_edges, numpy.log1p(counts.T), cmap="Greys", shading="flat", rasterized=True)

@@ -27,7 +27,7 @@ current and checks the sliced bits.
 
 All seven blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
 layouts, simulated in ngspice 45 with the kit's models in the CI run (`.ci/run` on a clean clone with an empty
-HOME) of commit 43a85cc. signoff simulates Magic's extraction of each block, which `make` takes through LVS
+HOME) of commit 3a515d4. signoff simulates Magic's extraction of each block, which `make` takes through LVS
 against the schematic (`signoff extract`) and then merges the parallel fingers of each device back into one
 instance (`tools/merge_fingers.py`). The wire loads between the blocks are estimates, since the top level is not
 drawn. The column heads are the locked corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high
@@ -81,33 +81,71 @@ samples) stayed within -3.58 to 3.33 uA at three sigma. The rows from the pair's
 headroom down are the project's own, from the plan's budgets and its reviews. Each drawn block also passes
 DRC, LVS and its own row on its extracted netlist in its own configuration, and the seven take 25,948 um^2
 (`doc/datasheet.md`, Area). At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed` on commit
-d2f6221, with the push-pull Gm1 that was later taken out) the short benches meet every row they print, and
-the signal-strength bench misses its reading at 100 uA at the four hot crossings, where the loop's correction
-tops out at 85 to 91 uA. The clock-phase window at tt runs from 0.775 to 2.475 ns into the 2 ns bit
-(`doc/clock_window.md`, `make clock-window` on commit d2f6221). `doc/datasheet.md` has the figures behind each
+749a473, the circuits of 3a515d4) the short benches meet every row they print. The power bench, which now runs
+there too, finds the Gm2 tail short of its row's 30 mV at two crossings, with 11.0 mV at ss, 1.14 V, 125 C and 9.4 mV
+at ss, 1.14 V, -40 C with low resistance and capacitance, and the signal-strength rows miss at every crossing,
+as at the locked corners. The clock-phase window at tt runs from 0.775 to 2.475 ns into the 2 ns bit
+(`doc/clock_window.md`, `make clock-window` on commit 3a515d4). `doc/datasheet.md` has the figures behind each
 row.
 
-The configurations of the seven drawn blocks ended SIGNOFF PASS. Three of the receiver's four planted faults
-and the feedback network's are caught, and the signal-strength fault stands in the pending list while its row
-fails without it. Rows that are not met and parts not built are listed in `signoff/pending`,
-which CI prints: the Gm2 tail's headroom at ss, 1.14 V and 125 C, the four signal-strength rows out of reach,
-the signal-strength fault, and the second channel, which is not built yet.
+At the slow corner the power-down starting point of the pd, power and link transients was reached only by
+ngspice's transient fallback after gmin and source stepping failed, which signoff notes for those three
+benches. Their figures are read after the transient has run for 20 to 200 ns, but that starting point is
+not a checked DC solution (`doc/design_notes.md`, "Power-down starting point at -40 C").
+
+The configurations of the seven drawn blocks ended SIGNOFF PASS, and the receiver's SIGNOFF OPEN with 38 of its
+42 rows met. Three of the receiver's four planted faults and the feedback network's are caught, and the
+signal-strength fault stands in the pending list while its row fails without it. Rows that are not met and
+parts not built are listed in `signoff/pending`, which CI prints: the Gm2 tail's headroom at two crossings,
+the four signal-strength rows out of reach, the signal-strength fault, the model's 200 uA burst, and three
+parts of the plan not built yet: the low-light end of the offset loop with its weak-burst rows, the reading
+from the photodiode's return, and the second channel.
 
 ### CI time
 
-`.ci/run` took 39.3 minutes on a clean clone of commit 43a85cc on this 8-core machine, against the 30 minutes
-aimed at, while `make model-records` ran beside it on one to two cores (a load of 12 to 16). The run of commit
-0a0686f, with six blocks and nothing beside it, took 20.2 minutes. This run added the signal-strength bench
-(three corners and 30 samples), an operating point in each link run, the model bench's step deck and a fourth
-planted fault, and the receiver's spec check took 35 minutes of it. It was not repeated on an idle machine,
-so the time that CI takes alone with these benches is not measured.
+`.ci/run` took 15.0 minutes on a clean clone of commit 3a515d4 on this 8-core machine with nothing beside it,
+with the tests at 196 passed and 0 failed. The eight configurations ran side by side and spent 100.7 CPU
+minutes, user and system time of every process that each `signoff run` waited for, against the 180 that a
+two-core machine can spend within CI's 120 minutes. `.ci/run` prints both tables below. The second adds up
+each bench's runs from the times of their files, which is wall time, so on a machine loaded past its eight
+cores (a load of 13 at the start) it counts more than the CPU time.
 
-The run ended with every drawn block's configuration at SIGNOFF PASS, the tests at 183 passed and 0 failed,
-and the receiver's at SIGNOFF FAIL on one item: the signal-strength fault, whose row already fails without it.
-signoff asks for that fault to be listed as pending until its row is met, and it now is
-(`rx:faults:rssi_drains_swapped`), which should make the receiver's verdict SIGNOFF OPEN. That last change
-of the pending list has not been run: a `signoff run signoff/rx.toml --only faults` on the same clone was
-stopped by its 10-minute time-out before it ended, and no whole CI run followed.
+| configuration | CPU minutes |
+|---|---|
+| rx | 91.3 |
+| post_amp | 2.8 |
+| injector | 1.6 |
+| rssi | 1.6 |
+| bias | 1.3 |
+| offset_loop | 1.1 |
+| tia_core | 0.6 |
+| tia_feedback | 0.5 |
+| all | 100.7 |
+
+| bench of the receiver | runs | minutes of its runs |
+|---|---|---|
+| link, 3 corners and 5 samples | 8 | 31.4 |
+| selftest | 3 | 16.9 |
+| model | 3 | 10.3 |
+| power | 3 | 8.3 |
+| offset, 3 corners and 30 samples | 33 | 6.9 |
+| rssi, 3 corners and 30 samples, with its planted fault's runs apart | 33 | 6.5 |
+| flow | 1 | 3.9 |
+| stab | 3 | 3.1 |
+| core | 38 | 2.0 |
+| noise | 3 | 2.0 |
+| ac | 6 | 1.8 |
+| pd | 3 | 1.6 |
+| startup | 3 | 1.0 |
+| planted faults, 4 | | 3.1 |
+| logic, netlists | | 0.5 |
+| all benches of the receiver | | 99.3 |
+
+The drawn blocks' configurations added about 29 minutes of runs (their row's bench and DRC). The signal-strength
+bench used to run six fresh operating points at about a minute a run, 36 runs in all, and now sweeps the light
+as one continuation DC sweep at 12 s a run with the same figures (`doc/design_notes.md`, "Operating points of
+the signal-strength bench"). The CI run of commit 43a85cc, before that change, took 39.3 minutes with `make
+model-records` beside it.
 
 ## Commands
 
@@ -134,7 +172,7 @@ Targets outside CI, whose results are committed:
 
 | target | what it writes |
 |---|---|
-| `make -j4 crossed` | `doc/crossed_corners.md`, the short benches and the signal-strength bench at the crossings of the ranges |
+| `make -j6 crossed` | `doc/crossed_corners.md`, the short benches, the power bench and the signal-strength bench at the crossings of the ranges, in about 5 minutes |
 | `make -j2 model-records` | `doc/model_records.md`, the model's sweep of the fall of fast over 127 PRBS7 phases and its 10,160-bit eye at each corner, in 13 to 16 minutes |
 | `make plots` | the datasheet's plots in `doc/`, among them the signal-strength reading at three corners, after the records, in about 7 minutes (it needs matplotlib: `python3 -m pip install matplotlib`) |
 | `make clock-window` | `doc/clock_window.md`, the link bench at tt with the slicer's clock moved in 100 ps steps both ways until bits fail, two runs at a time |
@@ -151,7 +189,7 @@ Targets outside CI, whose results are committed:
 | `model/` | the real-number model of the receiver and its bench |
 | `rtl/` | the self-test logic and its co-simulation wrapper |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the self-test logic |
-| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report, the merging of extracted fingers, the clock-phase sweep and the signal-strength plot |
+| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report, the merging of extracted fingers, the clock-phase sweep, the signal-strength plot, the operating-point check and the bench minutes |
 | `tests/` | unit tests of the tools, the Icarus bench of the logic, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `corners/` | the configurations of the crossed corners and of the model records, outside CI |

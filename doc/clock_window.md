@@ -1,12 +1,12 @@
 # Clock-phase window
 
-The slicer's clock was moved in 100 ps steps from its nominal edge, 1.575 ns into each bit, and the `link` bench ran at tt with every drawn block extracted (`make clock-window` on commit d2f6221). A place passes with no bit error from the wake-up on.
+The slicer's clock was moved in 100 ps steps from its nominal edge, 1.575 ns into each bit, and the `link` bench ran at tt with every drawn block extracted (`make clock-window` on commit 3a515d4). A place passes with no bit error from the wake-up on.
 
 The window with no error runs from -800 to +900 ps around the nominal edge, 0.775 to 2.475 ns into the bit, 1700 ps wide with 100 ps steps.
 
 | offset (ps) | edge in the bit (ns) | wake-up (ns) | errors after 200 ns | errors before 200 ns | bits compared | passes |
 |---|---|---|---|---|---|---|
-| -900 | 0.675 | 57.2 | 15 | 13 | 149 | no |
+| -900 | 0.675 | 187.2 | 15 | 0 | 149 | no |
 | -800 | 0.775 | 43.3 | 0 | 0 | 149 | yes |
 | -700 | 0.875 | 35.4 | 0 | 0 | 149 | yes |
 | -600 | 0.975 | 35.5 | 0 | 0 | 149 | yes |

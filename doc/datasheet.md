@@ -6,15 +6,12 @@ offset loop sources the photodiode's mean current. With `en` low every tail is o
 held at mid-range, so the receiver draws a few uA between bursts, and it wakes and slices within 45 ns. A
 self-test logic block checks the whole path through an on-chip test current.
 
-All seven blocks are drawn in Magic. The signal-strength section's figures come from the CI run of commit
-43a85cc. The tables of Characteristics, Wake-up, Residual offset, Power-down and Headroom come from the CI run
-of commit 0a0686f (`.ci/run` on a clean clone, `signoff run signoff/rx.toml`), before the signal-strength block
-and Gm2's fifty tail fingers, and were not refreshed; the README's results table holds the rows of the run of
-43a85cc. Each figure is from the extracted layouts, simulated with ngspice 45 and the kit's models, unless a
-line names another run. The simulated netlist is Magic's extraction, which passes
-LVS against the schematic, with the parallel fingers of each device merged into one instance. Wire loads on
-the nets between blocks are estimates, since the top level is not drawn. Figures of the real-number model and
-of the logic's flow say so where they appear.
+All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 3a515d4 (`.ci/run`
+on a clean clone, `signoff run signoff/rx.toml`) with every block extracted, unless a line names another run.
+The simulated netlist is Magic's extraction, which passes LVS against the schematic, with the parallel fingers
+of each device merged into one instance, simulated with ngspice 45 and the kit's models. Wire loads on the
+nets between blocks are estimates, since the top level is not drawn. Figures of the real-number model and of
+the logic's flow say so where they appear.
 
 ## Pins
 
@@ -44,20 +41,20 @@ its 55 uA preset for about 30 ns. The receiver slices correctly once in_n has se
 28 to 44 ns after `en` at the three corners.
 
 The bench opens `fast` 60 ns after `en` and closes it 100 ns later. In that window the loop's corner rises
-from about 90 kHz to 2.0 to 2.3 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
+from 88 to 102 kHz to 2.2 to 2.4 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
 transconductor's tail fades over 350 to 400 ns rather than stopping, which averages out the PRBS7 ripple
 that the loop followed in fast mode. From then on the loop runs in normal mode and the receiver slices
 with no errors.
 
 For the self-test the photodiode is dark. The bench raises the logic's start input with `en`, the logic raises
-`inj_en` and drives PRBS7 on `inj`, and the injector sinks about 110 uA from pd for each one (111 uA at tt in
+`inj_en` and drives PRBS7 on `inj`, and the injector sinks about 110 uA from pd for each one (110.4 uA at tt in
 the model bench's block simulation), so the fast window acquires the injector's mean instead.
 
 ![wake-up at tt](wakeup_tt.png)
 
 The plot was made by `make plots` (tools/plots.py) from the transistor wake-up of `signoff sim signoff/rx.toml
-model --corner tt` on commit b88b6cb, with only the core and the feedback network extracted, and was not remade
-for this version.
+model --corner tt` on commit 3a515d4, with every block extracted. The correction current is read from the
+replica of Gm2's pd-side device.
 
 ## Signal strength
 
@@ -86,22 +83,20 @@ sources a few uA into pd (17.6 uA at the fast corner), and the reading holds tha
 | signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -22.4 to 26.9 | | % |
 | reading over 440 to 520 ns of the link run against the DC reading | at most 10 | 4.2 | 7.9 | 12.2 | % |
 
-Every figure comes from the CI run of commit 43a85cc with every block extracted (`rssi` and `link`). All four
-rows stand
-in the pending list, with three recorded attempts each (`doc/attempts/`, and `doc/design_notes.md`).
+Every figure comes from the CI run of commit 3a515d4 with every block extracted (`rssi` and `link`). All four
+rows stand in the pending list, with three recorded attempts each (`doc/attempts/`, and `doc/design_notes.md`).
 
 ![signal strength at three corners](rssi_corners.png)
 
-The plot was made by `make doc/rssi_corners.png` (tools/rssi_plot.py) from the `rssi` bench on commit 43a85cc,
+The plot was made by `make doc/rssi_corners.png` (tools/rssi_plot.py) from the `rssi` bench on commit 3a515d4,
 with every block extracted.
 
 ## Clock-phase window
 
 The slicer's clock was moved in 100 ps steps from its nominal edge, 1.575 ns into each 2 ns bit, in the `link`
-bench at tt until bits failed (`make clock-window` on commit d2f6221, every block extracted). The receiver
+bench at tt until bits failed (`make clock-window` on commit 3a515d4, every block extracted). The receiver
 slices with no error from the wake-up on with the edge anywhere from 0.775 to 2.475 ns into the bit, a window
-of 1.7 ns. At 0.675 ns it made 28 errors, and at 2.575 ns one before 200 ns. The offset loop of that commit
-was the push-pull Gm1 that was later taken out, and the window was not run again with the first Gm1.
+of 1.7 ns. At 0.675 ns it made 15 errors after 200 ns, and at 2.575 ns one before 200 ns.
 `doc/clock_window.md` has every run.
 
 ## Conditions
@@ -115,52 +110,52 @@ was the push-pull Gm1 that was later taken out, and the window was not run again
 Rows marked 1.14 V, 125 C run each of these process corners with its passives at 1.14 V and 125 C. The
 crossings of the ranges (ff at 1.14 V and 125 C, tt and ss likewise, ff at 1.32 V and 125 C with high resistance
 and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`, from `make crossed` on commit
-d08e63e with all six blocks extracted.
+749a473 with every block extracted.
 
 ## Characteristics
 
 | parameter | limit | slow | tt | fast | crossings, worst | unit |
 |---|---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.44 | 63.54 | 62.30 | 61.53 | dBohm |
-| transimpedance at 1 MHz | | 64.71 | 63.78 | 62.52 | | dBohm |
-| transimpedance at 16 MHz | | 64.60 | 63.70 | 62.47 | | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.41 | 62.52 | 61.59 | | dBohm |
-| -3 dB bandwidth | at least 400 | 522.6 | 560.9 | 569.8 | 446.1 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 446.9 | 477.8 | 516.8 | | MHz |
+| transimpedance at 50 MHz | at least 60 | 64.46 | 63.58 | 62.36 | 61.56 | dBohm |
+| transimpedance at 1 MHz | | 64.74 | 63.82 | 62.59 | | dBohm |
+| transimpedance at 16 MHz | | 64.63 | 63.74 | 62.53 | | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.47 | 62.58 | 61.65 | | dBohm |
+| -3 dB bandwidth | at least 400 | 524.5 | 563.4 | 573.1 | 449.4 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 449.4 | 480.4 | 519.7 | | MHz |
 | droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0 | dB |
 | flatness, 1 to 50 MHz, either way | | 0.29 | 0.26 | 0.25 | 0.31 | dB |
-| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.334 | 0.392 | 0.464 | 0.438 | uA rms |
-| wake-up, en to the first of 16 good bits | at most 200 | 44.1 | 28.1 | 28.1 | | ns |
+| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.335 | 0.393 | 0.464 | 0.437 | uA rms |
+| wake-up, en to the first of 16 good bits | at most 200 | 44.1 | 36.1 | 28.1 | | ns |
 | bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | | |
 | bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | | |
 | self-test pass, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | | |
-| analog power, slicing PRBS7 | at most 8 | 3.37 | 4.54 | 6.69 | | mW |
-| power-down current, clock running | at most 20 | 3.10 | 3.59 | 6.65 | 5.88 | uA |
-| phase margin, shunt feedback | at least 45 | 105.4 | 106.2 | 112.1 | 105.4 | deg |
-| shunt-feedback crossover | | 305 | 319 | 297 | | MHz |
-| phase margin, offset loop, normal mode | at least 45 | 90.2 | 90.4 | 92.0 | 90.1 | deg |
-| phase margin, offset loop, fast mode | at least 45 | 83.5 | 84.5 | 88.2 | 82.9 | deg |
-| offset loop crossover, normal mode | | 85 | 97 | 96 | | kHz |
-| offset loop crossover, fast mode | | 2.18 | 2.26 | 2.03 | | MHz |
-| phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.8 | 77.4 | deg |
-| bias V/R amplifier crossover | | 29.0 | 30.6 | 31.4 | | MHz |
+| analog power, slicing PRBS7 | at most 8 | 3.39 | 4.57 | 6.73 | | mW |
+| power-down current, clock running | at most 20 | 3.11 | 3.59 | 6.84 | 6.07 | uA |
+| phase margin, shunt feedback | at least 45 | 105.0 | 105.5 | 110.9 | 105.0 | deg |
+| shunt-feedback crossover | | 307 | 323 | 303 | | MHz |
+| phase margin, offset loop, normal mode | at least 45 | 90.1 | 90.3 | 92.0 | 90.0 | deg |
+| phase margin, offset loop, fast mode | at least 45 | 83.1 | 84.0 | 87.4 | 82.6 | deg |
+| offset loop crossover, normal mode | | 88 | 101 | 102 | | kHz |
+| offset loop crossover, fast mode | | 2.26 | 2.35 | 2.15 | | MHz |
+| phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | 77.4 | deg |
+| bias V/R amplifier crossover | | 29.1 | 30.6 | 31.5 | | MHz |
 | bias start-up to 5% | at most 100 | 4.5 | 3.8 | 5.9 | 7.2 | ns |
 | core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
 | model against transistors, wake-up | at most 15 | 13.6 | 0 | 0 | | % |
 | logic bench failures, unknowns after reset | 0, 0 | | 0, 0 | | | |
 
 Over five mismatch samples at tt the wake-up stayed between 28.1 and 36.1 ns with no bit errors, and over ten
-samples the core showed no hysteresis at either temperature end. The shunt-feedback, offset-loop and bias
+samples at each temperature end the core showed no hysteresis. The shunt-feedback, offset-loop and bias
 margins come from the stab bench (Tian's probe for the first two, Blackman's impedance formula for the bias
 amplifier). Analog power at the slow and fast corners is printed, and only typical is a row. The crossings'
-column is the worst of the five crossings and of the locked slow corner in `doc/crossed_corners.md`, which
-runs the short benches only. The logic's flow figures are under Self-test logic.
+column is the worst of the five crossings and of the locked slow corner in `doc/crossed_corners.md` (`make
+crossed` on commit 749a473, the same circuits as 3a515d4), which runs the short benches, the power bench and
+the signal-strength bench only. The logic's flow figures are under Self-test logic.
 
 ![Zt at three corners](zt_corners.png)
 
 The plot was made by `make plots` (tools/plots.py) from the ac runs of the model bench's block simulations
-(`signoff sim corners/records.toml model_params`) on commit 6e3ea97, with only the core and the feedback network
-extracted, and was not remade for this version.
+(`signoff sim corners/records.toml model_params`) on commit 3a515d4, with every block extracted.
 
 ## Wake-up
 
@@ -168,11 +163,11 @@ The link bench uses the PRBS7 phase whose disparity is largest at the fall of `f
 
 | correction current | slow | tt | fast | unit |
 |---|---|---|---|---|
-| 60 ns after en (fast opens) | 44.6 | 53.5 | 60.2 | uA |
-| 100 ns after en | 51.0 | 58.7 | 63.6 | uA |
-| at the fall of fast | 57.1 | 61.2 | 64.5 | uA |
-| 420 to 500 ns after en, mean | 51.4 | 53.2 | 55.4 | uA |
-| error against the 50.4 uA mean, last line | 1.0 | 2.8 | 5.0 | uA |
+| 60 ns after en (fast opens) | 46.4 | 55.4 | 62.5 | uA |
+| 100 ns after en | 52.2 | 60.2 | 65.3 | uA |
+| at the fall of fast | 57.5 | 61.7 | 65.4 | uA |
+| 420 to 500 ns after en, mean | 51.5 | 53.5 | 56.0 | uA |
+| error against the 50.4 uA mean, last line | 1.1 | 3.1 | 5.6 | uA |
 
 ## Residual offset
 
@@ -182,19 +177,25 @@ which the loop does not see.
 
 | | slow | tt | fast | unit |
 |---|---|---|---|---|
-| TIA output offset | 0.06 | -0.60 | -1.71 | mV |
-| residual offset at the input | 0.03 | -0.39 | -1.29 | uA |
+| TIA output offset | 0.00 | -0.67 | -1.88 | mV |
+| residual offset at the input | 0.00 | -0.44 | -1.41 | uA |
 
-Over 30 mismatch samples at tt the residual offset spans -3.09 to 2.90 uA at three sigma about its mean
-(1.00 uA sigma), against the plan's 5 uA.
+Over 30 mismatch samples at tt the residual offset spans -3.58 to 3.33 uA at three sigma about its mean
+(1.15 uA sigma), against the 5 uA of its row.
 
 ## Power-down
 
-With `en` low and the clock running, the receiver draws 3.1 to 6.7 uA, most of it the 3.6 uA of the offset
-loop's mid-range divider, which stays on so that the preset needs no settling. At the fast corner the injector
-tail leaks 103 nA, the first CML tail 156 nA and the Gm2 tail 1.7 nA (pd bench, each read from a replica of the
+With `en` low and the clock running, the receiver draws 3.1 to 6.8 uA, most of it the offset loop's
+mid-range divider, which stays on so that the preset needs no settling. At the fast corner the injector
+tail leaks 103 nA, the first CML tail 156 nA and the Gm2 tail 1.8 nA (pd bench, each read from a replica of the
 device biased from the block's labelled nets). In the last run with the core as a schematic (commit 43a1fc2) its
 tail leaked 369 nA and the two follower sinks 280 nA at the fast corner.
+
+At the slow corner ngspice found the power-down starting point of the pd, power and link transients only by
+its transient fallback, after gmin and source stepping failed, which signoff notes. With every tail off, some
+nodes are held only by off devices at -40 C. The figures are read from 20 ns on in the pd bench and from 200 ns
+on in the power bench, after the transient itself has run, and they match the other corners' pattern, but
+that starting point is not a DC solution that was checked.
 
 ## Headroom
 
@@ -207,20 +208,21 @@ self-test runs. Each is read from a replica of the device, biased from the block
 |---|---|---|---|---|
 | input pair, smallest over 1.14 and 1.32 V, -40 and 125 C | 56.6 | 47.3 | 42.5 | mV |
 | cascode, smallest over the same | 121.4 | 64.7 | 13.1 | mV |
-| pair tail sink | 80.7 | 111.2 | 158.9 | mV |
-| follower sinks, smaller | 114.2 | 126.6 | 129.5 | mV |
-| CML tails, smallest | 58.0 | 88.2 | 170.6 | mV |
-| Gm1 tail | 239.2 | 270.7 | 337.7 | mV |
-| Gm2 tail | 42.7 | 72.3 | 134.4 | mV |
+| pair tail sink | 80.7 | 111.1 | 158.9 | mV |
+| follower sinks, smaller | 114.1 | 126.5 | 129.4 | mV |
+| CML tails, smallest | 58.0 | 88.2 | 170.5 | mV |
+| Gm1 tail | 239.2 | 270.6 | 337.6 | mV |
+| Gm2 tail | 37.8 | 66.8 | 127.8 | mV |
 | bias V/R amplifier tail | 198.9 | 217.4 | 246.9 | mV |
-| injector tail, during the self-test | 144.2 | 260.4 | 351.0 | mV |
+| injector tail, during the self-test | 144.4 | 260.4 | 351.1 | mV |
 
 The pair and its cascode share one Vgs of the pair, and the lift of the cascode gates is a fixed share of vdda,
 so the cascode has least room at 1.32 V and 125 C. It is saturated there, and at ff with high resistance and
-capacitance its margin falls to 2.3 mV (`doc/crossed_corners.md`). At ss, 1.14 V and 125 C the follower sinks
-keep 43.6 mV at their lowest while slicing, and the Gm2 tail only 16.5 mV, short of the 30 mV that every locked
-corner keeps (power on `corners/crossed.toml` at that crossing, commit aeb2ff3). Three attempts are recorded in
-`doc/design_notes.md`, and the crossing stays in the pending list as out of reach.
+capacitance its margin falls to 2.3 mV (`doc/crossed_corners.md`). At the crossings the Gm2 tail keeps only
+11.0 mV at ss, 1.14 V and 125 C, and 9.4 mV at ss, 1.14 V and -40 C with low resistance and capacitance, short
+of the 30 mV that every locked corner keeps, and the follower sinks keep 44.0 mV at ss, 1.14 V and 125 C
+(power on `corners/crossed.toml`, `make crossed` on commit 749a473). Three attempts at the hot crossing are
+recorded in `doc/design_notes.md`, and both crossings stand in the pending list.
 
 ## Real-number model
 
@@ -246,29 +248,31 @@ transistor wake-up of its own and the model on the same light and compares the w
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| transimpedance of the two-pole fit | 64.56 | 63.66 | 62.43 | dBohm |
-| natural frequency of the fit | 600.5 | 628.4 | 636.6 | MHz |
-| in_n time constant | 15.2 | 13.2 | 11.8 | ns |
+| transimpedance of the two-pole fit | 64.64 | 63.74 | 62.52 | dBohm |
+| natural frequency of the fit | 673.1 | 705.3 | 712.2 | MHz |
+| share and pole of the step's tail | 8.99, 97.2 | 9.25, 108.0 | 9.11, 107.0 | %, MHz |
+| output limit, light and dark side | 385.2, 563.1 | 435.5, 702.5 | 507.5, 768.0 | mV |
+| in_n time constant | 15.4 | 13.3 | 11.9 | ns |
 | bias start-up | 5.0 | 4.2 | 3.5 | ns |
 | fade of the fast tail after the fall of fast | 405 | 388 | 349 | ns |
-| wake-up, transistors | 44.1 | 28.1 | 28.1 | ns |
-| wake-up, model | 38.1 | 28.1 | 28.1 | ns |
+| replica's ratio, rssi over correction current | 0.1001 | 0.1001 | 0.1008 | |
+| wake-up, transistors | 44.1 | 36.1 | 28.1 | ns |
+| wake-up, model | 38.1 | 36.1 | 28.1 | ns |
 | wake-up error (row model_wakeup, at most 15) | 13.6 | 0 | 0 | % |
-| correction current over the last bit before the fall of fast, transistors | 56.7 | 60.8 | 64.2 | uA |
-| the same, model | 66.3 | 66.6 | 65.4 | uA |
-| run time of the bench in CI | 263 | 284 | 250 | s |
+| correction current over the last bit before the fall of fast, transistors | 57.1 | 61.4 | 65.1 | uA |
+| the same, model | 62.9 | 64.0 | 63.8 | uA |
+| run time of the bench in CI | 228 | 201 | 189 | s |
 
-Over the last bit before the fall of `fast` the model's correction current sits 1 to 10 uA above the
-transistors'. The model's loop has no offsets, and the cause of the rest of the difference was not traced.
+Over the last bit before the fall of `fast` the model's correction current sits 1.3 uA below to 5.8 uA above
+the transistors'. The model's loop has no offsets, and the cause of the rest of the difference was not traced.
 
 The model and the transistors are judged by the same rule: the first of 16 correctly sliced bits. The
 decisions are 2 ns apart, so the wake-up time moves in steps of one bit, and a bit near the threshold moves it
-by several. At tt the extracted transistors slice bit 16 after `en`, a 0 after three 1s, 8.5 mV on the right
-side (the model bench's transistor wake-up), and the model, with the in_n gain from the dark wake-up, does
-too. At slow the model finds its 16 good bits three bits before the transistors, 13.6% against the 15% of
-the row, the narrowest margin of any row at the locked corners.
+by several. At tt and fast the model, with the in_n gain from the dark wake-up, finds its 16 good bits at
+the same bit as the transistors. At slow it finds them three bits earlier, 13.6% against the 15% of the row,
+the narrowest margin of any row at the locked corners.
 
-The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 43a85cc,
+The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 3a515d4,
 its parameters from the seven extracted blocks). Over all 127 PRBS7 phases of the fall of fast, the correction
 current once the fast tail has faded lies within 2.28, 2.44 and 3.19 uA of the mean light at slow, tt and fast,
 against the 10 uA budget. The model has no offsets, so these figures hold only the pattern-dependent part of
@@ -280,8 +284,8 @@ after `en`, and ends 0.2 to 1.3% above it. With a 200 uA peak burst at tt the mo
 
 ![model eye at tt](model_eye_tt.png)
 
-The plot was made by `make plots` from the long records on commit 6e3ea97, with only the core and the feedback
-network extracted, and was not remade for this version.
+The plot was made by `make plots` from the long records on commit 3a515d4, the model's parameters coming from
+the extracted blocks.
 
 ## Self-test logic
 
@@ -306,7 +310,7 @@ fast corners, and the script then times the routed block with one Liberty corner
 that must reach its pin within 0.7 ns of that edge. The register that drives `inj` is clocked straight from
 the clock pin.
 
-| figure (make flow on commit b88b6cb) | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | unit |
+| figure (flow bench of the CI run) | slow, 1.08 V, 125 C | fast, 1.32 V, -40 C | unit |
 |---|---|---|---|
 | worst setup slack | 0.028 | 0.489 | ns |
 | worst hold slack | 0.295 | 0.125 | ns |
@@ -315,7 +319,9 @@ the clock pin.
 | dout pin to its register | 0.089 | 0.035 | ns |
 
 The routed block has 403 cells in 5958 um^2 of cell area, with no routing, antenna or DRC violation (the
-kit's KLayout deck, whose 9 global density markers are printed apart, since a lone block has no fill).
+kit's KLayout deck, whose 9 global density markers are printed apart, since a lone block has no fill). The
+selftest bench carries the delays of `make flow` on commit b88b6cb, which the CI run's flow bench gives again
+to the picosecond.
 
 `inj` launches on the rising clock edge. The eye at the TIA output is open from about 0.5 to 2.5 ns after a
 current edge (the transistor wake-up of a scratch model bench run at tt, between 110 and 180 ns), so with the routed 0.2 to 0.5 ns from clock to `inj`
@@ -329,9 +335,9 @@ after the clock at the injector's input.
 | pass, errors | 1, 0 | 1, 0 | 1, 0 | |
 | inj's edge after the clock edge, at the injector's input | 0.634 | 0.584 | 0.246 | ns |
 | done, after en | 715.6 | 715.6 | 715.6 | ns |
-| correction current when the checker locks | 44.2 | 60.8 | 81.4 | uA |
-| injector tail Vds - Vdsat, lowest | 144.2 | 260.4 | 351.0 | mV |
-| run time of the bench in CI | 528 | 522 | 500 | s |
+| correction current when the checker locks | 44.4 | 61.1 | 82.4 | uA |
+| injector tail Vds - Vdsat, lowest | 144.4 | 260.4 | 351.1 | mV |
+| run time of the bench in CI | 326 | 365 | 324 | s |
 
 Around the model, the logic's bench (`logic`, `benches/logic_tb.sv`) runs a clean run, a run with `dout` one
 clock later, `dout` stuck at 0, stuck at 1, and one flipped bit, each expecting its result, and the reset test
@@ -341,19 +347,20 @@ the inputs. Both print 0 in the CI run.
 ## Layout
 
 Every block is drawn by one Magic script in `layout/` with the kit's device generators, and the scripts share
-the drawing primitives of `layout/draw.tcl`. `make layout-png` draws the pictures. Each block passes the kit's
-DRC and LVS in its own configuration and meets its row there on its extracted netlist (the CI run of commit
-0a0686f).
+the drawing primitives of `layout/draw.tcl` and the row procedures of `layout/rows.tcl`. `make layout-png` draws
+the pictures. Each block passes the kit's DRC and LVS in its own configuration and meets its row there on its
+extracted netlist (the CI run of commit 3a515d4). The wiring capacitance is the sum of the capacitors in the
+merged extracted netlist.
 
 | block | area | width x height | wiring capacitance, extracted | row on the extracted block, three corners |
 |---|---|---|---|---|
 | tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 1.7e-6 mV |
 | tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 dB |
-| offset_loop | 9548 um^2 | 82.8 x 115.3 um | 843 fF | loop_stability, 81.5 to 87.8 deg |
+| offset_loop | 9548 um^2 | 82.8 x 115.3 um | 846 fF | loop_stability, 81.0 to 86.9 deg |
 | bias | 5462 um^2 | 53.9 x 101.3 um | 411 fF | startup, 3.8 to 5.9 ns |
 | post_amp | 3420 um^2 | 86.3 x 39.6 um | 503 fF | function_typical, 0 bit errors at tt |
-| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 3.2 to 6.8 uA |
-| rssi | 1110 um^2 | 29.3 x 37.9 um | | powerdown |
+| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 3.2 to 6.9 uA |
+| rssi | 1110 um^2 | 29.3 x 37.9 um | 103 fF | powerdown, 3.2 to 7.0 uA |
 
 In its own configuration each block is the only one extracted, and the row's deck takes the other blocks from
 their schematics.
@@ -402,7 +409,7 @@ axis with a dummy at each end.
 
 ## Area
 
-The drawn blocks take 25,948 um^2 (signoff's area figures in the CI run of commit 43a85cc), against 11,475 um^2 for the sum of their
+The drawn blocks take 25,948 um^2 (signoff's area figures in the CI run of commit 3a515d4), against 11,475 um^2 for the sum of their
 elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/device_area.py blocks/*.sp`).
 
 | block | drawn, um^2 | MOS gates | resistors | capacitors | elements, um^2 | drawn over elements |
@@ -419,4 +426,4 @@ elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/devic
 The offset loop's integrator, 10 pF, sets that block's size, and its MIM lies over the loop's transistors. The
 small blocks are wiring and spacing for most of their area. The blocks are not placed together yet, so the
 receiver's area with the routing between blocks is not known. The self-test logic takes 5958 um^2 of
-standard cells (make flow on commit b88b6cb).
+standard cells (the flow bench of the same CI run).

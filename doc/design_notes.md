@@ -478,3 +478,36 @@ for vref below the row), so the fault's build failed, which signoff counts as no
 drains, the same circuit, which the script draws. Its row, rssi_error, fails without the fault while the dark
 correction is out of reach, so signoff takes the fault as able to catch nothing, and it stands in the pending
 list until that row is met.
+
+## Operating points of the signal-strength bench
+The signal-strength bench ran six fresh operating points, one for each light level, and took about a minute
+a run at tt. Over its three corners, 30 mismatch samples and the planted fault that is 36 runs, about 40 CPU
+minutes, which put the receiver's configuration over the 180 CPU minutes that a two-core machine can spend
+in its 120. Several of those points needed source stepping after both gmin steppings failed, and a point that
+also failed that would have fallen back to ngspice's transient operating point, which can look settled and
+be off. The bench now sweeps the light as one DC sweep in 5 uA steps, each point starting from the one before.
+At tt it took 12 s against 60 s, and at slow, tt and fast it printed the same dark correction and worst error
+to five digits (1.1597, 3.2354 and 17.634 uA; 10.704, 30.262 and 173.47%, scratch runs on commit f03770b with
+every block extracted). `tools/op_check.py` reads the run's log after it and fails the run on any
+"Transient op started".
+
+## Gm2 tail at the cold crossing with low resistance
+`make crossed` now runs the power bench too. On commit 749a473, with every block extracted, the Gm2 tail
+keeps 11.0 mV at ss, 1.14 V and 125 C (the 16.5 mV quoted before came from commit d08e63e, when the tail
+had 48 fingers), and 9.4 mV at ss, 1.14 V and -40 C with low resistance and capacitance, against 30 mV. That
+crossing had not been run with the power bench before. Its V/R currents are highest there, since the low
+resistance sets them, so the tail's Vdsat grows while its stack keeps the same 0.33 V from vdda to pd. The
+tail is still saturated at both crossings, and every locked corner keeps 37.8 mV or more. The cold crossing
+stays in the pending list with the hot one. It has had no attempt of its own, and the Gm2 stack is where the
+offset loop's low-light rework changes the circuit.
+
+## Power-down starting point at -40 C
+In the CI run of commit 3a515d4 signoff noted that the pd, power and link benches reached an operating point
+only by ngspice's transient fallback. Their logs show where: at the slow corner alone, the starting point of
+the transient, with `en` low, failed both gmin steppings and source stepping, and ngspice ran its own 10 us
+transient to find it. With every tail switched off many nodes are held only by off devices, whose
+conductance at -40 C is tiny, which we take to be the cause, though it was not traced further. The link bench's DC reading at the
+mean light, with `en` high, converged at every corner by gmin stepping. The figures of these benches are
+read after the transient has run (pd from 20 ns, power from 200 ns, link at and after the wake-up) and follow
+the other corners' pattern, but the starting point is not a DC solution that anything checks. A starting
+point given by nodesets or a `.ic` of the power-down levels would remove the fallback, and was not tried.
