@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := tia_core tia_feedback injector post_amp offset_loop bias rssi
 
-all: build/receiver.spice build/pd_prbs7_link.inc build/self_test_cosim.vvp layout merged
+all: build/receiver.spice build/pd_prbs7_link.inc build/pd_prbs7_weak.inc build/self_test_cosim.vvp layout merged
 
 build:
 	mkdir -p build
@@ -20,6 +20,11 @@ build/receiver.spice: xschem/receiver.sch xschem/*.sym xschem/xschemrc | build
 
 build/pd_prbs7_link.inc: tools/prbs7.py | build
 	$(PYTHON) tools/prbs7.py --phase worst --start-ns 20 --window-end-ns 160 > $@
+
+# the weak burst, 0 to 20 uA, at the phase whose wake-up on the model is the latest (make model-records)
+WEAK_PHASE := 44
+build/pd_prbs7_weak.inc: tools/prbs7.py Makefile | build
+	$(PYTHON) tools/prbs7.py --phase $(WEAK_PHASE) --high-ua 20 --bits 180 --start-ns 20 > $@
 
 build/self_test_cosim.vvp: rtl/self_test.sv rtl/self_test_cosim.sv | build
 	iverilog -g2012 -o $@ rtl/self_test_cosim.sv rtl/self_test.sv
@@ -87,9 +92,14 @@ test: build/self_test_tb.vvp
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
-# Long records on the real-number model, its parameters from the block simulations at each corner
+# Long records on the real-number model, its parameters from the block simulations at each corner.
+# RECORD_FLAGS=--schematic runs them on the schematics while a layout is redrawn.
 RECORD_CORNERS := slow tt fast
+RECORD_FLAGS ?=
+# On the schematics the records need the top level alone, not the extracted blocks that all builds.
+RECORD_BUILD := $(if $(findstring --schematic,$(RECORD_FLAGS)),build/receiver.spice,all)
 RECORD_LOGS := $(RECORD_CORNERS:%=build/records/params_%.log)
+WEAK_LOGS := $(RECORD_CORNERS:%=build/records/weak_%.log)
 RECORD_INPUTS := corners/records.toml benches/model.py benches/model/*.sp blocks/*.sp build/receiver.spice \
   $(DRAWN:%=build/layout/%.gds)
 
@@ -97,31 +107,41 @@ BURST_LOG := build/records/burst_tt.log
 
 model-records: doc/model_records.md
 
-doc/model_records.md: $(RECORD_LOGS) $(BURST_LOG) tools/model_records.py model/receiver_model.sv model/receiver_model_tb.sv
-	$(PYTHON) tools/model_records.py --out $@ --burst $(BURST_LOG) $(RECORD_LOGS)
+doc/model_records.md: $(RECORD_LOGS) $(BURST_LOG) $(WEAK_LOGS) tools/model_records.py model/receiver_model.sv \
+  model/receiver_model_tb.sv
+	$(PYTHON) tools/model_records.py --out $@ --burst $(BURST_LOG) $(RECORD_LOGS) --weak $(WEAK_LOGS)
 
-build/records/params_%.log: $(RECORD_INPUTS) | all
+build/records/params_%.log: $(RECORD_INPUTS) | $(RECORD_BUILD)
 	mkdir -p build/records
 	rm -rf build/records/params_$*
-	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
-	$(SIGNOFF) sim corners/records.toml model_params --corner $* --samples 0 --out build/records/params_$* \
-	  >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
+	echo "commit = $$(git describe --always --dirty --abbrev=7)" > $@.tmp
+	$(SIGNOFF) sim corners/records.toml model_params --corner $* --samples 0 $(RECORD_FLAGS) \
+	  --out build/records/params_$* >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
 	mv $@.tmp $@
 
 # the model bench at tt with a burst of twice the specification's peak
-$(BURST_LOG): $(RECORD_INPUTS) model/receiver_model.sv model/receiver_model_tb.sv | all
+$(BURST_LOG): $(RECORD_INPUTS) model/receiver_model.sv model/receiver_model_tb.sv | $(RECORD_BUILD)
 	mkdir -p build/records
 	rm -rf build/records/burst_tt
-	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
-	$(SIGNOFF) sim corners/records.toml model_burst --corner tt --samples 0 --out build/records/burst_tt \
-	  >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
+	echo "commit = $$(git describe --always --dirty --abbrev=7)" > $@.tmp
+	$(SIGNOFF) sim corners/records.toml model_burst --corner tt --samples 0 $(RECORD_FLAGS) \
+	  --out build/records/burst_tt >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
 	mv $@.tmp $@
 
-build/records/wake_tt.log: $(RECORD_INPUTS) | all
+# the model bench on the weak burst at each corner
+build/records/weak_%.log: $(RECORD_INPUTS) model/receiver_model.sv model/receiver_model_tb.sv | $(RECORD_BUILD)
+	mkdir -p build/records
+	rm -rf build/records/weak_$*
+	echo "commit = $$(git describe --always --dirty --abbrev=7)" > $@.tmp
+	$(SIGNOFF) sim corners/records.toml model_weak --corner $* --samples 0 $(RECORD_FLAGS) \
+	  --out build/records/weak_$* >> $@.tmp 2>&1; echo "exit = $$?" >> $@.tmp
+	mv $@.tmp $@
+
+build/records/wake_tt.log: $(RECORD_INPUTS) | $(RECORD_BUILD)
 	mkdir -p build/records
 	rm -rf build/records/wake_tt
-	echo "commit = $$(git rev-parse --short HEAD)" > $@.tmp
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/records/wake_tt >> $@.tmp 2>&1; \
+	echo "commit = $$(git describe --always --dirty --abbrev=7)" > $@.tmp
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 $(RECORD_FLAGS) --out build/records/wake_tt >> $@.tmp 2>&1; \
 	  echo "exit = $$?" >> $@.tmp
 	mv $@.tmp $@
 

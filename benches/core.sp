@@ -11,8 +11,9 @@ ctia_p tia_p 0 50f
 ctia_n tia_n 0 50f
 
 * differential input through 1 kohm, about the outputs' mean as in the receiver, where RF and the in_n
-* divider carry no DC current
-bcm cm 0 v = 0.5 * (v(casc_p) + v(casc_n))
+* divider carry no DC current; two resistors of RF's size from the outputs set that mean
+xrcm_p casc_p cm 0 rppd w=2u l=9.4u b=0
+xrcm_n casc_n cm 0 rppd w=2u l=9.4u b=0
 vd dp cm dc 0
 ed dn cm dp cm -1
 rin_p dp in_p 1k

@@ -50,9 +50,6 @@ cdout dout 0 10f
 xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
 xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
 
-* Gm1's output pair device and mirror, whose difference is the current into the integrator
-xrep_gm1_source xrx.vint xrx.xloop.sense_p xrx.xloop.tail1 vdda replica_pmos w=40u l=1u ng=8
-xrep_gm1_sink xrx.vint xrx.xloop.mirror 0 0 replica_nmos w=1u l=8u
 
 .save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids] i(vdda) i(vrssi)
 
@@ -64,12 +61,12 @@ xrep_gm1_sink xrx.vint xrx.xloop.mirror 0 0 replica_nmos w=1u l=8u
 alterparam dc_point=1
 reset
 op
-let gm1_dc_ua = (@n.xrep_gm1_source.xm.nsg13_lv_pmos[ids] - @n.xrep_gm1_sink.xm.nsg13_lv_nmos[ids]) * 1e6
+let tia_dc_mv = (v(xrx.tia_p) - v(xrx.tia_n)) * 1000
 let rssi_dc_ua = 10 * abs(i(vrssi)) * 1e6
 echo "rssi_dc_ua = $&rssi_dc_ua"
-echo "gm1_dc_ua = $&gm1_dc_ua"
+echo "tia_dc_mv = $&tia_dc_mv"
 set rssi_dc = "$&rssi_dc_ua"
-set gm1_dc = "$&gm1_dc_ua"
+set tia_dc = "$&tia_dc_mv"
 alterparam dc_point=0
 reset
 
@@ -91,13 +88,14 @@ let offset_ua = icor_end_ua - 100 * 64 / 127
 echo "offset_ua = $&offset_ua"
 let icor_error_ua = abs(offset_ua)
 echo "icor_error_ua = $&icor_error_ua"
-* signal strength at the end of the run against the DC reading; an unsettled operating point gives no figure
+* Signal strength at the end of the run against the DC reading. An operating point whose loop left
+* the TIA output more than a few mV off, further than Gm1's offset reaches, gives no figure.
 let rssi_tran_ua = 10 * abs(i(vrssi)) * 1e6
 meas tran rssi_end_ua avg rssi_tran_ua from=440n to=520n
 echo "rssi_end_ua = $&rssi_end_ua"
 let rssi_dc_ua = $rssi_dc
-let gm1_dc_ua = $gm1_dc
-if abs(gm1_dc_ua) < 0.1
+let tia_dc_mv = $tia_dc
+if abs(tia_dc_mv) < 5
   let rssi_settle_pct = abs(rssi_end_ua - rssi_dc_ua) / rssi_dc_ua * 100
   echo "rssi_settle_pct = $&rssi_settle_pct"
 else

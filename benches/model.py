@@ -5,6 +5,8 @@ parameters, a transistor wake-up of its own is the reference, and the model repe
 As a signoff command bench it works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 With --params-only it stops after writing model_params.svh, for the long records on the model.
 --peak-ua sets the light's peak for both wake-ups, 100 uA by default as in the specification.
+--weak PHASE runs both on the weak burst of 0 to 20 uA at that PRBS7 phase instead, the transistors
+in weak.sp.
 """
 
 import argparse
@@ -25,9 +27,15 @@ START_NS = 20.0
 FAST_ON_NS = 80.0
 FAST_OFF_NS = 180.0
 WAKE_STOP_NS = 184.0
+# The weak burst's wake-up may take up to the 200 ns limit, and its run must hold 16 bits after that.
+# Its latency is fixed by the bits from that limit on, as the link bench fixes it.
+WEAK_PEAK_UA = 20.0
+WEAK_STOP_NS = 280.0
 BIT_NS = 2.0
 # bits from here on fix the latency in the short wake-up runs
 SETTLED_NS = 100.0
+STANDARD_RUN = ("wake.sp", WAKE_STOP_NS, SETTLED_NS)
+WEAK_RUN = ("weak.sp", WEAK_STOP_NS, link_check.DEADLINE_NS)
 # Above this output current of Gm1, its sensed difference times GmNormalS, the loop has not settled.
 # It is a tenth of Gm1's 1 uA tail, well above what its few mV of systematic offset give.
 GM1_SETTLED_A = 100e-9
@@ -41,6 +49,21 @@ STEP_FIT_S = (0.5e-9, 10e-9)
 STEP_SAMPLE_S = 0.1e-9
 # the step's transimpedance must match the ac run's at 10 MHz within this fraction
 STEP_AGREEMENT = 0.02
+# Gm2's curve is fitted where the loop settles for the weak and the standard burst, and must hold at
+# these levels
+GM2_FIT_A = (5e-6, 60e-6)
+GM2_LEVELS_A = (10e-6, 30e-6, 50e-6)
+GM2_AGREEMENT_A = 3e-6
+# integrator capacitance and series resistance at 1 MHz, far below the second stage's poles, and the
+# series resistance's share of the reactance at the fast loop's crossover
+CINT_FIT_HZ = 1e6
+FAST_CROSSOVER_HZ = 3e6
+# vint has stopped once it moves less than this over the outer tenth of range.sp's sweep
+SWING_FLAT_V = 5e-3
+# Beyond this step of gm1_out from its preset to its running level, the preset is broken, not offset.
+STAGE_STEP_V = 0.1
+# vint has left its start-up transient this long after en in dark.sp
+START_SETTLED_S = 60e-9
 
 
 class BenchError(Exception):
@@ -96,10 +119,10 @@ def write_includes(folder):
             handle.write("set num_threads=1\n")
 
 
-def write_stimulus(folder, peak_ua=PEAK_UA):
-    """The link bench's light: PRBS7 from the rise of en, at the phase worst for the fall of fast."""
+def write_stimulus(folder, peak_ua=PEAK_UA, phase="worst"):
+    """The link bench's light: PRBS7 from the rise of en, by default at the phase worst for the fall of fast."""
     with open(os.path.join(folder, "pd_prbs7.inc"), "w") as handle:
-        subprocess.run([sys.executable, os.path.join(ROOT, "tools", "prbs7.py"), "--phase", "worst",
+        subprocess.run([sys.executable, os.path.join(ROOT, "tools", "prbs7.py"), "--phase", str(phase),
                         "--start-ns", str(START_NS), "--window-end-ns", str(FAST_OFF_NS - START_NS),
                         "--high-ua", str(peak_ua)],
                        stdout=handle, check=True)
@@ -115,10 +138,11 @@ def block_parameters(folder, vdd):
 
     # operating point, input node and limiter
     text = ngspice(folder, "zt.sp")
-    operating = {name: echoed(text, "op", name) for name in ("tia_cm", "pd_v", "vref_v", "vint_v")}
+    operating = {name: echoed(text, "op", name) for name in ("tia_cm", "pd_v", "vref_v", "vint_v", "gm1_out_v")}
     params["PdPerInN"] = echoed(text, "ac", "pd_per_inn")
     params["ZinOhm"] = echoed(text, "ac", "zin_ohm")
     params["PdV"] = operating["pd_v"]
+    params["VrefV"] = operating["vref_v"]
     freqs, (zt_mag, _, lim_mag, _) = model_fit.read_columns(os.path.join(folder, "zt.dat"), 4)
     params["LimiterGain"] = model_fit.interpolate(freqs, lim_mag, 10e6)
     params["LimiterPoleHz"] = model_fit.bandwidth(freqs, lim_mag, params["LimiterGain"])
@@ -137,30 +161,40 @@ def block_parameters(folder, vdd):
 
     # offset loop and injector
     text = ngspice(folder, "loop.sp")
-    params["CintF"] = echoed(text, "ac", "cint_f")
     params["InjectA"] = echoed(text, "op", "inject_a")
     sense, (normal,) = model_fit.read_columns(os.path.join(folder, "loop_normal.dat"), 1)
-    _, (fast,) = model_fit.read_columns(os.path.join(folder, "loop_fast.dat"), 1)
+    sense_fast, (fast,) = model_fit.read_columns(os.path.join(folder, "loop_fast.dat"), 1)
     gm_normal = model_fit.slope_at(sense, normal, 0.0, 2e-3)
-    gm_total = model_fit.slope_at(sense, fast, 0.0, 2e-3)
-    # a positive sensed difference must pull vint down, which raises the correction current
-    if gm_normal >= 0 or gm_total >= gm_normal:
+    params["Gm1TailA"] = (max(normal) - min(normal)) / 2
+    gm_total = model_fit.slope_at(sense_fast, fast, 0.0, 2e-3)
+    # a positive sensed difference must push current into gm1_out, so the second stage pulls vint down
+    # and the correction current rises
+    if gm_normal <= 0 or gm_total <= gm_normal:
         raise BenchError(f"integrator current has the wrong sign: {gm_normal:g}, {gm_total:g} A/V")
-    params["GmNormalS"] = -gm_normal
+    params["GmNormalS"] = gm_normal
+    params["GmFastS"] = gm_total - gm_normal
     # The fast Gm's bandwidth is the input filter's. The normal Gm adds the pole of its slow mirrors.
     freqs, (gm_fast_mag,) = model_fit.read_columns(os.path.join(folder, "loop_fast_ac.dat"), 1)
     params["SensePoleHz"] = model_fit.bandwidth(freqs, gm_fast_mag, gm_fast_mag[0])
     freqs, (gm_mag,) = model_fit.read_columns(os.path.join(folder, "loop_ac.dat"), 1)
     params["NormalPoleHz"] = model_fit.second_pole(model_fit.bandwidth(freqs, gm_mag, gm_mag[0]),
                                                    params["SensePoleHz"])
-    params["GmFastS"] = gm_normal - gm_total
     pd_levels, (icor_pd,) = model_fit.read_columns(os.path.join(folder, "loop_pd.dat"), 1)
     params["PdKneeV"], params["PdSpanV"] = model_fit.triode_fit(pd_levels, icor_pd)
-    vint, (icor,) = model_fit.read_columns(os.path.join(folder, "loop_gm2.dat"), 1)
-    params["Gm2TailA"] = max(icor) - min(icor)
-    params["Gm2S"] = -model_fit.slope_at(vint, icor, 0.0, 0.02)
-    if params["Gm2S"] <= 0:
-        raise BenchError("correction current does not fall as vint rises")
+    params["Gm2TailA"], params["Gm2S"], params["Gm2OffsetV"], gm2_errors = steering_curve(
+        os.path.join(folder, "loop_gm2.dat"))
+
+    # Miller integrator, with the series resistance that the nulling resistor less the second stage's 1/gm
+    # leaves, and that resistance's share of the reactance at the fast loop's crossover
+    ngspice(folder, "cint.sp")
+    params["CintF"], params["CintSeriesOhm"], series_share = miller_integrator(os.path.join(folder, "cint.dat"))
+
+    # vint's limits, and its preset with gm1_out's step to its running level
+    text = ngspice(folder, "range.sp")
+    sense, (vint,) = model_fit.read_columns(os.path.join(folder, "range.dat"), 1)
+    params["VintLowV"], params["VintHighV"] = model_fit.swing_limits(sense, vint, SWING_FLAT_V)
+    params["PresetV"], stage_step = preset_level(text, operating["gm1_out_v"])
+    loop = {"gm2_errors": gm2_errors, "cint_series_share": series_share, "stage_step_v": stage_step}
 
     # fast tail after the fall of fast at 120 ns in fade.sp: its gate ramps, so the root of its current
     # falls in a straight line
@@ -190,7 +224,7 @@ def block_parameters(folder, vdd):
 
     # bias start-up, in_n settling and its saturation, in the dark
     ngspice(folder, "dark.sp")
-    times, (in_n, vout, itail, vref, icor) = model_fit.read_columns(os.path.join(folder, "dark.dat"), 5)
+    times, (in_n, vout, itail, vref, icor, vint) = model_fit.read_columns(os.path.join(folder, "dark.dat"), 6)
     enable = (START_NS + 0.05) * 1e-9
     params["BiasStartS"] = model_fit.crossing_time(times, itail, 0.95 * itail[-1], enable, falling=False) - enable
     final = model_fit.mean_over(times, in_n, 140e-9, 160e-9)
@@ -214,13 +248,51 @@ def block_parameters(folder, vdd):
         raise BenchError("the loop's reference does not recover after en")
     params["VrefDipV"], params["VrefTauS"] = math.exp(intercept), -1.0 / slope
 
+    # vint's move over the second stage's start-up, less what the normal Gm integrates meanwhile
+    params["StartStepV"] = model_fit.start_step(times, vint, vout, enable, START_SETTLED_S,
+                                                params["GmNormalS"] / params["CintF"])
+
     # TIA output limits, from a dc sweep of the input current with Gm2 turned off
     ngspice(folder, "limit.sp")
     params["ZtLimitHighV"], params["ZtLimitLowV"] = output_limits(os.path.join(folder, "limit.dat"))
 
     # signal-strength replica against the correction current, the loop settled at the mean light
     params["RssiRatio"] = rssi_ratio(ngspice(folder, "rssi.sp"), params["GmNormalS"])
-    return params
+    return params, loop
+
+
+def steering_curve(path):
+    """Gm2TailA, Gm2S, Gm2OffsetV and the fit's error at each of GM2_LEVELS_A, from loop.sp's sweep of vint."""
+    _, (offsets, currents) = model_fit.read_columns(path, 2)
+    tail = max(currents) - min(currents)
+    gm, centre = model_fit.steering_fit(offsets, currents, tail, *GM2_FIT_A)
+    errors = model_fit.steering_errors(offsets, currents, tail, gm, centre, GM2_LEVELS_A)
+    worst = max(errors.values(), key=abs)
+    if abs(worst) > GM2_AGREEMENT_A:
+        raise BenchError(f"the fitted steering curve is {worst * 1e6:+.1f} uA off the transistors'")
+    return tail, gm, centre, errors
+
+
+def miller_integrator(path):
+    """CintF, CintSeriesOhm and the series part's share of the reactance at the fast loop's crossover,
+    from cint.sp's response."""
+    freqs, (z_real, z_imag) = model_fit.read_columns(path, 2)
+    capacitance, series, _ = model_fit.integrator(freqs, z_real, z_imag, CINT_FIT_HZ, CINT_FIT_HZ)
+    _, _, share = model_fit.integrator(freqs, z_real, z_imag, CINT_FIT_HZ, FAST_CROSSOVER_HZ)
+    return capacitance, series, share
+
+
+def preset_level(text, running_stage_v):
+    """PresetV, vint - vref in power-down, and gm1_out's step from its preset to its running level.
+
+    CINT holds vint - gm1_out when the tails start, so vint takes gm1_out's step one for one. The step is
+    part of StartStepV, which dark.sp measures whole.
+    """
+    preset = echoed(text, "op", "preset_v")
+    step = running_stage_v - echoed(text, "op", "stage_preset_v")
+    if abs(step) > STAGE_STEP_V:
+        raise BenchError(f"gm1_out's preset lies {step * 1e3:+.1f} mV from its running level")
+    return preset, step
 
 
 def tia_step(path):
@@ -301,27 +373,33 @@ def model_decisions(path):
     return decisions
 
 
-def wake(decisions, pattern, start_ns, bit_ns):
+def wake(decisions, pattern, start_ns, bit_ns, settled_ns=SETTLED_NS):
     latency, wake_ns, _errors, _checked = link_check.judge(decisions, pattern, start_ns, bit_ns,
-                                                           deadline_ns=SETTLED_NS)
+                                                           deadline_ns=settled_ns)
     if wake_ns is None:
         raise BenchError("no run of 16 correct bits")
     return latency, wake_ns
 
 
-def compare(folder, pattern, start_ns, bit_ns, vdd, vddd, peak_ua=PEAK_UA):
-    """Transistor and model wake-up on the same light, and the correction current at the fall of fast."""
-    ngspice(folder, "wake.sp")
-    clock, dout, _in_n, _vout, icor = link_check.read_wrdata(os.path.join(folder, "wake.dat"), 7)[:5]
-    transistor = wake(link_check.slice_bits(clock, dout, vdd, vddd, bit_ns), pattern, start_ns, bit_ns)
+def compare(folder, pattern, start_ns, bit_ns, vdd, vddd, peak_ua=PEAK_UA, run=STANDARD_RUN):
+    """Transistor and model wake-up on the same light, and the correction current at the fall of fast.
+
+    run names the transistor deck, the end of both runs and the time after en from which the bits fix
+    the latency.
+    """
+    deck, stop_ns, settled_ns = run
+    ngspice(folder, deck)
+    data = os.path.join(folder, deck.replace(".sp", ".dat"))
+    clock, dout, _in_n, _vout, icor = link_check.read_wrdata(data, 7)[:5]
+    transistor = wake(link_check.slice_bits(clock, dout, vdd, vddd, bit_ns), pattern, start_ns, bit_ns, settled_ns)
     times = [t for t, _ in icor]
     fall = FAST_OFF_NS * 1e-9
     icor_transistor = model_fit.mean_over(times, [v * 1e6 for _, v in icor], fall - bit_ns * 1e-9, fall)
 
     decisions_path = os.path.join(folder, "model_decisions.txt")
-    output = run_model(folder, WAKE_STOP_NS, decisions_path,
+    output = run_model(folder, stop_ns, decisions_path,
                        [f"+trace={os.path.join(folder, 'model_trace.txt')}", "+trace_from_ns=0"], peak_ua)
-    model = wake(model_decisions(decisions_path), pattern, start_ns, bit_ns)
+    model = wake(model_decisions(decisions_path), pattern, start_ns, bit_ns, settled_ns)
     trace_times, (_out, icor_model) = read_trace(os.path.join(folder, "model_trace.txt"))
     icor_model_mean = model_fit.mean_over(trace_times, icor_model, fall - bit_ns * 1e-9, fall)
     if "icor_fast_fall_ua" not in output:
@@ -352,7 +430,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params-only", action="store_true")
     parser.add_argument("--peak-ua", type=float, default=PEAK_UA)
+    parser.add_argument("--weak", type=int, metavar="PHASE",
+                        help=f"the weak burst of {WEAK_PEAK_UA:g} uA at this PRBS7 phase, in weak.sp")
     args = parser.parse_args(argv)
+    if args.weak is not None:
+        args.peak_ua = WEAK_PEAK_UA
 
     folder = os.environ.get("SIGNOFF_DIR")
     try:
@@ -363,19 +445,35 @@ def main(argv=None):
         write_includes(folder)
         if not args.peak_ua > 0:
             raise BenchError("the light's peak must be positive")
-        pattern, start_ns, bit_ns = write_stimulus(folder, args.peak_ua)
-        params = block_parameters(folder, vdd)
+        if args.weak is not None and not 0 <= args.weak < prbs7.PERIOD:
+            raise BenchError(f"a PRBS7 phase is 0 to {prbs7.PERIOD - 1}, not {args.weak}")
+        pattern, start_ns, bit_ns = write_stimulus(folder, args.peak_ua,
+                                                   "worst" if args.weak is None else args.weak)
+        params, loop = block_parameters(folder, vdd)
         write_parameters(folder, params)
         for name in sorted(params):
             print(f"param {name} {params[name]:.6g}", file=sys.stderr)
         if args.params_only:
             return 0
+        run = STANDARD_RUN if args.weak is None else WEAK_RUN
         (latency_t, wake_t), (latency_m, wake_m), icor_t, icor_m = compare(folder, pattern, start_ns, bit_ns,
-                                                                           vdd, vddd, args.peak_ua)
+                                                                           vdd, vddd, args.peak_ua, run)
     except (BenchError, model_fit.FitError, link_check.LinkError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
 
+    # signoff's summary line shows the first thirty figures, and the records read theirs from it
+    print(f"peak_ua = {args.peak_ua:g}")
+    if args.weak is not None:
+        print(f"phase = {args.weak}")
+    print(f"wake_transistor_ns = {wake_t:.3f}")
+    print(f"wake_model_ns = {wake_m:.3f}")
+    print(f"latency_transistor_bits = {latency_t}")
+    print(f"latency_model_bits = {latency_m}")
+    print(f"icor_fall_ua = {icor_t:.3f}")
+    print(f"icor_fall_model_ua = {icor_m:.3f}")
+    print(f"icor_fall_difference_ua = {icor_m - icor_t:.3f}")
+    print(f"wake_error_pct = {abs(wake_m - wake_t) / wake_t * 100:.2f}")
     print(f"zt_model_dbohm = {20 * math.log10(abs(params['ZtOhm'])):.3f}")
     print(f"zt_pole_mhz = {params['ZtPoleHz'] / 1e6:.1f}")
     print(f"zt_shelf_pct = {params['ZtShelfShare'] * 100:.2f}")
@@ -386,15 +484,22 @@ def main(argv=None):
     print(f"zt_limit_high_mv = {params['ZtLimitHighV'] * 1e3:.1f}")
     print(f"zt_limit_low_mv = {params['ZtLimitLowV'] * 1e3:.1f}")
     print(f"rssi_ratio = {params['RssiRatio']:.5f}")
-    print(f"peak_ua = {args.peak_ua:g}")
-    print(f"wake_transistor_ns = {wake_t:.3f}")
-    print(f"wake_model_ns = {wake_m:.3f}")
-    print(f"latency_transistor_bits = {latency_t}")
-    print(f"latency_model_bits = {latency_m}")
-    print(f"icor_fall_ua = {icor_t:.3f}")
-    print(f"icor_fall_model_ua = {icor_m:.3f}")
-    print(f"icor_fall_difference_ua = {icor_m - icor_t:.3f}")
-    print(f"wake_error_pct = {abs(wake_m - wake_t) / wake_t * 100:.2f}")
+    print(f"cint_pf = {params['CintF'] * 1e12:.3f}")
+    print(f"cint_series_ohm = {params['CintSeriesOhm']:.1f}")
+    print(f"cint_series_pct = {loop['cint_series_share'] * 100:.2f}")
+    print(f"gm_normal_us = {params['GmNormalS'] * 1e6:.3f}")
+    print(f"gm_fast_us = {params['GmFastS'] * 1e6:.1f}")
+    print(f"gm2_tail_ua = {params['Gm2TailA'] * 1e6:.2f}")
+    print(f"gm2_us = {params['Gm2S'] * 1e6:.1f}")
+    print(f"gm2_offset_mv = {params['Gm2OffsetV'] * 1e3:.1f}")
+    for level, error in sorted(loop["gm2_errors"].items()):
+        print(f"gm2_error_{level * 1e6:.0f}ua = {error * 1e6:.2f}")
+    print(f"preset_mv = {params['PresetV'] * 1e3:.1f}")
+    print(f"start_step_mv = {params['StartStepV'] * 1e3:.1f}")
+    print(f"gm1_tail_ua = {params['Gm1TailA'] * 1e6:.3f}")
+    print(f"preset_stage_step_mv = {loop['stage_step_v'] * 1e3:.2f}")
+    print(f"vint_low_mv = {params['VintLowV'] * 1e3:.1f}")
+    print(f"vint_high_mv = {params['VintHighV'] * 1e3:.1f}")
     return 0
 
 

@@ -29,6 +29,7 @@ cpd pd 0 400f
 ipd pd 0 dc {100u * 64 / 127} ac 1
 
 .control
+save all @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
 op
 let amp_op_mv = (v(xrx.amp_p) - v(xrx.amp_n)) * 1000
 let tia_offset_mv = (v(xrx.tia_p) - v(xrx.tia_n)) * 1000
@@ -47,5 +48,19 @@ let offset_ua = $amp_op / gain * 1000
 echo "offset_ua = $&offset_ua"
 let offset_abs_ua = abs(offset_ua)
 echo "offset_abs_ua = $&offset_abs_ua"
+
+* Dark end: a continuation sweep from the mean light down to none. A loop that still holds the TIA
+* output where it held it at the mean light has settled; one that ran out of range or gain has not,
+* and then no figure is printed.
+dc ipd 50.3937u 0 -10.07874u
+let tia_mv = (v(xrx.tia_p) - v(xrx.tia_n)) * 1000
+let dark_tia_shift_mv = tia_mv[5] - tia_mv[0]
+echo "dark_tia_shift_mv = $&dark_tia_shift_mv"
+let dark_ua = @n.xrep_gm2.xm.nsg13_lv_pmos[ids][5] * 1e6
+if abs(dark_tia_shift_mv) <= 1
+  echo "dark_correction_ua = $&dark_ua"
+else
+  echo "loop not settled with no light: correction $&dark_ua uA"
+end
 .endc
 .end

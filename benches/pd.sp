@@ -12,8 +12,11 @@ power-down current of the receiver with the clock running
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ven en 0 0
-vfast fast 0 0
+* controls from the bench through 100 ohm, as in the other benches
+ven en_src 0 0
+ren en_src en 100
+vfast fast_src 0 0
+rfast fast_src fast 100
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 rclk clk_src clk 50
 vinj inj 0 0

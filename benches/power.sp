@@ -33,7 +33,8 @@ xrep_follow_n xrx.xcore.sink_n xrx.nfollow 0 0 replica_nmos w=80u l=0.5u ng=10
 xrep_cml1_tail xrx.xpost.cs1 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
 xrep_cml2_tail xrx.xpost.cs2 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
 xrep_cml3_tail xrx.xpost.cs3 xrx.xpost.pcml vdda vdda replica_pmos w=100u l=0.3u ng=25
-xrep_gm1_tail xrx.xloop.tail1_sw xrx.xloop.pgm1 vdda vdda replica_pmos w=0.6u l=1u ng=1
+xrep_gm1_tail xrx.xloop.tail1_sw xrx.xloop.stage_pdio vdda vdda replica_pmos w=2u l=1u ng=1
+xrep_stage_tail xrx.xloop.tail5_sw xrx.xloop.stage_pdio vdda vdda replica_pmos w=80u l=1u ng=40
 xrep_gm2_tail xrx.xloop.tail2g_sw xrx.ploop vdda vdda replica_pmos w=300u l=0.5u ng=50
 xrep_bias_amp_tail xrx.xbias.tail xrx.xbias.pgm vdda vdda replica_pmos w=6u l=1u ng=1
 
@@ -45,6 +46,7 @@ xrep_bias_amp_tail xrx.xbias.tail xrx.xbias.pgm vdda vdda replica_pmos w=6u l=1u
 .save @n.xrep_cml2_tail.xm.nsg13_lv_pmos[vds] @n.xrep_cml2_tail.xm.nsg13_lv_pmos[vdss]
 .save @n.xrep_cml3_tail.xm.nsg13_lv_pmos[vds] @n.xrep_cml3_tail.xm.nsg13_lv_pmos[vdss]
 .save @n.xrep_gm1_tail.xm.nsg13_lv_pmos[vds] @n.xrep_gm1_tail.xm.nsg13_lv_pmos[vdss]
+.save @n.xrep_stage_tail.xm.nsg13_lv_pmos[vds] @n.xrep_stage_tail.xm.nsg13_lv_pmos[vdss]
 .save @n.xrep_gm2_tail.xm.nsg13_lv_pmos[vds] @n.xrep_gm2_tail.xm.nsg13_lv_pmos[vdss]
 .save @n.xrep_bias_amp_tail.xm.nsg13_lv_pmos[vds] @n.xrep_bias_amp_tail.xm.nsg13_lv_pmos[vdss]
 
@@ -62,8 +64,10 @@ echo "vddd_uw = $&logic_uw"
 
 * Vds - Vdsat of every current-source tail, its smallest value while the receiver slices with fast
 * closed (200 to 300 ns), because the core tail and the follower sinks move with the data.
-* The slicer tail is a switch, the fast Gm1 tail is off by then, and the injector tail is off
-* outside the self-test, so the selftest bench prints that one.
+* The slicer tail is a switch, and the injector tail is off outside the self-test, so the selftest
+* bench prints that one. The fast Gm1 tail is left out. Its gate is ramped on purpose after the fall
+* of fast, so it fades over 350 to 400 ns (the model bench's fit) and still carries a share of its
+* current in this window, set by that ramp rather than by its headroom.
 let hr_core_tail_v = abs(@n.xrep_core_tail.xm.nsg13_lv_nmos[vds]) - abs(@n.xrep_core_tail.xm.nsg13_lv_nmos[vdss])
 meas tran hr_core_tail_low min hr_core_tail_v from=200n to=300n
 let hr_core_tail_mv = hr_core_tail_low * 1000
@@ -92,6 +96,10 @@ let hr_gm1_v = abs(@n.xrep_gm1_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_gm1_tai
 meas tran hr_gm1_low min hr_gm1_v from=200n to=300n
 let hr_gm1_mv = hr_gm1_low * 1000
 echo "hr_gm1_mv = $&hr_gm1_mv"
+let hr_stage_v = abs(@n.xrep_stage_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_stage_tail.xm.nsg13_lv_pmos[vdss])
+meas tran hr_stage_low min hr_stage_v from=200n to=300n
+let hr_stage_mv = hr_stage_low * 1000
+echo "hr_stage_mv = $&hr_stage_mv"
 let hr_gm2_v = abs(@n.xrep_gm2_tail.xm.nsg13_lv_pmos[vds]) - abs(@n.xrep_gm2_tail.xm.nsg13_lv_pmos[vdss])
 meas tran hr_gm2_low min hr_gm2_v from=200n to=300n
 let hr_gm2_mv = hr_gm2_low * 1000
@@ -107,6 +115,7 @@ let hr_min_mv = min(hr_min_mv, hr_cml1_mv)
 let hr_min_mv = min(hr_min_mv, hr_cml2_mv)
 let hr_min_mv = min(hr_min_mv, hr_cml3_mv)
 let hr_min_mv = min(hr_min_mv, hr_gm1_mv)
+let hr_min_mv = min(hr_min_mv, hr_stage_mv)
 let hr_min_mv = min(hr_min_mv, hr_gm2_mv)
 let hr_min_mv = min(hr_min_mv, hr_bias_amp_mv)
 echo "hr_min_mv = $&hr_min_mv"

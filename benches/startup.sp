@@ -15,7 +15,8 @@ vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 ven en_src 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.5001u 0 1.7u 0 1.7001u {vdd})
 ren en_src en 100
-vfast fast 0 0
+vfast fast_src 0 0
+rfast fast_src fast 100
 * clock held low to keep the run short; the bias does not see it
 vclk clk_src 0 0
 rclk clk_src clk 50

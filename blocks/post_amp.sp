@@ -59,7 +59,8 @@ xmg4 gmid en vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2
 
 * StrongARM slicer
 * tail, on while rst is low, sized with the input pair for a 130 ps decision at the slow corner
-xms_tail sat rst vdda vdda sg13_lv_pmos w=12u l=0.13u ng=3
+* 13.5 um rather than 12, for the small 0s of a 0 to 20 uA burst at the slow corner
+xms_tail sat rst vdda vdda sg13_lv_pmos w=13.5u l=0.13u ng=3
 * input pair, its offset divides by the CML gain of 14 to 19
 * The device on amp_n drives the set side, so set rises when amp_p is higher.
 xms_inp xs amp_n sat vdda sg13_lv_pmos w=12u l=0.13u ng=3
@@ -79,20 +80,22 @@ xms_rr rset rst vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 
 * NOR set-reset latch
 * Both inputs low in the reset phase is the hold state of a NOR latch, so dout holds.
-* series pull-ups of 6 um keep the second gate near 85 ps at the slow corner
-xml1 q1 rset vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2
-xml2 q qb q1 vdda sg13_lv_pmos w=6u l=0.13u ng=2
-* pull-downs, small to keep the load on set and rset low
-xml3 q rset vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
-xml4 q qb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
-xml5 qb1 set vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2
-xml6 qb q qb1 vdda sg13_lv_pmos w=6u l=0.13u ng=2
-xml7 qb set vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
-xml8 qb q vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
+* series pull-ups, 9 um
+* A 0 after a 1 passes three gates (q, qb, dout) and a 1 two, so the 0 path sets the latch's sizes.
+* At 6 and 2 um a weak burst's 0s reached dout's valid level later than 0.5 ns at the slow corner.
+xml1 q1 rset vdda vdda sg13_lv_pmos w=9u l=0.13u ng=2
+xml2 q qb q1 vdda sg13_lv_pmos w=9u l=0.13u ng=2
+* pull-downs, 4.5 um, half the pull-ups, to keep the load on set and rset low
+xml3 q rset vssa vssa sg13_lv_nmos w=4.5u l=0.13u ng=1
+xml4 q qb vssa vssa sg13_lv_nmos w=4.5u l=0.13u ng=1
+xml5 qb1 set vdda vdda sg13_lv_pmos w=9u l=0.13u ng=2
+xml6 qb q qb1 vdda sg13_lv_pmos w=9u l=0.13u ng=2
+xml7 qb set vssa vssa sg13_lv_nmos w=4.5u l=0.13u ng=1
+xml8 qb q vssa vssa sg13_lv_nmos w=4.5u l=0.13u ng=1
 
 * output driver
 * drives 10 fF of logic in about 50 ps at the slow corner
 xmo1 dout qb vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2
 * body on vssa, the substrate
-xmo2 dout qb vssd vssa sg13_lv_nmos w=3u l=0.13u ng=1
+xmo2 dout qb vssd vssa sg13_lv_nmos w=5u l=0.13u ng=1
 .ends

@@ -4,7 +4,8 @@ Design review of the receiver plan
 The plan was reviewed before any design work by reviewers who had only the specification and the plan.
 They worked by hand calculation and small nodal models, without circuit simulation. A second reading of
 the plan and the specification added S1 to S3, and the review of the first cut added R11 and S4 to S6.
-The review of the additions beyond the specification gave D1 to D5. Each row names the bench or run that now covers the case.
+The review of the additions beyond the specification gave D1 to D5, and the review of the low-light end gave E2 to E5
+(E1 belongs to the reading from the photodiode's return, not built yet) and, from the built design of commit f03770b, V1 to V5. Each row names the bench or run that now covers the case.
 "Pending" means the covering run does not exist yet and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -229,3 +230,67 @@ The review of the additions beyond the specification gave D1 to D5. Each row nam
        125 C and 9.4 mV at ss, 1.14 V, -40 C with low resistance, against 30 mV, so both stand in the
        pending list
      - ``make crossed`` on commit 749a473 (``doc/crossed_corners.md``). Pending: ``tail_headroom_crossing``
+   * - E2
+     - Two-stage integrator in fast mode. A Miller second stage at Gm1's 1 uA puts its right-half-plane zero at
+       0.48 MHz, 82 degrees of lag at the 3.4 MHz fast crossover, and the fast Gm's current, up to 60 uA at the
+       start of a weak burst, must flow out of the second stage.
+     - blocks the weak burst and fast-mode stability
+     - second stage at 35 to 60 uA with a 3.1 kohm nulling resistor in series with CINT; its bias stays fixed,
+       since a bias that fades with the fast tail moves ``gm1_out`` and vint by up to 15 mV over the fade (design
+       notes, "Two-stage Gm1 for the dark end")
+     - ``stab`` at every corner (rows loop_stability and the offset_loop configuration's loop_stability, both
+       modes); ``weak`` at every corner
+   * - E3
+     - Weak burst from the 56 uA preset. A 0 to 20 uA burst starts 46 uA off, and the fast window leaves 5.5 to
+       12.3 uA against a 10 uA half-eye.
+     - blocks the weak burst's wake-up
+     - preset at a tap of the reference divider, about 31 uA at tt (20 and 42 uA at slow and fast); CINT halved
+       to 5 pF after the fast loop at 10 uA of light turned out near 90 ns; the standard wake-up's marginal bit
+       rechecked by the link bench
+     - ``weak`` at every corner and over the link's five mismatch samples (weak_errors, weak_wakeup,
+       weak_checked); ``link`` early_errors; the model's weak phase sweep in ``make model-records``
+   * - E4
+     - The plan asked for vint to follow vdda, which only a PMOS-input second stage gives, and that holds X 0.2
+       to 0.65 V above the NMOS diode and brings back 3 to 6 uA of dark correction.
+     - blocks dark_correction
+     - NMOS second stage at the first-stage mirror's current density, vint and vref both referred to vssa
+       through the second stage and the divider's filter
+     - ``offset`` at every corner (row dark_correction, with its settled check); ``stab`` prints the loop
+       gain in both modes
+   * - E5
+     - CI time. The clean clone of f03770b took 32.3 minutes and 186 CPU minutes in its spec stage; the weak
+       run at eight samples and the dual runs would add about 100 CPU minutes.
+     - CI past 120 minutes on two cores
+     - one continuation sweep for the reading's light, the weak run ends at 360 ns with at least 100 bits
+       checked, KLU in the transient decks
+     - ``.ci/run`` prints the CPU minutes of every configuration and bench, recorded in the README
+   * - V1
+     - ``signoff/pending`` quoted the Gm2 tail's 16.5 mV from an older commit with 48 tail fingers, and the
+       reading's mismatch figure of the schematic where CI printed the extracted one.
+     - a pending list that no run supports
+     - every pending row names the run and commit its figure comes from; ``make crossed`` runs ``power``
+     - ``make crossed`` (``doc/crossed_corners.md``); the CI run named in the README
+   * - V2
+     - ``core`` held the core's input common mode with a behavioural source in place of the feedback network,
+       an ideal element standing in for an analog block.
+     - breaks the specification's rule on ideal elements
+     - two kit resistors of RF's size from the outputs set the common mode; every printed headroom figure
+       stayed the same to five digits and the hysteresis under 1e-6 mV at the three corners and both temperatures (scratch runs, schematic)
+     - ``core`` at every corner (rows pair_headroom, core_latch)
+   * - V3
+     - ``pd`` and ``startup`` drove ``en`` and ``fast`` from ideal sources with no source impedance.
+     - breaks the specification's rule on bench sources
+     - both go through 100 ohm as in the other benches, with 100 ps edges where they move
+     - ``pd`` and ``startup`` at every corner
+   * - V4
+     - ``power`` said that the fast Gm1 tail is off by 200 ns, while the model's fit has it fading over 349
+       to 405 ns from the fall of fast; the new second stage's tail was not in the headroom minimum.
+     - a wrong reason for leaving a tail out
+     - the comment gives the fade, and the second stage's tail joins the minimum (hr_stage_mv)
+     - ``power`` at every corner (row tail_headroom)
+   * - V5
+     - The design notes scaled the core pair's offset with its area, but the kit draws the length shift once per
+       instance, and for the 0.13 um pair that term is the larger one.
+     - a wrong remedy for the reading's spread
+     - the analysis is corrected: a longer pair, not a wider one, would narrow it
+     - design notes, "Signal-strength error over mismatch"

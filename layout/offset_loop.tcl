@@ -1,26 +1,32 @@
-# offset_loop layout: Gm1, fast-settle Gm, hold logic and Gm2 under the integrator MIM, resistors above
+# offset_loop layout: two-stage Gm1, fast-settle Gm, hold logic and Gm2 in rows, the integrator MIM over the upper rows, resistors above
 
 # Sizes as in blocks/offset_loop.sp: total width, length, fingers (um)
 array set size {
     xmeninv_p {1 0.13 1}    xmeninv_n {0.5 0.13 1}   xmfinv_p {1 0.13 1}     xmfinv_n {0.5 0.13 1}
     xmref {2 1 1}           xmpdio {6 1 1}           xmpoff {1 0.13 1}
-    xmt1 {0.6 1 1}          xms1 {1 0.13 1}          xmg1a {40 1 8}          xmg1b {40 1 8}
+    xmt1 {2 1 1}            xms1 {1 0.13 1}          xmg1a {40 1 8}          xmg1b {40 1 8}
     xmm1 {1 8 1}            xmm2 {1 8 1}
+    xmstage_ref {4 8 4}     xmstage_copy {4 8 4}     xmstage_pdio {4 1 2}
+    xmt5 {80 1 40}          xms5 {20 0.13 4}         xm5 {80 8 80}           xm5sw {20 0.13 4}
     xmtf {48 1 8}           xmsf {4 0.13 1}          xmg1fa {40 1 8}         xmg1fb {40 1 8}
-    xmm1f {8 2 2}           xmm2f {8 2 2}
+    xmm1f {24 2 6}          xmm2f {24 2 6}
     xmholdp {6 1 1}         xmholdn {0.15 8 1}       xmholdoff {0.5 0.13 1}
     xmholdinv_p {1 0.13 1}  xmholdinv_n {0.5 0.13 1} xmoutf_n {2 0.13 1}     xmoutf_p {2 0.13 1}
+    xmoutpre_n {1 0.13 1}   xmoutpre_p {1 0.13 1}
     xmreff {4 1 2}          xmrefsw {2 0.13 1}       xmdiof {12 1 2}
     xmdiosw_n {2 0.13 1}    xmdiosw_p {2 0.13 1}     xmbleed {0.6 4 1}       xmbleedsw {1 0.13 1}
     xmpfoff {1 0.13 1}      xmpre_n {1 0.13 1}       xmpre_p {1 0.13 1}
+    xmprex_n {1 0.13 1}     xmprex_p {1 0.13 1}
     xmt3 {300 0.5 50}       xms3 {80 0.13 8}         xmg2a {24 0.5 4}        xmg2b {24 0.5 4}
     xmdump {8 0.13 2}
 }
 set filter_w 0.5;  set filter_l 38                         ;# xrsp, xrsn
 set filter_count 2                                         ;# series segments of each
-set divider_w 0.5; set divider_segment 12.82               ;# xrref1, xrref2
-set divider_top 33; set divider_bottom 17                  ;# segments of xrref1 and xrref2
-set cint_w 81.6;   set cint_l 81.6                         ;# xcint
+set divider_w 0.5; set divider_segment 12.82               ;# xrref1, xrpre, xrref2
+set divider_top 28; set divider_tap 5; set divider_bottom 17  ;# segments of xrref1, xrpre and xrref2
+set stage_w 0.5;   set stage_l 800; set stage_count 20     ;# xrstage
+set null_w 1;      set null_l 20                           ;# xrnull
+set cint 47.0                                              ;# xcint, square
 set cref 26                                                ;# xcref, square
 set out build/layout/offset_loop.gds
 
@@ -97,12 +103,14 @@ proc narrow_unit {name device drain source {space 0.9}} {
     set cursor [expr {$x + [half_width $l 1]}]
 }
 
-# well or substrate contact column across the row, to the supply lane below
-proc row_tie {} {
+# well or substrate contact column across the row, or over y1 to y2, to the supply lane below
+proc row_tie {{y1 {}} {y2 {}}} {
     global cursor row
     set x [expr {$cursor + 1.2}]
-    set y1 [expr {$row(y) - $row(half)}]
-    set y2 [expr {$row(y) + $row(half)}]
+    if {$y1 eq {}} {
+        set y1 [expr {$row(y) - $row(half)}]
+        set y2 [expr {$row(y) + $row(half)}]
+    }
     if {$row(kind) eq "pmos"} { ntie $x $y1 $y2; set supply vdda } else { tie $x $y1 $y2; set supply vssa }
     rect via1 [expr {$x - 0.15}] [expr {$row(y) - 0.15}] [expr {$x + 0.15}] [expr {$row(y) + 0.15}]
     stub $row(down) $supply $x $row(y) 0.3
@@ -111,21 +119,83 @@ proc row_tie {} {
 
 set x_start 2.0
 
-# Row N1: mirrors, bias and logic NMOS
+# Row N3: the second stage xm5, sixteen rows of five 1u x 8u fingers, each with a dummy at both ends
+# The rows share their drain and source columns on Metal2 and their gates on Metal1, so they
+# stack 2.2 um apart with no lanes between.
+set stage_rows 16
+set stage_fingers 5
+set stage_pitch 2.2
+if {$stage_rows * $stage_fingers != [lindex $size(xm5) 2]} { error "xm5 is drawn as $stage_rows rows of $stage_fingers fingers" }
 set cursor $x_start
-row n1 nmos [half_height 4] {vssa nbias fast en vref} \
-    {{mirror pgm1 dnf_sw en_b} vint {mirrorf pgmf hold_b} outf hold {dnf dump} fast_b}
+row n3 nmos [expr {($stage_rows - 1) * $stage_pitch / 2.0 + [half_height 1]}] {vssa en} {drain5 gm1_out vint}
 row_tie
-unit xmm1 xmm1 1 mirror vssa
-unit xmm2 xmm2 1 vint vssa 0.5
-gate mirror up {xmm1 xmm2}
-# fast mirror interdigitated A B B A (A = xmm1f)
-unit xmm1f_0 xmm1f 1 mirrorf vssa
-unit xmm2f_1 xmm2f 1 outf vssa 0.5
-unit xmm2f_2 xmm2f 1 outf vssa 0.5
-unit xmm1f_3 xmm1f 1 mirrorf vssa 0.5
-gate mirrorf up {xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3}
-foreach name {xmm1 xmm2 xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3} { terminals $name up down }
+set stage_center $row(y)
+set stage_left $cursor
+for {set k 0} {$k < $stage_rows} {incr k} {
+    set row(y) [expr {$stage_center + ($k - ($stage_rows - 1) / 2.0) * $stage_pitch}]
+    set cursor $stage_left
+    dummy xm5_dl_$k xm5 vssa
+    unit xm5_$k xm5 $stage_fingers drain5 vssa 0.5
+    dummy xm5_dr_$k xm5 vssa
+    terminals xm5_$k up down
+    if {$k > 0} {
+        lassign $units(xm5_$k) x y w l nf
+        set span [expr {$nf * [pitch $l] / 2.0}]
+        rect metal1 [expr {$x - $span}] [expr {$y - $stage_pitch + 0.64}] [expr {$x + $span}] [expr {$y - 0.64}]
+    }
+}
+set stack_x [expr {$cursor + 0.4}]
+gate gm1_out up [list xm5_[expr {$stage_rows - 1}]] $stack_x
+set row(y) $stage_center
+set cursor [expr {$stack_x + 0.15}]
+unit xm5sw xm5sw 4 vint drain5
+gate en down {xm5sw}
+terminals xm5sw up up
+row_tie
+
+# Rows N2a and N2b: Gm1 mirror and the stage reference and its copy from the same 1u x 8u unit
+# Row N2a is R C M1 C R and row N2b C R M2 R C, each unit alone on its diffusion with a dummy at
+# each end, so every unit sees the same neighbours; the reference (R) and copy (C) share one centroid.
+foreach name {n2a n2b} order {{r c m1 c r} {c r m2 r c}} drain_mirror {mirror gm1_out} {
+    set cursor $x_start
+    row $name nmos [half_height 1] {vssa mirror} [list stage_ref stage_pdio $drain_mirror]
+    row_tie
+    dummy ${name}_xdl xmm1 vssa 0.9
+    set stage_units {}
+    foreach side $order {
+        switch $side {
+            r  { set unit xmstage_ref_[incr count(r)]; set device xmstage_ref; set drain stage_ref; lappend stage_units $unit }
+            c  { set unit xmstage_copy_[incr count(c)]; set device xmstage_copy; set drain stage_pdio; lappend stage_units $unit }
+            m1 { set unit xmm1; set device xmm1; set drain mirror; set mirror_unit $unit }
+            m2 { set unit xmm2; set device xmm2; set drain gm1_out; set mirror_unit $unit }
+        }
+        unit $unit $device 1 $drain vssa 0.5
+        terminals $unit up down
+    }
+    dummy ${name}_xdr xmm1 vssa
+    set stack_x [expr {$cursor + 0.4}]
+    gate stage_ref up $stage_units $stack_x
+    gate mirror down [list $mirror_unit] $stack_x
+    set cursor [expr {$stack_x + 0.15}]
+    row_tie
+}
+
+# Row N1: fast mirror, bias and logic NMOS
+set cursor $x_start
+row n1 nmos [half_height 4] {vssa nbias fast en vpre stage_ref} \
+    {{mirrorf pgm1 dnf_sw en_b} gm1_out {pgmf hold_b} outf hold {dnf dump} fast_b vint}
+row_tie
+# fast mirror interdigitated A B B A (A = xmm1f), three fingers to a unit
+dummy n1_xdf_l xmm1f vssa
+unit xmm1f_0 xmm1f 3 mirrorf vssa 0.5
+unit xmm2f_1 xmm2f 3 outf vssa 0.5
+unit xmm2f_2 xmm2f 3 outf vssa 0.5
+unit xmm1f_3 xmm1f 3 mirrorf vssa 0.5
+dummy n1_xdf_r xmm1f vssa
+set stack_x [expr {$cursor + 0.4}]
+gate mirrorf up {xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3} $stack_x
+set cursor [expr {$stack_x + 0.15}]
+foreach name {xmm1f_0 xmm2f_1 xmm2f_2 xmm1f_3} { terminals $name up down }
 row_tie
 narrow_unit xmholdn xmholdn hold vssa
 unit xmref xmref 1 pgm1 vssa 0.5
@@ -142,31 +212,31 @@ unit xmeninv_n xmeninv_n 1 en_b vssa
 unit xmdump xmdump 2 dump vssa 0.5
 gate en down {xmeninv_n xmdump}
 unit xmholdoff xmholdoff 1 hold vssa
-unit xmpre_n xmpre_n 1 vint vref 0.5
-gate en_b up {xmholdoff xmpre_n}
+unit xmpre_n xmpre_n 1 vint vpre 0.5
+unit xmprex_n xmprex_n 1 gm1_out stage_ref 0.5
+gate en_b up {xmholdoff xmpre_n xmprex_n}
 unit xmholdinv_n xmholdinv_n 1 hold_b vssa
-unit xmoutf_n xmoutf_n 1 vint outf 0.5
+unit xmoutf_n xmoutf_n 1 gm1_out outf 0.5
 gate hold up {xmholdinv_n xmoutf_n}
-foreach name {xmeninv_n xmdump xmholdoff xmpre_n xmholdinv_n} { terminals $name up down }
+unit xmoutpre_n xmoutpre_n 1 outf stage_ref
+gate hold_b up {xmoutpre_n}
+foreach name {xmeninv_n xmdump xmholdoff xmpre_n xmprex_n xmholdinv_n xmoutpre_n} { terminals $name up down }
 terminals xmoutf_n up up
 row_tie
 
 # Row P1: bias and logic PMOS
 set cursor $x_start
-row p1 pmos [half_height 6] {vdda vref en fast} \
-    {{pgm1 outf} {tail1_sw tailf_sw vint} {bleed_sw tailf hold_b} {tail1 hold} pgmf fast_b dnf en_b}
+row p1 pmos [half_height 6] {vdda vpre stage_ref en fast} \
+    {pgm1 {bleed_sw outf} {tailf_sw gm1_out} {tailf hold_b} hold pgmf fast_b dnf en_b vint}
 row_tie
 unit xmpdio xmpdio 1 pgm1 vdda
-unit xmt1 xmt1 1 tail1_sw vdda 0.5
 unit xmbleed xmbleed 1 bleed_sw vdda 0.5
-gate pgm1 up {xmpdio xmt1 xmbleed}
-unit xms1 xms1 1 tail1 tail1_sw
-gate en_b up {xms1}
+gate pgm1 up {xmpdio xmbleed}
 unit xmbleedsw xmbleedsw 1 pgmf bleed_sw
 unit xmfinv_p xmfinv_p 1 fast_b vdda 0.5
 gate fast down {xmbleedsw xmfinv_p}
-foreach name {xmpdio xmt1 xmbleed xmfinv_p} { terminals $name up down }
-foreach name {xms1 xmbleedsw} { terminals $name up up }
+foreach name {xmpdio xmbleed xmfinv_p} { terminals $name up down }
+terminals xmbleedsw up up
 row_tie
 unit xmtf xmtf 8 tailf_sw vdda
 unit xmholdp xmholdp 1 hold vdda 0.5
@@ -180,29 +250,56 @@ row_tie
 unit xmeninv_p xmeninv_p 1 en_b vdda
 unit xmpoff xmpoff 1 pgm1 vdda 0.5
 unit xmpfoff xmpfoff 1 pgmf vdda 0.5
-unit xmpre_p xmpre_p 1 vint vref 0.5
-gate en down {xmeninv_p xmpoff xmpfoff xmpre_p}
+unit xmpre_p xmpre_p 1 vint vpre 0.5
+unit xmprex_p xmprex_p 1 gm1_out stage_ref 0.5
+gate en down {xmeninv_p xmpoff xmpfoff xmpre_p xmprex_p}
 unit xmholdinv_p xmholdinv_p 1 hold_b vdda
-gate hold up {xmholdinv_p}
-unit xmoutf_p xmoutf_p 1 vint outf
+unit xmoutpre_p xmoutpre_p 1 outf stage_ref 0.5
+gate hold up {xmholdinv_p xmoutpre_p}
+unit xmoutf_p xmoutf_p 1 gm1_out outf
 gate hold_b up {xmoutf_p}
 unit xmdiosw_p xmdiosw_p 1 pgmf dnf
 gate fast_b up {xmdiosw_p}
-foreach name {xmeninv_p xmpoff xmpfoff xmpre_p xmholdinv_p} { terminals $name up down }
+foreach name {xmeninv_p xmpoff xmpfoff xmpre_p xmprex_p xmholdinv_p xmoutpre_p} { terminals $name up down }
 foreach name {xmoutf_p xmdiosw_p} { terminals $name up up }
 row_tie
 row_well
 
+# Row P5: the stage's PMOS, its load xmt5, the first stage's tail xmt1 and the load's diode
+# from one 2u x 1u finger, dummies at the ends. A well tie between the diode and xmt1 keeps
+# every finger within 20 um of one (LU.a).
+set cursor $x_start
+row p5 pmos [half_height 5] {vdda stage_pdio} {tail5_sw stage_pdio tail1_sw vint tail1 en_b}
+row_tie
+dummy p5_xdl xmt5 vdda 0.9
+unit xmt5_0 xmt5 20 tail5_sw vdda 0.5
+unit xmstage_pdio xmstage_pdio 2 stage_pdio vdda 0.5
+row_tie [expr {$row(y) - [half_height 2]}] [expr {$row(y) + [half_height 2]}]
+unit xmt1 xmt1 1 tail1_sw vdda
+unit xmt5_1 xmt5 20 tail5_sw vdda 0.5
+dummy p5_xdr xmt5 vdda
+set stack_x [expr {$cursor + 0.4}]
+gate stage_pdio down {xmt5_0 xmstage_pdio xmt1 xmt5_1} $stack_x
+set cursor [expr {$stack_x + 0.15}]
+foreach name {xmt5_0 xmstage_pdio xmt1 xmt5_1} { terminals $name up down }
+row_tie
+unit xms5 xms5 4 vint tail5_sw
+unit xms1 xms1 1 tail1 tail1_sw 0.5
+gate en_b up {xms5 xms1}
+foreach name {xms5 xms1} { terminals $name up up }
+row_tie
+row_well
+
 # Rows P2 and P3: both Gm1 pairs in a two-dimensional common centroid
-# Row P2 is A B B A and row P3 B A A B for each pair (A on sense_n); each unit is a quarter of
+# Row P2 is A B B A and row P3 B A A B for each pair (A on sense_p); each unit is a quarter of
 # its device, with a dummy at each end so that every unit sees the same neighbours.
 foreach name {p2 p3} order {{a b b a} {b a a b}} {
     set cursor $x_start
-    row $name pmos [half_height 5] {vdda tail1 tailf sense_n} {mirror vint mirrorf outf sense_p}
+    row $name pmos [half_height 5] {vdda tail1 tailf sense_p} {mirror gm1_out mirrorf outf sense_n}
     row_tie
     set a_units {}
     set b_units {}
-    foreach pair {g1 g1f} tail {tail1 tailf} drain_a {mirror mirrorf} drain_b {vint outf} {
+    foreach pair {g1 g1f} tail {tail1 tailf} drain_a {mirror mirrorf} drain_b {gm1_out outf} {
         dummy ${name}_xd${pair}_l xm${pair}a vdda 0.9
         set space 0.5
         foreach side $order i {0 1 2 3} {
@@ -214,8 +311,8 @@ foreach name {p2 p3} order {{a b b a} {b a a b}} {
         dummy ${name}_xd${pair}_r xm${pair}a vdda
     }
     set stack_x [expr {$cursor + 0.4}]
-    gate sense_n down $a_units $stack_x
-    gate sense_p up $b_units $stack_x
+    gate sense_p down $a_units $stack_x
+    gate sense_n up $b_units $stack_x
     set cursor [expr {$stack_x + 0.15}]
     row_tie
     row_well
@@ -249,18 +346,34 @@ gate vref up {xmg2b_1 xmg2b_2} $stack_x
 set cursor [expr {$stack_x + 0.15}]
 row_tie
 row_well
+set rows_top $y_next
 
-# Band above the rows: the vref divider and the input filter
-# The divider is one array of equal segments, xrref1 first from vdda, a dummy at each end; each
-# segment leaves through its top end when its index in the chain is even.
+
+# Band above the rows: the vref divider, the input filter, the nulling resistor and the stage
+# reference resistor, with xcref over the divider
+# Every M4 strap that reaches the lanes above the band crosses it in the gap between the divider
+# and the filter, so that no signal wire runs over a resistor body.
 set array_pitch [expr {$divider_w + 0.48}]
-set divider_count [expr {$divider_top + $divider_bottom}]
+set divider_count [expr {$divider_top + $divider_tap + $divider_bottom}]
 set filter_segment [expr {double($filter_l) / $filter_count}]
-set band_reach [expr {max($divider_segment, $filter_segment) / 2.0 + 0.43}]
-set band_below_y [expr {$y_next + 2 * $lane_pitch}]
+set stage_segment [expr {double($stage_l) / $stage_count}]
+if {abs($stage_segment * 200 - round($stage_segment * 200)) > 1e-6} { error "xrstage segments are off the 5 nm grid" }
+set band_reach [expr {max($divider_segment, $filter_segment, $null_l) / 2.0 + 0.43}]
+set vpre_joint [expr {$divider_top - 1}]
+set vref_joint [expr {$divider_top + $divider_tap - 1}]
+foreach net {vpre vref} joint [list $vpre_joint $vref_joint] {
+    set tap_channel($net) [expr {$joint % 2 ? "band_below" : "band_above"}]
+}
+set below_lanes {vdda vssa {filter_mid stage_ref} cint_top}
+set above_lanes {tia_p tia_n sense_p sense_n gm1_out}
+foreach net {vref vpre} {
+    if {$tap_channel($net) eq "band_below"} { lappend below_lanes $net } else { set above_lanes [linsert $above_lanes 0 $net] }
+}
+if {$tap_channel(vref) ne "band_above"} { error "the vref tap is drawn at the top, beside xcref" }
+set band_below_y [expr {$rows_top + 2.5 + ([llength $below_lanes] - 1) * $lane_pitch}]
 set band_y [expr {$band_below_y + 1.4 + $band_reach}]
-channel band_below $band_below_y -$lane_pitch {vdda vssa filter_mid}
-channel band_above [expr {$band_y + $band_reach + 1.4}] $lane_pitch {vref tia_p tia_n sense_p sense_n}
+channel band_below $band_below_y -$lane_pitch $below_lanes
+set band_top [channel band_above [expr {$band_y + $band_reach + 1.4}] $lane_pitch $above_lanes]
 
 proc array_pad {x0 i w l y end} {
     global array_pitch
@@ -272,23 +385,31 @@ proc array_pad {x0 i w l y end} {
     list [expr {$x - $half}] [expr {min($near, $far)}] [expr {$x + $half}] [expr {max($near, $far)}]
 }
 
+# Metal2 jumpers of a series chain in an array: segment c to c + 1 at the top when c is even
+proc chain {x0 first count w l y prefix {taps {}}} {
+    for {set c 0} {$c < $count - 1} {incr c} {
+        set end [expr {$c % 2 ? "bottom" : "top"}]
+        set net [expr {[dict exists $taps $c] ? [dict get $taps $c] : "${prefix}_$c"}]
+        lassign [array_pad $x0 [expr {$first + $c}] $w $l $y $end] x1 y1
+        lassign [array_pad $x0 [expr {$first + $c + 1}] $w $l $y $end] skip skip x2 y2
+        wire m2 $net $x1 $y1 $x2 $y2
+    }
+}
+
+# Divider: xrref1 first from vdda, then xrpre and xrref2, a dummy at each end
 set divider_units [expr {$divider_count + 2}]
 set divider_x0 [expr {$x_start + 1.5}]
 place xrref sg13g2::rppd [expr {$divider_x0 + ($divider_units - 1) * $array_pitch / 2.0}] $band_y \
     w $divider_w l $divider_segment nx $divider_units guard 0 bar 0
-for {set c 0} {$c < $divider_count - 1} {incr c} {
-    set end [expr {$c % 2 ? "bottom" : "top"}]
-    set net [expr {$c == $divider_top - 1 ? "vref" : "divider_$c"}]
-    lassign [array_pad $divider_x0 [expr {$c + 1}] $divider_w $divider_segment $band_y $end] x1 y1
-    lassign [array_pad $divider_x0 [expr {$c + 2}] $divider_w $divider_segment $band_y $end] skip skip x2 y2
-    wire m2 $net $x1 $y1 $x2 $y2
+chain $divider_x0 1 $divider_count $divider_w $divider_segment $band_y divider [list $vpre_joint vpre $vref_joint vref]
+foreach joint [list $vpre_joint $vref_joint] net {vpre vref} {
+    set end [expr {$joint % 2 ? "bottom" : "top"}]
+    set pad [array_pad $divider_x0 [expr {$joint + 1}] $divider_w $divider_segment $band_y $end]
+    stub $tap_channel($net) $net [pad_x $pad] [pad_y $pad]
 }
-set vref_pad [array_pad $divider_x0 $divider_top $divider_w $divider_segment $band_y top]
-stub band_above vref [pad_x $vref_pad] [pad_y $vref_pad]
 set vdda_pad [array_pad $divider_x0 1 $divider_w $divider_segment $band_y bottom]
 stub band_below vdda [pad_x $vdda_pad] [pad_y $vdda_pad]
-set far_end [expr {($divider_count - 1) % 2 ? "bottom" : "top"}]
-if {$far_end ne "bottom"} { error "the divider must end at the bottom, next to its vssa lane" }
+if {($divider_count - 1) % 2 == 0} { error "the divider must end at the bottom, next to its vssa lane" }
 set vssa_pad [array_pad $divider_x0 $divider_count $divider_w $divider_segment $band_y bottom]
 stub band_below vssa [pad_x $vssa_pad] [pad_y $vssa_pad]
 
@@ -304,9 +425,13 @@ foreach i [list 0 [expr {$divider_units - 1}]] sign {-1 1} {
 }
 set divider_right [expr {$divider_x0 + ($divider_units - 1) * $array_pitch + 1.0}]
 
+# gap for the straps
+set gap_x0 [expr {$divider_right + 1.1}]
+foreach net {sense_p sense_n vpre vref gm1_out} i {0 1 2 3 4} { set gap_strap($net) [expr {$gap_x0 + $i * 1.0}] }
+
 # Input filter in segments A B B A (A = xrsp), joined at the bottom, terminals at the top
 if {$filter_count != 2} { error "the filter array is drawn for two segments of each resistor" }
-set filter_x0 [expr {$divider_right + 2.0}]
+set filter_x0 [expr {$gap_strap(gm1_out) + 1.6}]
 place xrs sg13g2::rppd [expr {$filter_x0 + 1.5 * $array_pitch}] $band_y \
     w $filter_w l $filter_segment nx 4 guard 0 bar 0
 foreach i {0 1 2 3} net {tia_p tia_n sense_n sense_p} {
@@ -321,57 +446,77 @@ lassign [array_pad $filter_x0 1 $filter_w $filter_segment $band_y bottom] x1 y1
 lassign [array_pad $filter_x0 2 $filter_w $filter_segment $band_y bottom] skip skip x2 y2
 rect metal2 $x1 $y1 $x2 $y2
 
-# xcint over the rows, in two halves under the 5625 um^2 limit of one MIM (MIM.g)
-set cint_half [expr {$cint_l / 2.0}]
-set vdda_x 0.5
-set cint_left [expr {$vdda_x - 1.02}]
-set cint_bottom -0.3
-set cint_top [expr {$cint_bottom + 2 * $cint_half + 1.8}]
-place xcint sg13g2::cap_cmim [expr {$cint_left + $cint_w / 2.0}] [expr {($cint_bottom + $cint_top) / 2.0}] \
-    w $cint_w l $cint_half ny 2 wmax 0 lmax 0
-set vdda_island [top_plate $vdda_x $cint_top]
+# xrnull, gm1_out at the top and cint_top at the bottom
+set null_x [expr {$filter_x0 + 3 * $array_pitch + 1.5}]
+lassign [resistor xrnull $null_w $null_l $null_x $band_y] null_top null_bottom
+stub band_above gm1_out [pad_x $null_top] [pad_y $null_top]
+stub band_below cint_top [pad_x $null_bottom] [pad_y $null_bottom]
 
-# xcref over the divider, clear of the xcint top plate's tab and island
-set cref_left 27.0
+# xrstage in equal segments, bottoms level with the divider's, both ends at the bottom
+if {$stage_count % 2} { error "xrstage needs an even segment count to end at the bottom" }
+set stage_x0 [expr {$null_x + 1.5}]
+set stage_y [expr {$band_y - $divider_segment / 2.0 + $stage_segment / 2.0}]
+place xrstage sg13g2::rppd [expr {$stage_x0 + ($stage_count - 1) * $array_pitch / 2.0}] $stage_y \
+    w $stage_w l $stage_segment nx $stage_count guard 0 bar 0
+chain $stage_x0 0 $stage_count $stage_w $stage_segment $stage_y stage
+foreach i [list 0 [expr {$stage_count - 1}]] net {vdda stage_ref} {
+    set pad [array_pad $stage_x0 $i $stage_w $stage_segment $stage_y bottom]
+    stub band_below $net [pad_x $pad] [pad_y $pad]
+}
+
+# xcint over the rows below the band, one MIM under the 5625 um^2 limit (MIM.g); its top plate
+# (PLUS) reaches cint_top at the top right corner, its bottom plate (MINUS, Metal5) is vint.
+set cint_edge [expr {$rows_top - 0.5}]
+set cint_right [expr {$gap_x0 - 0.9}]
+set cint_island_x [expr {$cint_right - 1.02}]
+place xcint sg13g2::cap_cmim [expr {$cint_right - $cint / 2.0}] [expr {$cint_edge - $cint / 2.0}] w $cint l $cint
+set cint_island [top_plate $cint_island_x $cint_edge]
+
+# xcref over the divider, its bottom plate (vssa) facing the resistor bodies and on the vssa strap
+# at the left edge
+set vssa_x 1.5
+set cref_left [expr {$vssa_x - 1.0}]
 set cref_bottom [expr {$band_below_y + 0.5}]
-if {$cref_bottom < $cint_top + 2.4} { error "xcref comes too close to xcint" }
 set cref_top [expr {$cref_bottom + $cref}]
 place xcref sg13g2::cap_cmim [expr {$cref_left + $cref / 2.0}] [expr {$cref_bottom + $cref / 2.0}] w $cref l $cref
 set vref_x [expr {$cref_left + $cref - 1.02}]
 set vref_island [top_plate $vref_x $cref_top]
+set cref_via [list $vssa_x [expr {$cref_bottom + 1.5}]]
 
 # Metal4 straps
 # Each gives its net, x, the channels joined and any further points reached, such as its vias to
-# Metal5. The vint straps rise to the xcint bottom plate, which joins them.
-set vint_vias [list {14.0 20.0} {14.0 60.0} {49.0 25.0} [list 71.3 [expr {$lane_y(p4_below,vint) + 1.5}]]]
-set cref_via [list [expr {$cref_left + 1.0}] [expr {$cref_bottom + 1.5}]]
+# Metal5. One vint strap rises to the xcint bottom plate.
+set vint_via [list 41.0 [expr {$cint_edge - $cint + 10.0}]]
+set vint_x 72.0
 set straps [list \
-    vdda $vdda_x {p1_below p2_below p3_below p4_below band_below} [list $vdda_island] \
-    vssa 1.5 {n1_below band_below} {} \
-    vssa [lindex $cref_via 0] {band_below} [list [lindex $cref_via 1]] \
-    mirror 11.5 {n1_above p2_above p3_above} {} \
-    vint 14.0 {n1_above p2_above p3_above} {20.0 60.0} \
-    tail1 17.0 {p1_above p2_below p3_below} {} \
-    mirrorf 30.0 {n1_above p2_above p3_above} {} \
-    outf 32.0 {n1_above p2_above p3_above} {} \
-    tailf 36.5 {p1_above p2_below p3_below} {} \
-    hold 40.0 {n1_above p1_above} {} \
-    sense_n 45.0 {p2_below p3_below band_above} {} \
-    sense_p 46.0 {p2_above p3_above band_above} {} \
-    pgm1 47.5 {n1_above p1_above} {} \
-    vint 49.0 {n1_above p1_above} {25.0} \
-    outf 50.5 {n1_above p1_above} {} \
-    pgmf 51.8 {n1_above p1_above} {} \
-    dnf 52.8 {n1_above p1_above} {} \
-    fast_b 54.2 {n1_above p1_above} {} \
-    hold_b 56.0 {n1_above p1_above} {} \
-    fast 57.6 {n1_below p1_below} {} \
-    en_b 59.6 {n1_above p1_above p4_above} {} \
-    en 61.0 {n1_below p1_below} {} \
-    dump 62.6 {n1_above p4_above} {} \
-    vint 71.3 {p4_below} [list [lindex $vint_vias end 1]] \
-    vref 72.5 {n1_below p1_below p4_above band_above} {} \
+    vdda 0.5 {p1_below p5_below p2_below p3_below p4_below band_below} {} \
+    vssa $vssa_x {n3_below n2a_below n2b_below n1_below band_below} [list [lindex $cref_via 1]] \
+    fast 14.0 {n1_below p1_below} {} \
+    tail1 18.0 {p5_above p2_below p3_below} {} \
+    mirror 22.0 {n2a_above n2a_below n2b_below p2_above p3_above} {} \
     vref $vref_x {band_above} [list $vref_island] \
+    mirrorf 30.0 {n1_above p2_above p3_above} {} \
+    tailf 35.0 {p1_above p2_below p3_below} {} \
+    stage_pdio 36.5 {n2a_above n2b_above p5_above p5_below} {} \
+    vint [lindex $vint_via 0] {p1_above} [list [lindex $vint_via 1]] \
+    hold 45.5 {n1_above p1_above} {} \
+    outf 47.0 {n1_above p1_above p2_above p3_above} {} \
+    fast_b 50.0 {n1_above p1_above} {} \
+    dnf 51.0 {n1_above p1_above} {} \
+    pgm1 53.9 {n1_above p1_above} {} \
+    cint_top $cint_island_x {band_below} [list $cint_island] \
+    sense_p $gap_strap(sense_p) {p2_below p3_below band_above} {} \
+    sense_n $gap_strap(sense_n) {p2_above p3_above band_above} {} \
+    vpre $gap_strap(vpre) [list n1_below p1_below $tap_channel(vpre)] {} \
+    vref $gap_strap(vref) {p4_above band_above} {} \
+    gm1_out $gap_strap(gm1_out) {n3_above n2b_above n1_above p1_above p2_above p3_above band_above} {} \
+    pgmf 61.35 {n1_above p1_above} {} \
+    en_b 66.5 {n1_above p1_above p5_above p4_above} {} \
+    dump 67.5 {n1_above p4_above} {} \
+    en 68.75 {n3_below n1_below p1_below} {} \
+    stage_ref 70.0 {n2a_above n2b_above n1_below p1_below band_below} {} \
+    vint $vint_x {n3_above n1_above p1_above p5_above p4_below} {} \
+    hold_b 76.5 {n1_above p1_above} {} \
 ]
 set drawn {}
 foreach {net x channels points} $straps {
@@ -389,22 +534,10 @@ foreach {net x channels points} $straps {
     lappend drawn [list $net $x $y1 $y2]
     vwire m4 $net $x $y1 $y2 $strap_width
 }
-foreach point $vint_vias {
+foreach point [list $vint_via $cref_via] {
     lassign $point x y
     rect via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
-# A Metal5 path of its own joins the vint vias, so that vint does not depend on the plate's size.
-lassign [lindex $vint_vias 0] x0 y0
-lassign [lindex $vint_vias 1] x1 y1
-lassign [lindex $vint_vias 2] x2 y2
-lassign [lindex $vint_vias 3] x3 y3
-rect metal5 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 0.5}] [expr {$y1 + 0.5}]
-rect metal5 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y0 + 0.5}]
-rect metal5 [expr {$x2 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-rect metal5 [expr {$x2 - 0.5}] [expr {$y2 - 0.5}] [expr {$x3 + 0.5}] [expr {$y2 + 0.5}]
-rect metal5 [expr {$x3 - 0.5}] [expr {min($y2, $y3) - 0.5}] [expr {$x3 + 0.5}] [expr {max($y2, $y3) + 0.5}]
-lassign $cref_via x y
-rect via4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 
 # Lanes from the first to the last stub or strap of their net, 0.3 um apart where nets share one
 foreach channel [lsort [array names lane_list]] {
@@ -434,8 +567,8 @@ proc lane_pin {net index channel} {
     global lane_x lane_y
     pin $net $index metal3 [tcl::mathfunc::min {*}$lane_x($channel,$net)] $lane_y($channel,$net)
 }
-pin vdda 1 metal4 $vdda_x [expr {$lane_y(p1_below,vdda) + 1.0}]
-pin vssa 2 metal4 1.5 [expr {$lane_y(n1_below,vssa) + 1.0}]
+pin vdda 1 metal4 0.5 [expr {$lane_y(p1_below,vdda) + 1.0}]
+pin vssa 2 metal4 $vssa_x [expr {$lane_y(n1_below,vssa) + 1.0}]
 lane_pin tia_p 3 band_above
 lane_pin tia_n 4 band_above
 lane_pin pd 5 p4_above
@@ -443,21 +576,18 @@ lane_pin fast 6 n1_below
 lane_pin en 7 n1_below
 lane_pin nbias 8 n1_below
 lane_pin ploop 9 p4_below
-pin vint 10 metal4 14.0 30.0
+pin vint 10 metal4 $vint_x [expr {$lane_y(n1_above,vint) + 1.0}]
 lane_pin vref 11 band_above
-lane_pin tail2g 0 p4_below
-lane_pin tail2g_sw 0 p4_above
-lane_pin pgm1 0 p1_above
-lane_pin tail1_sw 0 p1_above
-lane_pin pgmf 0 p1_above
-lane_pin tailf_sw 0 p1_above
-lane_pin hold 0 p1_above
-lane_pin tail1 0 p1_above
-lane_pin tailf 0 p1_above
-lane_pin outf 0 n1_above
-lane_pin mirror 0 n1_above
-lane_pin sense_p 0 band_above
-lane_pin mirrorf 0 n1_above
+foreach {net channel} {
+    tail2g p4_below  tail2g_sw p4_above  pgm1 p1_above  tail1_sw p5_above  pgmf p1_above
+    tailf_sw p1_above  hold p1_above  tail1 p5_above  tailf p1_above  outf n1_above
+    mirror n2a_above  sense_p band_above  sense_n band_above  mirrorf n1_above  gm1_out n1_above
+    stage_ref n1_below  stage_pdio p5_above  tail5_sw p5_above  drain5 n3_above
+    cint_top band_below
+} {
+    lane_pin $net 0 $channel
+}
+lane_pin vpre 0 $tap_channel(vpre)
 
 # Magic leaves EXTBlock out of the rppd bodies: layout/finish_gds.py adds it to this file.
 select top cell

@@ -13,15 +13,15 @@ set load_w 2;        set load_l 8.2                          ;# xr1a to xr3b
 set foot_w 20;       set foot_l 0.13;     set foot_ng 4      ;# xmf1, xmf2, xmf3
 set gate_up_w 6;     set gate_up_ng 2                        ;# xmg1, xmg2
 set gate_down_w 8;   set gate_down_ng 2                      ;# xmg3, xmg4
-set slicer_tail_w 12; set slicer_tail_ng 3                   ;# xms_tail
+set slicer_tail_w 13.5; set slicer_tail_ng 3                   ;# xms_tail
 set input_w 12;      set input_ng 3                          ;# xms_inp, xms_inn
 set regen_p_w 6;     set regen_p_ng 2                        ;# xms_ps, xms_pr
 set regen_n_w 3;     set regen_n_ng 1                        ;# xms_ns, xms_nr
 set reset_w 1;       set reset_ng 1                          ;# xms_rxs, xms_rxr, xms_rs, xms_rr
-set latch_p_w 6;     set latch_p_ng 2                        ;# xml1, xml2, xml5, xml6
-set latch_n_w 2;     set latch_n_ng 1                        ;# xml3, xml4, xml7, xml8
+set latch_p_w 9;     set latch_p_ng 2                        ;# xml1, xml2, xml5, xml6
+set latch_n_w 4.5;   set latch_n_ng 1                        ;# xml3, xml4, xml7, xml8
 set out_p_w 6;       set out_p_ng 2                          ;# xmo1
-set out_n_w 3;       set out_n_ng 1                          ;# xmo2
+set out_n_w 5;       set out_n_ng 1                          ;# xmo2
 set short_l 0.13                                          ;# length of xmg1 to xmo2
 set out build/layout/post_amp.gds
 

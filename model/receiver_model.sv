@@ -6,11 +6,15 @@
 // gives the step its tail of a few ns. in_n starts at vdda and settles to its operating point with
 // its own time constant, and its excess adds to the output that the loop senses. The loop
 // integrates the sensed output through its input filter and its normal and fast-settle
-// transconductances, the normal one behind its own mirror pole, into a tanh-limited correction
-// current, and the fast tail fades after the fall of fast until its switch opens. While pd is still
-// high after a wake-up, Gm2's pd-side device runs short of headroom and the correction current
-// sags. A tanh limiter with a pole and a clocked slicer give dout, and rssi carries the replica's
-// share of the correction current. Every tail waits for the bias start-up.
+// transconductances, the normal one behind its own mirror pole and limited at its tail current, and
+// the fast tail fades after the fall of fast until its switch opens. The integrator is a two-stage
+// Miller one, a capacitance with the series resistance that its nulling resistor leaves. Its vint
+// starts from the power-down preset above vref, moved by the step that the second stage's start-up
+// leaves, and stops at that stage's output limits. Gm2 steers its tail by vint - vref on a tanh
+// whose half-tail point sits at a fitted offset above vref. While pd is still high after a wake-up,
+// Gm2's pd-side device runs short of headroom and the correction current sags. A tanh limiter with
+// a pole and a clocked slicer give dout, and rssi carries the replica's share of the correction
+// current. Every tail waits for the bias start-up.
 module receiver_model #(
   // supply and bias
   parameter real VddaV          = 1.2,
@@ -35,11 +39,19 @@ module receiver_model #(
   // offset loop
   parameter real SensePoleHz    = 14e6,
   parameter real NormalPoleHz   = 3.6e6,
-  parameter real GmNormalS      = 5e-6,
+  parameter real GmNormalS      = 17e-6,
+  parameter real Gm1TailA       = 1e-6,
   parameter real GmFastS        = 400e-6,
   parameter real CintF          = 10e-12,
-  parameter real Gm2S           = 600e-6,
-  parameter real Gm2TailA       = 104e-6,
+  parameter real CintSeriesOhm  = 0.0,
+  parameter real VrefV          = 0.41,
+  parameter real PresetV        = 0.10,
+  parameter real StartStepV     = 0.0,
+  parameter real VintLowV       = 0.03,
+  parameter real VintHighV      = 1.05,
+  parameter real Gm2S           = 315e-6,
+  parameter real Gm2TailA       = 105e-6,
+  parameter real Gm2OffsetV     = 0.02,
   parameter real PdKneeV        = 0.72,
   parameter real PdSpanV        = 0.33,
   parameter real VrefDipV       = 0.04,
@@ -78,12 +90,12 @@ module receiver_model #(
   real    in_n_v;
   real    shelf_v, drive_v, out_v, out_slope_v;
   real    sense_v, normal_v;
-  real    vint_v;
+  real    integral_v, vint_v, gm1_out_a;
   real    fast_tail;
   logic   fast_switch;
   real    limiter_v;
   real    icor_a, inject_a, input_a;
-  real    pd_v, vref_shift_v, steer_a;
+  real    pd_v, vref_shift_v, offset_v, steer_a;
   logic   fast_q;
   logic   decision;
 
@@ -93,6 +105,12 @@ module receiver_model #(
       if (drain_v <= PdKneeV) triode = 1.0;
       else if (drain_v >= PdKneeV + PdSpanV) triode = 0.0;
       else triode = 1.0 - ((drain_v - PdKneeV) / PdSpanV) ** 2;
+    end
+  endfunction
+
+  function automatic real clip(input real v);
+    begin
+      clip = (v < VintLowV) ? VintLowV : ((v > VintHighV) ? VintHighV : v);
     end
   endfunction
 
@@ -122,7 +140,9 @@ module receiver_model #(
     out_slope_v   = 0.0;
     sense_v       = 0.0;
     normal_v      = 0.0;
-    vint_v        = 0.0;
+    integral_v    = VrefV + PresetV + StartStepV;
+    vint_v        = VrefV + PresetV;
+    gm1_out_a     = 0.0;
     fast_tail     = 0.0;
     fast_switch   = 1'b0;
     fast_q        = 1'b0;
@@ -144,13 +164,15 @@ module receiver_model #(
     else if (now_s - enable_time_s >= InNStartS) in_n_v = in_n_v + StepS * (InNFinalV - in_n_v) / InNTauS;
 
     if (!biased) begin
-      // tails off: both outputs at vdda, vint held at its mid-range reference
+      // tails off: both outputs at vdda, vint held at its preset
       shelf_v     = 0.0;
       out_v       = 0.0;
       out_slope_v = 0.0;
       sense_v     = 0.0;
       normal_v    = 0.0;
-      vint_v      = 0.0;
+      integral_v  = VrefV + PresetV + StartStepV;
+      vint_v      = VrefV + PresetV;
+      gm1_out_a   = 0.0;
       fast_tail   = 0.0;
       fast_switch = 1'b0;
       fall_time_s = -1.0;
@@ -158,12 +180,13 @@ module receiver_model #(
       icor_a      = 0.0;
       input_a     = 0.0;
     end else begin
-      // correction current: Gm2 steers its tail by vref - vint, with vref still recovering from its
+      // correction current: Gm2 steers its tail by vint - vref, with vref still recovering from its
       // kick at en. Its pd-side device loses current while pd follows in_n down from vdda, and the
       // pair's common source, which follows vref, is still low.
       vref_shift_v = VrefDipV * $exp(-(now_s - enable_time_s) / VrefTauS);
       pd_v         = PdV + PdPerInN * (in_n_v - InNFinalV) - ZinOhm * input_a;
-      steer_a      = 0.5 * Gm2TailA * (1.0 + tanh_real(-2.0 * Gm2S * (vint_v + vref_shift_v) / Gm2TailA));
+      offset_v     = vint_v - (VrefV - vref_shift_v) - Gm2OffsetV;
+      steer_a      = 0.5 * Gm2TailA * (1.0 + tanh_real(-2.0 * Gm2S * offset_v / Gm2TailA));
       icor_a       = steer_a * triode(pd_v + vref_shift_v) / triode(PdV);
 
       // transimpedance input, light and injector drawn out of pd, correction sourced into it
@@ -201,8 +224,12 @@ module receiver_model #(
         fast_switch = 1'b0;
       end
 
-      vint_v = vint_v - StepS * (GmNormalS * normal_v + (fast_switch ? GmFastS * fast_tail : 0.0) * sense_v)
-                        / CintF;
+      // Current into gm1_out flows through CINT and its series resistance and moves vint the other way.
+      // The second stage stops vint, and the charge on CINT with it, at its output limits.
+      gm1_out_a  = Gm1TailA * tanh_real(GmNormalS * normal_v / Gm1TailA)
+                   + (fast_switch ? GmFastS * fast_tail : 0.0) * sense_v;
+      integral_v = clip(integral_v - StepS * gm1_out_a / CintF);
+      vint_v     = clip(integral_v - CintSeriesOhm * gm1_out_a);
 
       // limiter
       limiter_v = limiter_v + StepS * TwoPi * LimiterPoleHz

@@ -13,6 +13,7 @@ REPLICAS = {
     "xrep_gm2": ("offset_loop", "xmg2a"),
     "xrep_gm2_tail": ("offset_loop", "xmt3"),
     "xrep_gm1_tail": ("offset_loop", "xmt1"),
+    "xrep_stage_tail": ("offset_loop", "xmt5"),
     "xrep_fast_tail": ("offset_loop", "xmtf"),
     "xrep_gm1_source": ("offset_loop", "xmg1b"),
     "xrep_gm1_sink": ("offset_loop", "xmm2"),

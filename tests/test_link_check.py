@@ -65,6 +65,18 @@ def early_errors(flips):
     return link_check.early_errors(decisions, stretched, START_NS, BIT_NS, latency, wake_ns)
 
 
+def from_wake(flips, wake_ns=40.0, stop_ns=None):
+    pattern, clock, dout = waveforms(latency=1, wake_ns=wake_ns, flips=flips)
+    if stop_ns is not None:
+        clock = [(t, v) for t, v in clock if t < stop_ns]
+        dout = [(t, v) for t, v in dout if t < stop_ns]
+    latency, wake, _, _ = judge(clock, dout)
+    decisions = link_check.slice_bits([(t * 1e-9, v) for t, v in clock], [(t * 1e-9, v) for t, v in dout],
+                                      1.2, 1.2, BIT_NS)
+    stretched = [pattern[index % 127] for index in range(300)]
+    return link_check.errors_from_wake(decisions, stretched, START_NS, BIT_NS, latency, wake)
+
+
 class KnownAnswers(unittest.TestCase):
     def test_clean_link(self):
         _, clock, dout = waveforms(latency=1, wake_ns=60.0)
@@ -106,6 +118,20 @@ class KnownAnswers(unittest.TestCase):
     def test_early_errors_stop_at_deadline(self):
         # bit 100 is sliced near 222 ns, after the deadline, and bit 95 near 212 ns, before it
         self.assertEqual(early_errors(flips=(95, 100)), 1)
+
+    def test_errors_from_wake_to_the_end(self):
+        # bit 60 is sliced near 142 ns, before the deadline, and bit 150 near 322 ns, after it
+        errors, _ = from_wake(flips=(60, 150))
+        self.assertEqual(errors, 2)
+
+    def test_bits_checked_from_wake(self):
+        # the run of 16 starts with bit 20 at 61.6 ns; edges at 1.6 ns into each bit up to 358 ns are
+        # bits 20 to 168, 149 decisions
+        _, checked = from_wake(flips=(), wake_ns=40.0, stop_ns=360.0)
+        self.assertEqual(checked, 149)
+        # a later wake-up leaves fewer: the run starts with bit 60 at 141.6 ns, 109 decisions
+        _, later = from_wake(flips=(), wake_ns=120.0, stop_ns=360.0)
+        self.assertEqual(later, 109)
 
     def test_stuck_dout_never_wakes(self):
         _, clock, _ = waveforms()

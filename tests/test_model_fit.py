@@ -280,6 +280,187 @@ class SecondPoleTest(unittest.TestCase):
                 model_fit.second_pole(bandwidth, 14.6e6)
 
 
+def steering_sweep(tail, gm, centre, offsets=None):
+    offsets = offsets or [-0.9 + 0.005 * index for index in range(341)]
+    return offsets, [model_fit.steering(v, tail, gm, centre) for v in offsets]
+
+
+def columns(xs, *ys):
+    return "".join(" ".join(f"{x:.9e} {y[index]:.9e}" for y in ys) + "\n" for index, x in enumerate(xs))
+
+
+class SteeringTest(unittest.TestCase):
+    def test_half_tail_at_the_centre_and_slope_there(self):
+        self.assertAlmostEqual(model_fit.steering(0.05, 106e-6, 314e-6, 0.05), 53e-6)
+        slope = (model_fit.steering(0.051, 106e-6, 314e-6, 0.05) - model_fit.steering(0.049, 106e-6, 314e-6, 0.05)) / 2e-3
+        self.assertAlmostEqual(slope, -314e-6, delta=0.5e-6)
+        self.assertLess(model_fit.steering(0.5, 106e-6, 314e-6, 0.05), 1e-6)
+        self.assertGreater(model_fit.steering(-0.4, 106e-6, 314e-6, 0.05), 105e-6)
+
+    def test_fit_recovers_gm_and_centre_on_either_side_of_vref(self):
+        for centre in (0.063, -0.041):
+            offsets, currents = steering_sweep(106e-6, 314e-6, centre)
+            with self.subTest(centre=centre):
+                gm, fitted = model_fit.steering_fit(offsets, currents, 106e-6, 5e-6, 60e-6)
+                self.assertAlmostEqual(gm, 314e-6, delta=1e-6)
+                self.assertAlmostEqual(fitted, centre, delta=0.2e-3)
+
+    def test_errors_at_the_levels(self):
+        offsets, currents = steering_sweep(106e-6, 314e-6, 0.02)
+        # a measured curve 2 uA above the fit toward zero current, and none at the full tail
+        shifted = [i + 2e-6 * (1 - i / 106e-6) for i in currents]
+        errors = model_fit.steering_errors(offsets, shifted, 106e-6, 314e-6, 0.02, (10e-6, 50e-6))
+        self.assertAlmostEqual(errors[10e-6], -2e-6 * (1 - 10 / 106), delta=0.05e-6)
+        self.assertAlmostEqual(errors[50e-6], -2e-6 * (1 - 50 / 106), delta=0.05e-6)
+        lowered = [i - 2e-6 * (1 - i / 106e-6) for i in currents]
+        errors = model_fit.steering_errors(offsets, lowered, 106e-6, 314e-6, 0.02, (10e-6,))
+        self.assertAlmostEqual(errors[10e-6], 2e-6 * (1 - 10 / 106), delta=0.05e-6)
+
+    def test_crossing_of_a_falling_trace(self):
+        self.assertAlmostEqual(model_fit.level_crossing([0.0, 1.0, 2.0], [30.0, 10.0, 0.0], 20.0), 0.5)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.level_crossing([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 20.0)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.level_crossing([0.0, 1.0, 2.0], [30.0, 25.0, 21.0], 20.0)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.level_crossing([0.0, 1.0, 2.0, 3.0], [30.0, 10.0, 30.0, 10.0], 20.0)
+        # leakage that creeps up far below the level leaves the crossing alone
+        self.assertAlmostEqual(model_fit.level_crossing([0.0, 1.0, 2.0, 3.0], [30.0, 10.0, 1e-13, 2e-13], 20.0), 0.5)
+
+    def test_short_or_broken_curves_fail(self):
+        offsets, currents = steering_sweep(106e-6, 314e-6, 0.02)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.steering_fit(offsets[250:], currents[250:], 106e-6, 5e-6, 60e-6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.steering_fit(offsets, currents, 50e-6, 5e-6, 60e-6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.steering_fit(offsets, [float("nan")] * len(currents), 106e-6, 5e-6, 60e-6)
+
+    def test_sweep_file(self):
+        offsets, currents = steering_sweep(106e-6, 314e-6, 0.0185)
+        path = scratch_file(self, columns(offsets, offsets, currents))
+        tail, gm, centre, errors = model_bench.steering_curve(path)
+        self.assertAlmostEqual(tail, 106e-6, delta=0.05e-6)
+        self.assertAlmostEqual(gm, 314e-6, delta=1e-6)
+        self.assertAlmostEqual(centre, 0.0185, delta=0.2e-3)
+        self.assertEqual(sorted(errors), [10e-6, 30e-6, 50e-6])
+
+    def test_curve_that_no_tanh_follows_fails(self):
+        # 500 uS down to 30 uA and 80 uS below it, which a tanh misses by about 6 uA at 30 and 50 uA
+        offsets = [-0.9 + 0.005 * index for index in range(341)]
+        currents = [min(100e-6, max(0.0, 50e-6 - 500e-6 * v if v < 0.04 else 30e-6 - 80e-6 * (v - 0.04)))
+                    for v in offsets]
+        path = scratch_file(self, columns(offsets, offsets, currents))
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.steering_curve(path)
+
+    def test_garbled_or_missing_sweep_fails(self):
+        for path in (os.path.join(CASES, "model_gm2_garbled.dat"), os.path.join(CASES, "model_no_such_gm2.dat")):
+            with self.subTest(path=path), self.assertRaises((model_bench.BenchError, model_fit.FitError)):
+                model_bench.steering_curve(path)
+
+
+def miller(freqs, capacitance, series):
+    """Real and imaginary vint per unit current into gm1_out of a capacitance with a series resistance."""
+    z = [-1 / (2j * math.pi * f * capacitance) - series for f in freqs]
+    return [value.real for value in z], [value.imag for value in z]
+
+
+class IntegratorTest(unittest.TestCase):
+    def test_capacitance_and_series_resistance_of_either_sign(self):
+        freqs = log_grid(1e5, 1e7, 41)
+        for series in (-800.0, 87.0):
+            with self.subTest(series=series):
+                real, imag = miller(freqs, 10.3e-12, series)
+                capacitance, fitted, share = model_fit.integrator(freqs, real, imag, 1e6, 3e6)
+                self.assertAlmostEqual(capacitance, 10.3e-12, delta=0.01e-12)
+                self.assertAlmostEqual(fitted, series, delta=0.5)
+                self.assertAlmostEqual(share, series * 2 * math.pi * 3e6 * 10.3e-12, delta=1e-3)
+
+    def test_output_that_rises_with_the_current_fails(self):
+        freqs = log_grid(1e5, 1e7, 41)
+        real, imag = miller(freqs, 10.3e-12, 0.0)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.integrator(freqs, real, [-value for value in imag], 1e6, 3e6)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.integrator(freqs, real, imag, 20e6, 3e6)
+
+    def test_response_file(self):
+        freqs = log_grid(1e5, 1e7, 41)
+        real, imag = miller(freqs, 9.36e-12, -800.0)
+        capacitance, series, share = model_bench.miller_integrator(scratch_file(self, columns(freqs, real, imag)))
+        self.assertAlmostEqual(capacitance, 9.36e-12, delta=0.01e-12)
+        self.assertAlmostEqual(series, -800.0, delta=1.0)
+        self.assertLess(share, 0)
+
+    def test_garbled_or_missing_response_fails(self):
+        for path in (os.path.join(CASES, "model_cint_garbled.dat"), os.path.join(CASES, "model_no_such_cint.dat")):
+            with self.subTest(path=path), self.assertRaises((model_bench.BenchError, model_fit.FitError)):
+                model_bench.miller_integrator(path)
+
+
+def stage_sweep(low, high, gain=400.0):
+    """vint of a stage swept from one limit to the other by the sensed difference, falling as it rises."""
+    senses = [index * 1e-3 for index in range(-50, 51)]
+    middle, half = (high + low) / 2, (high - low) / 2
+    return senses, [middle - half * math.tanh(gain * sense) for sense in senses]
+
+
+class SwingTest(unittest.TestCase):
+    def test_limits_of_a_falling_or_rising_sweep(self):
+        senses, vint = stage_sweep(0.023, 1.2)
+        self.assertEqual(model_fit.swing_limits(senses, vint, 5e-3), (min(vint), max(vint)))
+        low, high = model_fit.swing_limits(senses, vint[::-1], 5e-3)
+        self.assertAlmostEqual(low, 0.023, delta=1e-4)
+        self.assertAlmostEqual(high, 1.2, delta=1e-4)
+
+    def test_stage_that_never_stops_fails(self):
+        senses, vint = stage_sweep(0.023, 1.2, gain=20.0)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.swing_limits(senses, vint, 5e-3)
+
+    def test_stage_that_does_not_swing_or_broken_sweeps_fail(self):
+        senses, vint = stage_sweep(0.600, 0.601)
+        for args in ((senses, vint), (senses[:10], vint[:10]), (senses, vint[:-1]),
+                     (senses, [float("nan")] * len(senses))):
+            with self.subTest(count=len(args[0])), self.assertRaises(model_fit.FitError):
+                model_fit.swing_limits(*args, 5e-3)
+
+
+class PresetTest(unittest.TestCase):
+    def test_preset_and_the_stage_step(self):
+        with open(os.path.join(CASES, "model_range.log")) as handle:
+            text = handle.read()
+        preset, step = model_bench.preset_level(text, 0.361612)
+        self.assertAlmostEqual(preset, 0.1003501)
+        self.assertAlmostEqual(step, 0.361612 - 0.3550333)
+        _, below = model_bench.preset_level(text, 0.350)
+        self.assertAlmostEqual(below, 0.350 - 0.3550333)
+
+    def test_start_step_takes_out_the_integrator(self):
+        times = [index * 1e-9 for index in range(200)]
+        enable = 20e-9
+        # vint falls 30 mV over the start-up while a sensed -50 mV from en on raises it by gm / C each second
+        gm_over_c = 17e-6 / 5e-12
+        vint = [0.5 if t < enable else 0.47 + 0.03 * math.exp(-(t - enable) / 8e-9) + gm_over_c * 0.05 * (t - enable)
+                for t in times]
+        vout = [0.0 if t < enable else -0.05 for t in times]
+        step = model_fit.start_step(times, vint, vout, enable, 60e-9, gm_over_c)
+        self.assertAlmostEqual(step, -0.03 * (1 - math.exp(-60 / 8)), delta=0.2e-3)
+        flipped = model_fit.start_step(times, [1.0 - v for v in vint], [-v for v in vout], enable, 60e-9, gm_over_c)
+        self.assertAlmostEqual(flipped, 0.03 * (1 - math.exp(-60 / 8)), delta=0.2e-3)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.start_step(times, vint, vout, enable, 200e-9, gm_over_c)
+
+    def test_broken_or_missing_preset_fails(self):
+        with open(os.path.join(CASES, "model_range.log")) as handle:
+            text = handle.read()
+        for bad, stage in ((text, 0.6), (text.replace("op preset_v", "op preset"), 0.36),
+                           (text.replace("0.3550333", "nan"), 0.36)):
+            with self.subTest(stage=stage), self.assertRaises(model_bench.BenchError):
+                model_bench.preset_level(bad, stage)
+
+
 class ReadTest(unittest.TestCase):
     def write(self, text):
         return scratch_file(self, text)

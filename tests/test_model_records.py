@@ -79,6 +79,90 @@ class Picks(unittest.TestCase):
             model_records.best_latency({})
 
 
+class WeakBurst(unittest.TestCase):
+    def test_latest_wake_in_both_orders(self):
+        self.assertEqual(model_records.latest_wake({3: 120.0, 7: 150.0}), (7, 150.0))
+        self.assertEqual(model_records.latest_wake({3: 150.0, 7: 120.0}), (3, 150.0))
+        self.assertEqual(model_records.latest_wake({9: 140.0, 2: 140.0}), (2, 140.0))
+
+    def test_a_phase_that_never_wakes_is_the_latest(self):
+        self.assertEqual(model_records.latest_wake({3: 190.0, 7: None}), (7, None))
+        self.assertEqual(model_records.latest_wake({3: None, 7: 190.0}), (3, None))
+
+    def test_latest_wake_refuses_no_phases_or_nan(self):
+        with self.assertRaises(model_records.RecordError):
+            model_records.latest_wake({})
+        with self.assertRaises(model_records.RecordError):
+            model_records.latest_wake({0: 100.0, 1: float("nan")})
+
+    def test_mean_over_the_last_bit_before_the_fall(self):
+        first = 170e-9
+        # 30 uA until 179 ns, then 10 uA: the last bit, 178 to 180 ns, averages 20 uA, less the 20 ps
+        # sample over which the trace falls
+        icors = [30.0 if first + index * STEP < 179e-9 else 10.0 for index in range(1000)]
+        self.assertAlmostEqual(model_records.fall_mean(first, icors, 180e-9), 20.0, delta=0.11)
+        ramp = [index * STEP * 1e9 for index in range(1000)]
+        self.assertAlmostEqual(model_records.fall_mean(first, ramp, 180e-9), 9.0, delta=1e-6)
+        with self.assertRaises(model_records.RecordError):
+            model_records.fall_mean(179e-9, icors, 180e-9)
+
+    def test_weak_figures(self):
+        with open(case("model_records_weak.log")) as handle:
+            text = handle.read()
+        figures = model_records.weak_figures(text)
+        self.assertEqual(figures["phase"], 38)
+        self.assertAlmostEqual(figures["wake_transistor_ns"], 182.076)
+        self.assertAlmostEqual(figures["wake_model_ns"], 170.075)
+        self.assertAlmostEqual(figures["wake_error_pct"], 6.59)
+        self.assertAlmostEqual(figures["icor_fall_model_ua"], 18.642)
+        for bad in (text.replace("peak_ua=20", "peak_ua=100"), text.replace("phase=38", "phase=38.5"),
+                    text.replace("phase=38", "phase=127"), text.replace(", phase=38", ""),
+                    text.replace("wake_model_ns=170.075", "wake_model_ns=nan"), text + text):
+            with self.subTest(bad=bad), self.assertRaises(model_records.RecordError):
+                model_records.weak_figures(bad)
+
+    def test_commit_of_a_working_copy(self):
+        folder = tempfile.mkdtemp()
+        try:
+            log = os.path.join(folder, "weak_tt.log")
+            with open(case("model_records_weak.log")) as handle:
+                text = handle.read()
+            for commit, expected in (("abc1234-dirty", "abc1234-dirty"), ("abc1234-clean", None)):
+                with open(log, "w") as handle:
+                    handle.write(text.replace("commit = abc1234", f"commit = {commit}"))
+                with self.subTest(commit=commit):
+                    if expected:
+                        self.assertEqual(model_records.run_commit(log), expected)
+                    else:
+                        with self.assertRaises(model_records.RecordError):
+                            model_records.run_commit(log)
+        finally:
+            shutil.rmtree(folder)
+
+    def test_weak_log_names_its_corner(self):
+        self.assertEqual(model_records.corner_name("build/records/weak_fast.log"), "fast")
+        self.assertEqual(model_records.corner_name("build/records/params_slow.log"), "slow")
+
+    def test_every_block_from_its_schematic(self):
+        schematics = model_records.run_schematics(case("model_records_weak.log"))
+        self.assertEqual(schematics, set(model_records.RECEIVER_CELLS))
+        self.assertEqual(model_records.views(schematics), "every block from its schematic")
+        with self.assertRaises(model_records.RecordError):
+            model_records.run_schematics(case("model_records_six_schematics.log"))
+
+    def test_weak_tables(self):
+        sweep = {0: {"wake_ns": 90.0, "fall_ua": 15.0, "fall_error_ua": 15.0 - model_records.WEAK_MEAN_UA},
+                 1: {"wake_ns": 210.0, "fall_ua": 19.0, "fall_error_ua": 19.0 - model_records.WEAK_MEAN_UA}}
+        summary = "\n".join(model_records.weak_summary({"tt": {"weak": sweep}}))
+        self.assertIn("| tt | 1 | 210.0 | 200 | MISSED | 90.0 | +4.92 to +8.92 |", summary)
+        with open(case("model_records_weak.log")) as handle:
+            figures = model_records.weak_figures(handle.read())
+        runs = {"fast": {"figures": figures, "commit": "abc1234", "schematics": set(model_records.RECEIVER_CELLS)}}
+        table = "\n".join(model_records.weak_comparison(runs))
+        self.assertIn("| fast | 38 | 182.076 | 170.075 | 6.59 | met | 19.39 | 18.64 |", table)
+        self.assertIn("commit abc1234, with every block from its schematic", table)
+
+
 class Eye(unittest.TestCase):
     def setUp(self):
         self.bits = prbs7.prbs7()
@@ -290,6 +374,7 @@ class Files(unittest.TestCase):
                          "commits abc1234 (slow), def5678 (tt)")
         with self.assertRaises(model_records.RecordError):
             model_records.commits({})
+        self.assertEqual(model_records.commits({"tt": "abc1234-dirty"}), "commit abc1234 with uncommitted changes")
 
     def test_params_run_without_its_file_fails(self):
         folder = tempfile.mkdtemp()

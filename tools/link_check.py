@@ -147,12 +147,28 @@ def early_errors(decisions, pattern, start_ns, bit_ns, latency, wake_ns):
     return errors
 
 
+def errors_from_wake(decisions, pattern, start_ns, bit_ns, latency, wake_ns):
+    """Errors and decisions from the first of the 16 correct bits to the end, a missing decision counting as one."""
+    errors = checked = 0
+    for edge, bit in decisions:
+        edge_ns = edge * 1e9
+        if edge_ns + VALID_AFTER_NS - start_ns < wake_ns:
+            continue
+        index = math.floor((edge_ns - start_ns) / bit_ns) - latency
+        if not 0 <= index < len(pattern):
+            raise LinkError(f"no stimulus bit for the decision at {edge_ns:.3f} ns")
+        errors += bit != pattern[index]
+        checked += 1
+    return errors, checked
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file with v(clk) and v(dout)")
     parser.add_argument("--stimulus", default="build/pd_prbs7_link.inc")
     parser.add_argument("--vdd", type=float, default=None, help="clock high level (default SIGNOFF_VDD)")
     parser.add_argument("--vddd", type=float, default=None, help="dout high level (default SIGNOFF_VDDD)")
+    parser.add_argument("--from-wake", action="store_true", help="also count errors from the wake-up to the end")
     args = parser.parse_args(argv)
 
     try:
@@ -184,6 +200,10 @@ def main(argv=None):
     print(f"wake_ns = {wake_ns:.3f}")
     try:
         print(f"early_errors = {early_errors(decisions, pattern, start_ns, bit_ns, latency, wake_ns)}")
+        if args.from_wake:
+            errors, checked = errors_from_wake(decisions, pattern, start_ns, bit_ns, latency, wake_ns)
+            print(f"wake_errors = {errors}")
+            print(f"wake_checked = {checked}")
     except LinkError as error:
         print(f"link_check: {error}", file=sys.stderr)
         return 2

@@ -369,3 +369,115 @@ def second_pole(bandwidth_hz, first_pole_hz):
     if not 0 < bandwidth_hz < first_pole_hz:
         raise FitError(f"a bandwidth of {bandwidth_hz:g} Hz needs a first pole above it, not {first_pole_hz:g} Hz")
     return bandwidth_hz / math.sqrt(2 / (1 + (bandwidth_hz / first_pole_hz) ** 2) - 1)
+
+
+def steering(offset_v, tail_a, gm_s, centre_v):
+    """Correction current of Gm2's pair at vint - vref = offset_v, half the tail at centre_v."""
+    return 0.5 * tail_a * (1 + math.tanh(-2 * gm_s * (offset_v - centre_v) / tail_a))
+
+
+def steering_fit(offsets, currents, tail_a, low_a, high_a):
+    """Transconductance and centre of steering() closest to the currents that lie within low_a to high_a.
+
+    The tail is held, so the fit spends its two numbers where the loop settles for weak and standard light.
+    Both come from a grid refined five times around the best point.
+    """
+    points = [(v, i) for v, i in zip(offsets, currents) if low_a <= i <= high_a]
+    if len(points) < 5:
+        raise FitError("fewer than five points of the steering curve in the fitted range")
+    if tail_a <= high_a:
+        raise FitError(f"a tail of {tail_a * 1e6:.1f} uA cannot steer {high_a * 1e6:.1f} uA")
+    if any(not math.isfinite(value) for point in points for value in point):
+        raise FitError("the steering curve holds a number that is not finite")
+    span = max(v for v, _ in points) - min(v for v, _ in points)
+    if span <= 0:
+        raise FitError("the steering curve's points lie at one voltage")
+    gm_low, gm_high = 0.1 * tail_a / span, 10 * tail_a / span
+    centre_low, centre_high = min(v for v, _ in points) - span, max(v for v, _ in points) + span
+    best = None
+    for _ in range(5):
+        for index in range(41):
+            gm = gm_low * (gm_high / gm_low) ** (index / 40)
+            for step in range(41):
+                centre = centre_low + (centre_high - centre_low) * step / 40
+                error = sum((steering(v, tail_a, gm, centre) - i) ** 2 for v, i in points)
+                if best is None or error < best[0]:
+                    best = (error, gm, centre)
+        _, gm, centre = best
+        ratio = (gm_high / gm_low) ** (1 / 8)
+        centre_step = (centre_high - centre_low) / 8
+        gm_low, gm_high = gm / ratio, gm * ratio
+        centre_low, centre_high = centre - centre_step, centre + centre_step
+    return best[1], best[2]
+
+
+def level_crossing(xs, ys, level):
+    """x at which a trace passes down through level, which it must pass exactly once.
+
+    Wiggles of the trace away from level, such as leakage far below it, do not count.
+    """
+    crossings = [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:]))
+                 if (y0 - level) * (y1 - level) < 0 or (y1 == level and y0 != level)]
+    if len(crossings) != 1:
+        raise FitError(f"the trace passes {level:g} {len(crossings)} times, not once")
+    x0, y0, x1, y1 = crossings[0]
+    if y1 > y0:
+        raise FitError(f"the trace rises through {level:g}")
+    return x0 + (x1 - x0) * (y0 - level) / (y0 - y1)
+
+
+def steering_errors(offsets, currents, tail_a, gm_s, centre_v, levels_a):
+    """steering() less the measured current, at the offset where the measurement gives each level."""
+    errors = {}
+    for level in levels_a:
+        offset = level_crossing(offsets, currents, level)
+        errors[level] = steering(offset, tail_a, gm_s, centre_v) - level
+    return errors
+
+
+def swing_limits(drives, outputs, flat):
+    """Lowest and highest output of a stage swept from one limit to the other, each end within flat of its
+    neighbours over the outer tenth of the sweep, so that the stage has stopped there."""
+    if len(drives) != len(outputs) or len(drives) < 20:
+        raise FitError("a swing needs twenty points, each with an output")
+    if any(not math.isfinite(value) for value in list(drives) + list(outputs)):
+        raise FitError("the swing holds a number that is not finite")
+    edge = max(2, len(outputs) // 10)
+    for end in (outputs[:edge], outputs[-edge:]):
+        if max(end) - min(end) > flat:
+            raise FitError(f"the output still moves {1e3 * (max(end) - min(end)):.1f} mV at an end of the sweep")
+    low, high = min(outputs), max(outputs)
+    if high - low <= 10 * flat:
+        raise FitError("the output does not swing")
+    return low, high
+
+
+def integrator(freqs, z_real, z_imag, capacitance_hz, series_hz):
+    """Capacitance of an integrator's output against its input current, and its series part.
+
+    z is the output voltage over the current into the summing node, -1 / (j w C) - R for a Miller integrator
+    with a series resistance R. C comes from the imaginary part at capacitance_hz. The series part and its
+    share of the reactance are read at series_hz.
+    """
+    for value in list(freqs) + list(z_real) + list(z_imag):
+        if not math.isfinite(value):
+            raise FitError("the integrator's response holds a number that is not finite")
+    reactance = interpolate(freqs, z_imag, capacitance_hz)
+    if reactance <= 0:
+        raise FitError("the output does not fall as current flows into the summing node")
+    capacitance = 1 / (2 * math.pi * capacitance_hz * reactance)
+    series = -interpolate(freqs, z_real, series_hz)
+    share = series / interpolate(freqs, z_imag, series_hz)
+    return capacitance, series, share
+
+
+def start_step(times, vint, vout, enable, settled, gm_over_c):
+    """vint's move from before enable to settled after it, less the integrator's own share.
+
+    The integrator moves vint by -gm_over_c times the integral of vout, which the model adds by itself,
+    so that share is taken out and the rest is the step that the start-up leaves.
+    """
+    before = interpolate(times, vint, enable - 1e-9)
+    after = interpolate(times, vint, enable + settled)
+    integral = mean_over(times, vout, enable, enable + settled) * settled
+    return after - before + gm_over_c * integral

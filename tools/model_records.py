@@ -60,10 +60,25 @@ WAKE_BUDGET_PCT = 15.0
 BURST_FIGURES = ("peak_ua", "wake_transistor_ns", "wake_model_ns", "wake_error_pct", "icor_fall_ua",
                  "icor_fall_model_ua", "zt_limit_high_mv", "zt_limit_low_mv")
 
+# weak burst, each phase run to the end of the weak bench's run and judged as the link bench judges it
+WEAK_PEAK_UA = 20.0
+WEAK_STOP_NS = 360.0
+WEAK_MEAN_UA = WEAK_PEAK_UA * 64 / 127
+WEAK_BITS = math.ceil((WEAK_STOP_NS - START_NS) / BIT_NS) + 8
+WEAK_FIGURES = ("peak_ua", "phase", "wake_transistor_ns", "wake_model_ns", "wake_error_pct", "icor_fall_ua",
+                "icor_fall_model_ua")
+
 # fitted parameters that the report lists for each corner, with their scale and unit
 REPORTED_PARAMS = (("RssiRatio", 1.0, "", "{:.5f}"), ("ZtLimitHighV", 1e3, "mV", "{:.1f}"),
                    ("ZtLimitLowV", 1e3, "mV", "{:.1f}"), ("ZtOhm", 1.0, "ohm", "{:.0f}"),
-                   ("SensePoleHz", 1e-6, "MHz", "{:.2f}"), ("NormalPoleHz", 1e-6, "MHz", "{:.2f}"))
+                   ("SensePoleHz", 1e-6, "MHz", "{:.2f}"), ("NormalPoleHz", 1e-6, "MHz", "{:.2f}"),
+                   ("CintF", 1e12, "pF", "{:.2f}"), ("CintSeriesOhm", 1.0, "ohm", "{:.0f}"),
+                   ("PresetV", 1e3, "mV", "{:.1f}"), ("StartStepV", 1e3, "mV", "{:.1f}"),
+                   ("Gm2OffsetV", 1e3, "mV", "{:.1f}"), ("VintLowV", 1e3, "mV", "{:.0f}"),
+                   ("VintHighV", 1e3, "mV", "{:.0f}"))
+
+# the blocks that the records simulate, as corners/records.toml lists them
+RECEIVER_CELLS = ("tia_core", "tia_feedback", "offset_loop", "bias", "post_amp", "injector", "rssi")
 
 # Icarus runs that share the machine
 WORKERS = 2
@@ -92,6 +107,27 @@ def worst_phase(errors):
             raise RecordError(f"phase {phase}: error is not a number")
     phase = min(errors, key=lambda key: (-errors[key], key))
     return phase, errors[phase]
+
+
+def latest_wake(wakes):
+    """Phase whose wake-up comes last, a phase that never wakes counting as the latest, the lowest such
+    phase on a tie, and its wake-up (None for never)."""
+    if not wakes:
+        raise RecordError("no phases to judge")
+    for phase, wake in wakes.items():
+        if wake is not None and not math.isfinite(wake):
+            raise RecordError(f"phase {phase}: wake-up is not a number")
+    phase = min(wakes, key=lambda key: (-(math.inf if wakes[key] is None else wakes[key]), key))
+    return phase, wakes[phase]
+
+
+def fall_mean(first_s, icors, fall_s):
+    """Mean correction current over the last bit before the fall of fast, from a model trace."""
+    times = [first_s + index * TRACE_STEP_S for index in range(len(icors))]
+    try:
+        return model_fit.mean_over(times, icors, fall_s - BIT_NS * 1e-9, fall_s)
+    except model_fit.FitError as error:
+        raise RecordError(str(error))
 
 
 def best_latency(openings):
@@ -379,6 +415,23 @@ def burst_record(log):
     return {"figures": burst_figures(read_log(log)), "commit": run_commit(log), "schematics": run_schematics(log)}
 
 
+def weak_figures(text):
+    """The figures of the model bench's run on the weak burst."""
+    figures = {name: printed(text, name) for name in WEAK_FIGURES}
+    if figures["peak_ua"] != WEAK_PEAK_UA:
+        raise RecordError(f"the weak burst peaked at {figures['peak_ua']:g} uA, not {WEAK_PEAK_UA:g}")
+    if figures["phase"] != int(figures["phase"]) or not 0 <= figures["phase"] < prbs7.PERIOD:
+        raise RecordError(f"{figures['phase']:g} is no PRBS7 phase")
+    figures["phase"] = int(figures["phase"])
+    return figures
+
+
+def weak_record(log):
+    """Model against transistors on the weak burst at one corner, from the run of the model bench."""
+    run_folder(log, "weak.dat")
+    return {"figures": weak_figures(read_log(log)), "commit": run_commit(log), "schematics": run_schematics(log)}
+
+
 def read_pattern(path):
     try:
         with open(path) as handle:
@@ -407,7 +460,7 @@ def compile_model(params_folder, folder):
     return image
 
 
-def run_model(image, folder, name, pattern, stop_ns, trace_from_ns, rssi=False):
+def run_model(image, folder, name, pattern, stop_ns, trace_from_ns, rssi=False, peak_ua=100.0):
     """One model run; its pattern, decisions and traces go to files named after the run."""
     folder = os.path.abspath(folder)
     kinds = ("pattern", "decisions", "trace") + (("rssi",) if rssi else ())
@@ -416,7 +469,7 @@ def run_model(image, folder, name, pattern, stop_ns, trace_from_ns, rssi=False):
         handle.write("".join(f"{bit}\n" for bit in pattern))
     command = ["vvp", "-n", image, f"+pattern={files['pattern']}", f"+start_ns={START_NS}", f"+stop_ns={stop_ns}",
                f"+fast_on_ns={FAST_ON_NS}", f"+fast_off_ns={FAST_OFF_NS}", f"+decisions={files['decisions']}",
-               f"+trace={files['trace']}", f"+trace_from_ns={trace_from_ns}"]
+               f"+trace={files['trace']}", f"+trace_from_ns={trace_from_ns}", f"+peak_ua={peak_ua}"]
     if rssi:
         command.append(f"+rssi_trace={files['rssi']}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -440,6 +493,32 @@ def phase_run(image, folder, phase):
 def phase_sweep(image, folder):
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {phase: pool.submit(phase_run, image, folder, phase) for phase in range(prbs7.PERIOD)}
+        return {phase: future.result() for phase, future in futures.items()}
+
+
+def weak_run(image, folder, phase):
+    """Wake-up of the weak burst at one phase, and the correction current over the last bit of fast."""
+    pattern = rotated(phase, WEAK_BITS)
+    _output, files = run_model(image, folder, f"weak{phase:03d}", pattern, WEAK_STOP_NS, FAST_OFF_NS - BIT_NS,
+                               peak_ua=WEAK_PEAK_UA)
+    try:
+        decisions = model_bench.model_decisions(files["decisions"])
+    except model_bench.BenchError as error:
+        raise RecordError(str(error))
+    try:
+        _latency, wake_ns, _errors, _checked = link_check.judge(decisions, pattern, START_NS, BIT_NS)
+    except link_check.LinkError as error:
+        raise RecordError(f"weak phase {phase}: {error}")
+    first, _outs, icors = read_trace(files["trace"])
+    fall = fall_mean(first, icors, FAST_OFF_NS * 1e-9)
+    for path in files.values():
+        os.remove(path)
+    return {"wake_ns": wake_ns, "fall_ua": fall, "fall_error_ua": fall - WEAK_MEAN_UA}
+
+
+def weak_sweep(image, folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {phase: pool.submit(weak_run, image, folder, phase) for phase in range(prbs7.PERIOD)}
         return {phase: future.result() for phase, future in futures.items()}
 
 
@@ -501,26 +580,47 @@ def run_folder(log, name="model_params.svh"):
 def run_commit(log):
     """The commit that make wrote at the head of a run's log."""
     text = read_log(log)
-    found = re.findall(r"^commit = ([0-9a-f]{4,40})$", text, re.M)
+    found = re.findall(r"^commit = ([0-9a-f]{4,40}(?:-dirty)?)$", text, re.M)
     if len(found) != 1:
         raise RecordError(f"{log}: no single commit line")
     return found[0]
 
 
 def run_schematics(log):
-    """The cells that a run simulated from their schematics, from signoff's closing note."""
+    """The cells that a run simulated from their schematics, from signoff's closing note.
+
+    signoff names five cells and counts the rest ("and 2 more"), which is only readable when the count
+    covers every other block of the receiver.
+    """
     text = read_log(log)
     found = re.findall(r"^Not a sign-off\. (?:Schematic of (.+?)|Configured netlists); runs in ", text, re.M)
     if len(found) != 1:
         raise RecordError(f"{log}: no single line says which netlists were simulated")
-    return set(found[0].split(", ")) if found[0] else set()
+    if not found[0]:
+        return set()
+    more = re.fullmatch(r"(.+) and (\d+) more", found[0])
+    if not more:
+        return set(found[0].split(", "))
+    named = set(more.group(1).split(", "))
+    if not named <= set(RECEIVER_CELLS) or len(named) + int(more.group(2)) != len(RECEIVER_CELLS):
+        raise RecordError(f"{log}: cannot tell which cells '{found[0]}' names")
+    return set(RECEIVER_CELLS)
 
 
 def views(schematics):
     """How the blocks were simulated, for the report's opening."""
     if not schematics:
         return "every block extracted from its layout"
+    if schematics == set(RECEIVER_CELLS):
+        return "every block from its schematic"
     return f"{', '.join(sorted(schematics))} from their schematics and every other block extracted from its layout"
+
+
+def commit_text(commit):
+    """A commit as git describe --dirty gives it, in words."""
+    if commit.endswith("-dirty"):
+        return f"{commit[:-len('-dirty')]} with uncommitted changes"
+    return commit
 
 
 def commits(by_corner):
@@ -528,12 +628,12 @@ def commits(by_corner):
     if not by_corner:
         raise RecordError("no run to name a commit for")
     if len(set(by_corner.values())) == 1:
-        return f"commit {next(iter(by_corner.values()))}"
-    return "commits " + ", ".join(f"{commit} ({corner})" for corner, commit in by_corner.items())
+        return f"commit {commit_text(next(iter(by_corner.values())))}"
+    return "commits " + ", ".join(f"{commit_text(commit)} ({corner})" for corner, commit in by_corner.items())
 
 
 def corner_name(log):
-    return os.path.basename(log)[:-len(".log")].replace("params_", "")
+    return re.sub(r"^(params|weak)_", "", os.path.basename(log)[:-len(".log")])
 
 
 def model_folder(log, work):
@@ -555,17 +655,82 @@ def corner_records(log, work):
     start = time.monotonic()
     record = long_record(image, folder)
     record_s = time.monotonic() - start
+    start = time.monotonic()
+    weak = weak_sweep(image, folder)
+    weak_s = time.monotonic() - start
     phase, _error = worst_phase({key: value[1] for key, value in sweep.items()})
     rssi = rssi_record(image, folder, phase)
     params = read_params(os.path.join(source, "model_params.svh"))
     return {"sweep": sweep, "record": record, "sweep_s": sweep_s, "record_s": record_s, "commit": commit,
-            "schematics": schematics, "rssi": rssi, "params": params}
+            "schematics": schematics, "rssi": rssi, "params": params, "weak": weak, "weak_s": weak_s}
 
 
 # Report
 
 def link_phase():
     return prbs7.worst_phase(prbs7.prbs7(), BIT_NS, FAST_OFF_NS - START_NS, 50.0)
+
+
+def wake_text(wake_ns):
+    return "none" if wake_ns is None else f"{wake_ns:.1f}"
+
+
+def weak_phase_text(sweep):
+    phase, wake = latest_wake({key: run["wake_ns"] for key, run in sweep.items()})
+    return f"{phase}, {'without a wake-up' if wake is None else f'at {wake:.1f} ns'}"
+
+
+def weak_summary(results):
+    out = ["## Weak burst on the model", "",
+           "| corner | latest wake-up (phase) | its wake-up after en (ns) | limit (ns) | verdict | "
+           "earliest wake-up (ns) | correction error at the fall of fast, least to most (uA) |",
+           "|---|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        if "failure" in result:
+            out.append(f"| {corner} | FAILED | | {link_check.DEADLINE_NS:g} | | | |")
+            continue
+        weak = result["weak"]
+        phase, wake = latest_wake({key: run["wake_ns"] for key, run in weak.items()})
+        verdict = "met" if wake is not None and wake <= link_check.DEADLINE_NS else "MISSED"
+        woken = [run["wake_ns"] for run in weak.values() if run["wake_ns"] is not None]
+        earliest = min(woken) if woken else None
+        errors = [run["fall_error_ua"] for run in weak.values()]
+        out.append(f"| {corner} | {phase} | {wake_text(wake)} | {link_check.DEADLINE_NS:g} | {verdict} | "
+                   f"{wake_text(earliest)} | {min(errors):+.2f} to {max(errors):+.2f} |")
+    out += ["",
+            f"The weak burst is PRBS7 of 0 to {WEAK_PEAK_UA:g} uA with the link bench's timing. Each of the 127 "
+            f"phases ran to {WEAK_STOP_NS:g} ns, and its wake-up is the first of 16 correctly sliced bits, judged as "
+            f"tools/link_check.py judges the link bench, with the latency fixed by the bits from "
+            f"{link_check.DEADLINE_NS:g} ns after en on. A phase without a wake-up counts as the latest, and of "
+            "equal wake-ups the lowest phase is named. The correction error is the mean correction current over "
+            f"the last bit before the fall of fast less the burst's mean of {WEAK_MEAN_UA:.2f} uA.", ""]
+    return out
+
+
+def weak_comparison(weak_runs):
+    out = ["## Weak burst against the transistors", ""]
+    ran = {corner: run["commit"] for corner, run in weak_runs.items() if "commit" in run}
+    schematics = set().union(*(run.get("schematics", set()) for run in weak_runs.values()))
+    if ran:
+        out += [f"From `signoff sim corners/records.toml model_weak` on {commits(ran)}, with {views(schematics)}. "
+                "The transistors (benches/model/weak.sp) and the model wake from power-down on the weak burst at "
+                "one phase and are judged by the model_wakeup row's rule, with the latency fixed by the bits from "
+                f"{link_check.DEADLINE_NS:g} ns after en on.", ""]
+    out += ["| corner | phase | transistors' wake-up (ns) | model's wake-up (ns) | difference (%) | verdict | "
+            "transistors' correction at the fall (uA) | model's (uA) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for corner, run in weak_runs.items():
+        if "failure" in run:
+            out.append(f"| {corner} | FAILED: {run['failure']} | | | | | | |")
+            continue
+        figures = run["figures"]
+        verdict = "met" if figures["wake_error_pct"] <= WAKE_BUDGET_PCT else "MISSED"
+        out.append(f"| {corner} | {figures['phase']} | {figures['wake_transistor_ns']:.3f} | "
+                   f"{figures['wake_model_ns']:.3f} | {figures['wake_error_pct']:.2f} | {verdict} | "
+                   f"{figures['icor_fall_ua']:.2f} | {figures['icor_fall_model_ua']:.2f} |")
+    out += ["", f"The difference is held to the {WAKE_BUDGET_PCT:g}% of the model_wakeup row. The correction "
+            "current is the mean over the last bit before the fall of fast.", ""]
+    return out
 
 
 def rssi_summary(results):
@@ -619,7 +784,13 @@ def params_summary(results):
             "ZtLimitHighV and ZtLimitLowV are the TIA's output limits above and below zero, each the L of "
             "L tanh(x / L) fitted to a dc sweep of the input current with Gm2 off (benches/model/limit.sp), up to "
             "the sweep's largest output on that side. SensePoleHz is the input filter's pole from the fast-mode "
-            "transconductance, and NormalPoleHz the further pole of the normal Gm's mirrors.", ""]
+            "transconductance, and NormalPoleHz the further pole of the normal Gm's mirrors. CintF and "
+            "CintSeriesOhm are the Miller integrator's capacitance and the series resistance that its nulling "
+            "resistor less the second stage's 1/gm leaves, both at 1 MHz (benches/model/cint.sp). PresetV is vint - "
+            "vref with en low, and StartStepV the move of vint over the second stage's start-up in the dark "
+            "wake-up, less what the normal Gm integrates meanwhile. Gm2OffsetV is the vint - vref at which Gm2 "
+            "steers half its tail, and VintLowV and VintHighV the limits of vint with Gm1's first stage fully "
+            "steered (benches/model/range.sp).", ""]
     return out
 
 
@@ -629,7 +800,8 @@ def burst_summary(burst):
         return out + [f"FAILED: {burst['failure']}", ""]
     figures = burst["figures"]
     verdict = "met" if figures["wake_error_pct"] <= WAKE_BUDGET_PCT else "MISSED"
-    out += [f"From `signoff sim corners/records.toml model_burst --corner tt` on commit {burst['commit']}, with "
+    out += ["From `signoff sim corners/records.toml model_burst --corner tt` on commit "
+            f"{commit_text(burst['commit'])}, with "
             f"{views(burst['schematics'])}. The transistors and the model wake from power-down on the model "
             f"bench's PRBS7 light with a peak of {figures['peak_ua']:g} uA, twice the specification's, and are "
             "judged by the model_wakeup row's rule, the first of 16 correctly sliced bits. The model's TIA "
@@ -645,7 +817,7 @@ def burst_summary(burst):
     return out
 
 
-def report(results, burst=None):
+def report(results, burst=None, weak_runs=None):
     link = link_phase()
     ran = {corner: result["commit"] for corner, result in results.items() if "commit" in result}
     source = commits(ran) if ran else "no commit, since no corner ran"
@@ -688,6 +860,9 @@ def report(results, burst=None):
             f"rising clock edges ({CLOCK_NS} ns into each bit), with the latency in whole bits that opens it most, "
             "and its horizontal opening is the width of the offsets from those edges at which that opening stays "
             "positive.", ""]
+    out += weak_summary(results)
+    if weak_runs:
+        out += weak_comparison(weak_runs)
     out += rssi_summary(results) + params_summary(results)
     if burst is not None:
         out += burst_summary(burst)
@@ -724,6 +899,15 @@ def report(results, burst=None):
             out.append(f"| {key} | {fall:.2f} | {value:.2f} | {'met' if value <= BUDGET_UA else 'MISSED'} |")
         out.append("")
 
+        out += ["### Weak burst", "",
+                f"The latest wake-up is phase {weak_phase_text(result['weak'])}.", "",
+                "| phase | wake-up after en (ns) | correction current over the last bit of fast (uA) | "
+                "against the mean light (uA) |", "|---|---|---|---|"]
+        for key in sorted(result["weak"]):
+            run = result["weak"][key]
+            out.append(f"| {key} | {wake_text(run['wake_ns'])} | {run['fall_ua']:.2f} | {run['fall_error_ua']:+.2f} |")
+        out.append("")
+
         rssi = result["rssi"]
         out += ["### Signal strength", "",
                 f"At phase {rssi['phase']} the reading stays within {RSSI_BAND * 100:g}% of the mean light from "
@@ -736,10 +920,10 @@ def report(results, burst=None):
 
     out += ["## Cost", "",
             f"Wall time of each record, {WORKERS} model runs at a time for the sweep of phases.", "",
-            "| corner | phases (s) | long record (s) |", "|---|---|---|"]
+            "| corner | phases (s) | weak phases (s) | long record (s) |", "|---|---|---|---|"]
     for corner, result in results.items():
         if "failure" not in result:
-            out.append(f"| {corner} | {result['sweep_s']:.0f} | {result['record_s']:.0f} |")
+            out.append(f"| {corner} | {result['sweep_s']:.0f} | {result['weak_s']:.0f} | {result['record_s']:.0f} |")
     return "\n".join(out) + "\n"
 
 
@@ -749,6 +933,8 @@ def main(argv=None):
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "records", "model"))
     parser.add_argument("--out", required=True)
     parser.add_argument("--burst", help=f"log of the model bench at tt with a {BURST_PEAK_UA:g} uA burst")
+    parser.add_argument("--weak", nargs="+", default=[], metavar="LOG",
+                        help="build/records/weak_CORNER.log of the model bench on the weak burst at each corner")
     args = parser.parse_args(argv)
 
     results = {}
@@ -772,9 +958,19 @@ def main(argv=None):
             burst = {"failure": str(error)}
             print(f"model_records: burst: {error}", file=sys.stderr)
 
+    weak_runs = {}
+    for log in args.weak:
+        corner = corner_name(log)
+        try:
+            weak_runs[corner] = weak_record(log)
+        except RecordError as error:
+            weak_runs[corner] = {"failure": str(error)}
+            print(f"model_records: weak {corner}: {error}", file=sys.stderr)
+
     with open(args.out, "w") as handle:
-        handle.write(report(results, burst))
-    failed = any("failure" in result for result in results.values()) or (burst is not None and "failure" in burst)
+        handle.write(report(results, burst, weak_runs))
+    failed = any("failure" in result for result in list(results.values()) + list(weak_runs.values()))
+    failed = failed or (burst is not None and "failure" in burst)
     return 1 if failed else 0
 
 

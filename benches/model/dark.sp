@@ -1,4 +1,4 @@
-dark wake-up of the receiver: bias start-up, in_n settling and the kick on the loop's reference
+dark wake-up of the receiver: bias start-up, in_n settling, the kick on the loop's reference and vint's start
 
 .include model_includes.spice
 
@@ -27,7 +27,7 @@ cdout dout 0 10f
 xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
 xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
 
-.save v(xrx.vref) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_copycore.xm.nsg13_lv_pmos[ids] @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
+.save v(xrx.vref) v(xrx.vint) v(xrx.in_n) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_copycore.xm.nsg13_lv_pmos[ids] @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
 
 
 * KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
@@ -37,6 +37,6 @@ tran 20p 160n
 let vout = v(xrx.tia_p) - v(xrx.tia_n)
 let itail = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids])
 let icor = @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
-wrdata dark.dat v(xrx.in_n) vout itail v(xrx.vref) icor
+wrdata dark.dat v(xrx.in_n) vout itail v(xrx.vref) icor v(xrx.vint)
 .endc
 .end

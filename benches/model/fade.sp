@@ -15,7 +15,9 @@ vtia_p tia_p 0 {tia_cm}
 vtia_n tia_n 0 {tia_cm}
 vpd pd 0 {pd_v}
 xloop vdda 0 tia_p tia_n pd fast en nbias ploop vint vref offset_loop
-vhold vint 0 {vref_v}
+* vint and gm1_out held where the loop settled, so the fast Gm's output sits at its running level
+vhold vint 0 {vint_v}
+vstage xloop.gm1_out 0 {gm1_out_v}
 
 * fast tail
 xrep_fast_tail xloop.tailf_sw xloop.pgmf vdda vdda replica_pmos w=48u l=1u ng=8

@@ -31,11 +31,14 @@ cdout dout 0 10f
 xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
 
 .control
-op
-let icor_a = @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
-let rssi_a = i(vrssi)
-let gm2_vsd_v = v(xrx.xloop.tail2g) - v(pd)
-let sensed_v = v(xrx.tia_p) - v(xrx.tia_n)
+* A continuation sweep from dark up to the mean, whose last point is the one read. A fresh operating
+* point at the mean fell back to a transient one at the slow corner with the blocks extracted.
+save all @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
+dc ipd 0 50.394u 10.0788u
+let icor_a = @n.xrep_gm2.xm.nsg13_lv_pmos[ids][5]
+let rssi_a = i(vrssi)[5]
+let gm2_vsd_v = v(xrx.xloop.tail2g)[5] - v(pd)[5]
+let sensed_v = v(xrx.tia_p)[5] - v(xrx.tia_n)[5]
 echo "op icor_a = $&icor_a"
 echo "op rssi_a = $&rssi_a"
 echo "op gm2_vsd_v = $&gm2_vsd_v"

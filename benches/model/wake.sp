@@ -34,7 +34,7 @@ xrep_gm2 pd xrx.vint xrx.xloop.tail2g vdda replica_pmos w=24u l=0.5u ng=4
 xrep_fast_tail xrx.xloop.tailf_sw xrx.xloop.pgmf vdda vdda replica_pmos w=48u l=1u ng=8
 xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=4
 
-.save v(clk) v(dout) v(xrx.in_n) v(xrx.in_p) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_fast_tail.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids]
+.save v(clk) v(dout) v(xrx.vint) v(xrx.in_n) v(xrx.in_p) v(xrx.tia_p) v(xrx.tia_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_fast_tail.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids]
 
 
 * KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
@@ -46,5 +46,6 @@ let ifast = abs(@n.xrep_fast_tail.xm.nsg13_lv_pmos[ids])
 let itail = abs(@n.xrep_copycore.xm.nsg13_lv_pmos[ids])
 let vout = v(xrx.tia_p) - v(xrx.tia_n)
 wrdata wake.dat v(clk) v(dout) v(xrx.in_n) vout icor ifast itail
+wrdata wake_vint.dat v(xrx.vint)
 .endc
 .end

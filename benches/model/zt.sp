@@ -33,11 +33,13 @@ let tia_cm = (v(xrx.tia_p) + v(xrx.tia_n)) / 2
 let pd_v = v(pd)
 let vref_v = v(xrx.vref)
 let vint_v = v(xrx.vint)
+let gm1_out_v = v(xrx.xloop.gm1_out)
 let amp_cm = (v(xrx.amp_p) + v(xrx.amp_n)) / 2
 echo "op tia_cm = $&tia_cm"
 echo "op pd_v = $&pd_v"
 echo "op vref_v = $&vref_v"
 echo "op vint_v = $&vint_v"
+echo "op gm1_out_v = $&gm1_out_v"
 echo "op amp_cm = $&amp_cm"
 
 ac dec 40 1meg 5g

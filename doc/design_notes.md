@@ -49,7 +49,7 @@ other NMOS pair at 2u/8u and the PMOS pair at 1u/8u. The dark correction was 0.0
 slow and fast with the blocks extracted (CI run of commit 64b796f), but the residual offset over mismatch
 then missed its row (see "Residual offset and the dark end"), so the first Gm1 is back and the dark
 correction stays in the pending list as out of reach, with the signal-strength error, whose 0 uA point it
-sets. The records are in `doc/attempts/`.
+sets. Those records were removed once the two-stage Gm1 below met the row.
 
 ## Fast mode dead at the fast corner
 The first full sign-off run had no fast-mode loop gain at the fast corner (stab: loop gain never above 1), and
@@ -411,8 +411,10 @@ Over 30 fixed-seed samples at tt the error of the reading at 50 uA has a sigma o
 three sigma needs 3.3% (`rssi` bench, schematic). Turning off the mismatch of all but one block at a time
 (the kit's mm_ok instance flag, scratch runs on the same seeds) shows that the TIA core alone gives 8.1%, the
 offset loop 1.0% and the replica 1.8%, and that within the core the input pair alone gives 7.8%. The loop
-nulls the TIA's output, so the pair's offset voltage, about 4 mV at one sigma for a 48u/0.13u pair, becomes a
-correction current through the 1.1 kohm of the feedback path, 3.9 uA at one sigma. The slicer never sees it,
+nulls the TIA's output, so the pair's offset voltage becomes a correction current through the 1.1 kohm of
+the feedback path, about 3.6 uA at one sigma. The kit draws a device's threshold shift scaled by its area but
+its length shift once per instance, 2 nm whatever its size (`sg13g2_lv_nmos_dl_mm`). For the 48u/0.13u pair
+the length term is the larger one, 2.9 uA of correction per sigma against 2.2 uA from the threshold. The slicer never sees it,
 which is why the residual offset row holds, but the reading carries it. Three attempts:
 
 - The block as built, its replica pair in one 2.4 um finger: 27.9% at three sigma (`rssi`, 30 samples,
@@ -421,8 +423,9 @@ which is why the residual offset row holds, but the reading carries it. Three at
 - The core's input pair at 74u/0.2u, the same W/L: 19.3%, but the pair's headroom row then fails by 49 mV
   at ff, 1.14 V, 125 C (core bench), which is why the pair is at the minimum length.
 
-Meeting 10% needs the pair's offset cut by about three, nine times its area, which would add about 350 fF to
-pd and halve the bandwidth. The row stays in the pending list as out of reach with this core.
+A wider pair leaves the length term alone, which is why twice the width gave 0.90 of the spread and not
+0.71, and why the longer pair helped more. Meeting 10% needs the pair's length raised well past 0.2 um, which
+costs the headroom and bandwidth rows. The row stays in the pending list as out of reach with this core.
 
 ## Probes and a net named after a cell
 signoff renames the inner nets of a drawn block in a deck, xrx.xloop.tail2g to xrx.xloop_tail2g, on every
@@ -511,3 +514,74 @@ mean light, with `en` high, converged at every corner by gmin stepping. The figu
 read after the transient has run (pd from 20 ns, power from 200 ns, link at and after the wake-up) and follow
 the other corners' pattern, but the starting point is not a DC solution that anything checks. A starting
 point given by nodesets or a `.ic` of the power-down levels would remove the fallback, and was not tried.
+
+## Two-stage Gm1 for the dark end
+The one-stage Gm1 gave about 35 dB between the 50 uA point and dark at tt, because its NMOS copy then sees
+0.3 V more Vds than its diode, and at the fast corner its output device ran into triode below its tail while
+Gm2's pd side needs vint near 0.85 V to turn off. Gm1 is now a Miller integrator in two stages. The first
+stage is the old pair and mirror, with the pair's inputs crossed, into `gm1_out`. The second stage is an NMOS
+common-source device (xm5, eighty 1u/8u fingers) at the mirror's current density, so `gm1_out` sits at the
+diode's Vgs wherever vint goes, and CINT runs from vint back to `gm1_out`. An always-on branch (xrstage into
+a 1u/8u diode) sets the second stage's current and the preset of `gm1_out`. The first cut, with CINT at
+10 pF, held the TIA output within 0.07 mV at tt and 0.13 mV at the fast corner from 50 uA to dark, about
+70 dB, and left 0.22, 0.14 and 0.44 uA of correction with no light at tt, slow and fast (scratch DC sweeps of
+the light, schematic, not kept). Building it met the failures below, in the order found. Every figure is
+from the schematic.
+
+- The first stage's tail came from the constant-gm bias, while the stage reference follows (vdda - Vgs)/R,
+  so the mirror's Vgs sat 23, 4 and 70 mV away from `gm1_out` at tt, slow and fast. xmt1 now copies the stage
+  reference's PMOS diode at half its current, which puts both at the same density (within 5, 1 and 12 mV).
+- Fast mode had 45.8 degrees at slow and 48.9 at tt (stab). xm5 at 4 uA per square and 8 um length has an
+  f_T near 20 MHz, and the Miller capacitor's right-half-plane zero sat near 8 MHz. A 3.1 kohm rppd in series
+  with CINT (xrnull, about three times 1/gm of xm5) moved the zero into the left half, for 75 to 78 degrees.
+- The first wake-up runs put the correction at 48 uA, not the 30 uA preset, when fast opened. xm5's power-down
+  switch sat in its source, which floated up while off, and at en the gate's share of that step pulled
+  `gm1_out` down by 0.11 V, and vint with it through CINT. The switch now sits in the drain. The load's gate
+  was pulled to vdda in power-down and its 2 uA copy took about 200 ns to bring 1 pF down, so the copy now
+  runs in power-down too. The receiver's power-down current at the fast corner rose from 6.8 to 12.3 uA
+  (pd bench), against 20 uA.
+- When `hold` closed, outf, floating near 0.45 V, dumped its charge into `gm1_out`. A switch now holds outf at
+  the stage reference while `hold` is low.
+- The fast mirror at 8u/2u had its diode at 0.52 V and its copy on `gm1_out` at 0.33 V (fast corner), and
+  the copy carried 7% less, a 10 mV offset of the fast loop, which settled the weak burst 8 uA too high. At
+  24u/2u the fast loop's offset is 0.16, 0.28 and -0.67 mV at tt, slow and fast (DC points with fast high
+  and 10 uA of light).
+- With CINT at 10 pF a 0 to 20 uA burst woke at 148 and 164 ns at tt and fast, with 96 and 88 bits after the
+  wake-up, and the correction stood 7 to 9 uA above the burst's mean at the fall of fast (weak bench, phase
+  0). The fast loop crosses over at 1.85 MHz with 10 uA of DC light against 2.7 MHz at 50 uA (stab with the
+  light changed), a time constant near 90 ns where the plan assumed 47 to 76 ns. Doubling the fast tail's
+  reference gave 3.4 MHz at tt, but at the fast corner its 160 uA left the tail 0.2 V of Vsd and the mirror at
+  0.63 V, and it settled more slowly there. CINT halved to 5 pF, with Gm1 unchanged, doubled the fast loop's
+  gain at no current, and the schematic then woke the weak burst at 124 to 128 ns at the three corners.
+- With the blocks extracted, CINT at 5 pF woke it at 148 ns at tt (96 bits) and not at all at slow. CINT went
+  to 3.3 pF. Fast mode then had 43.8 degrees at the fast corner, and xrnull went from 3.1 to 5.2 kohm, which
+  moves its zero down to about 9 MHz, for 51.5 to 57.8 degrees (stab, extracted). Normal mode now crosses
+  over at up to 358 kHz (slow), under the specification's 500 kHz.
+- At slow the weak burst still failed, with its 0s after a 1 left undecided. The slicer's input was
+  -250 mV there, but dout reached 20% of vddd 0.5 ns after the clock edge or later, where the link checker
+  wants a valid level. A 0 passes three gates after the StrongARM (q, qb and the driver) and a 1 two. The
+  latch's pull-ups went from 6 to 9 um, its pull-downs from 2 to 4.5 um, the driver's NMOS from 3 to 5 um
+  and the StrongARM's tail from 12 to 13.5 um, each the widest that the post-amplifier's layout takes
+  without a Metal2 spacing error. Each step was run on the weak bench at slow with the blocks extracted:
+  19 errors with 3 um pull-downs, 1 error with 8 and 4 um, none with 9 and 4.5 um but a wake-up at 144 ns
+  (98 bits), and with the 13.5 um tail a wake-up at 136 ns with 102 bits.
+- The preset tap moved from four to five divider segments. Six and seven segments woke the weak burst at
+  slow at 148 and 56 ns, the latter with 4 errors while the fast loop's ripple carried the threshold near
+  the 1s, so five stays.
+
+We did not let the second stage's bias follow the fast tail. The stage's current at rest sets `gm1_out`,
+and any change of it moves vint one for one through CINT. A bias that fades with the fast tail moves
+`gm1_out` by nUT ln((I_b + k I_f)/I_b) over the fade, while the loop's corner falls with the same tail, so the
+loop stops following that drift just as it finishes. With k I_f at half of I_b that is about 15 mV, or 4 uA of
+correction left after the fade. The stage instead runs at a fixed 35 to 60 uA (twenty times its reference).
+It sinks any fast current through CINT, and sources up to that much while vint rises, which limits vint's
+rise to about 13 mV/ns (tt). The weak burst's wake-up needs about 50 mV of rise over 60 ns, so the limit is
+not reached there.
+
+The preset holds vint at a tap of the reference divider, five 12.82 um segments above vref, and `gm1_out`
+at the stage reference. Gm2's balance point moves with the corner (at tt its 50 uA point lies 27 mV above
+vref, at fast 70 mV), so the preset gives about 25 uA of correction at tt, 15 at slow and 36 at fast. The
+wake-up does not keep it exactly. When `en` rises, the second stage's drain switch closes onto the 0 V that
+xm5's drain held while off, and vint settles 25 to 64 mV lower (the model's fit of that step), so that when
+fast opens the correction stands near 35, 28 and 38 uA at tt, slow and fast with the weak burst (weak bench,
+extracted). The standard 0 to 100 uA burst is sliced before fast opens at tt and fast, and after it at slow.
