@@ -235,7 +235,7 @@ The review of the additions beyond the specification gave D1 to D5, and the revi
        0.48 MHz, 82 degrees of lag at the 3.4 MHz fast crossover, and the fast Gm's current, up to 60 uA at the
        start of a weak burst, must flow out of the second stage.
      - blocks the weak burst and fast-mode stability
-     - second stage at 35 to 60 uA with a 3.1 kohm nulling resistor in series with CINT; its bias stays fixed,
+     - second stage at 35 to 60 uA with a 5.2 kohm nulling resistor in series with CINT; its bias stays fixed,
        since a bias that fades with the fast tail moves ``gm1_out`` and vint by up to 15 mV over the fade (design
        notes, "Two-stage Gm1 for the dark end")
      - ``stab`` at every corner (rows loop_stability and the offset_loop configuration's loop_stability, both
@@ -244,9 +244,10 @@ The review of the additions beyond the specification gave D1 to D5, and the revi
      - Weak burst from the 56 uA preset. A 0 to 20 uA burst starts 46 uA off, and the fast window leaves 5.5 to
        12.3 uA against a 10 uA half-eye.
      - blocks the weak burst's wake-up
-     - preset at a tap of the reference divider, about 31 uA at tt (20 and 42 uA at slow and fast); CINT halved
-       to 5 pF after the fast loop at 10 uA of light turned out near 90 ns; the standard wake-up's marginal bit
-       rechecked by the link bench
+     - preset at a tap of the reference divider, about 25 uA at tt (15 and 36 uA at slow and fast); CINT at
+       3.3 pF after the fast loop at 10 uA of light turned out near 90 ns; the slicer's latch widened for the
+       weak burst's 0s at slow; the standard wake-up rechecked by the link bench (38.1 to 46.1 ns). The faster
+       loop then cost the Gm2 tail's headroom at slow (21.9 mV against 30), which stands in the pending list
      - ``weak`` at every corner and over the link's five mismatch samples (weak_errors, weak_wakeup,
        weak_checked); ``link`` early_errors; the model's weak phase sweep in ``make model-records``
    * - E4

@@ -2,11 +2,12 @@
 
 The receiver turns the current of a photodiode into sliced bits at 500 Mb/s. A cross-coupled-cascode
 transimpedance amplifier drives a three-stage CML limiter and a StrongARM slicer with a NOR latch, while a gm-C
-offset loop sources the photodiode's mean current. With `en` low every tail is off and the loop's integrator is
-held at mid-range, so the receiver draws a few uA between bursts, and it wakes and slices within 45 ns. A
-self-test logic block checks the whole path through an on-chip test current.
+offset loop sources the photodiode's mean current. With `en` low every tail is off and both stages of the loop's
+integrator are held at their preset, so the receiver draws a few uA between bursts. It wakes and slices a 0 to
+100 uA burst within 90 ns and a 0 to 20 uA burst within 140 ns. A self-test logic block checks the whole path
+through an on-chip test current.
 
-All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 3a515d4 (`.ci/run`
+All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 322d873 (`.ci/run`
 on a clean clone, `signoff run signoff/rx.toml`) with every block extracted, unless a line names another run.
 The simulated netlist is Magic's extraction, which passes LVS against the schematic, with the parallel fingers
 of each device merged into one instance, simulated with ngspice 45 and the kit's models. Wire loads on the
@@ -30,18 +31,20 @@ the logic's flow say so where they appear.
 ## Operation
 
 With `en` low every tail current is off. The core's outputs and in_n sit at vdda, the clock is gated off
-at the slicer, and the offset loop's integrator is held at its mid-range reference, so the receiver draws
-only its reference dividers' few uA.
+at the slicer, and the offset loop's integrator is held at its preset: vint at a tap of the reference divider
+and the first stage's output at the second stage's reference diode. The receiver then draws only its
+dividers' and that reference branch's few uA.
 
 When `en` rises, the bias core starts within 5 ns and every tail follows it. The core pulls its
 outputs down at once, but in_n is held by its 2 pF and settles through the divider with a time constant of
-11 to 15 ns, so for the first tens of ns its excess unbalances the pair and reads as light. pd follows in_n
+12 to 15 ns, so for the first tens of ns its excess unbalances the pair and reads as light. pd follows in_n
 down from vdda, which leaves the Gm2 device on pd short of headroom, so the correction current sags below
-its 55 uA preset for about 30 ns. The receiver slices correctly once in_n has settled to within about 40 mV,
-28 to 44 ns after `en` at the three corners.
+its preset for some tens of ns. The preset is about 25 uA at tt, between the means of a full and a weak
+burst, and the second stage's start-up moves it by a few tens of mV of vint. A 0 to 100 uA burst is sliced
+correctly once in_n has settled, 38 to 46 ns after `en` at the three corners.
 
 The bench opens `fast` 60 ns after `en` and closes it 100 ns later. In that window the loop's corner rises
-from 88 to 102 kHz to 2.2 to 2.4 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
+from 209 to 358 kHz to 5.9 to 7.2 MHz and it acquires the photodiode's mean current. When `fast` falls, the fast
 transconductor's tail fades over 350 to 400 ns rather than stopping, which averages out the PRBS7 ripple
 that the loop followed in fast mode. From then on the loop runs in normal mode and the receiver slices
 with no errors.
@@ -53,7 +56,7 @@ the model bench's block simulation), so the fast window acquires the injector's 
 ![wake-up at tt](wakeup_tt.png)
 
 The plot was made by `make plots` (tools/plots.py) from the transistor wake-up of `signoff sim signoff/rx.toml
-model --corner tt` on commit 3a515d4, with every block extracted. The correction current is read from the
+model --corner tt` on commit 322d873, with every block extracted. The correction current is read from the
 replica of Gm2's pd-side device.
 
 ## Signal strength
@@ -72,23 +75,24 @@ In power-down the replica's tail is off and the cascode's gate is held at vdda.
 
 The reading carries the loop's errors. The loop's correction differs from the light by the TIA's input offset,
 which the loop turns into current on purpose, so the slicer sees no offset. That term dominates the spread of
-the reading over mismatch. At the dark end the loop cannot turn Gm2's pd side off, so with no light it still
-sources a few uA into pd (17.6 uA at the fast corner), and the reading holds that current at low light.
+the reading over mismatch. With the two-stage Gm1 the loop reaches dark, so with no light it sources under
+0.06 uA into pd at every corner.
 
 | row (the project's own) | limit | slow | tt | fast | unit |
 |---|---|---|---|---|---|
-| signal-strength error, DC light of 0 to 100 uA, against the light or 10 uA | at most 10 | 10.7 | 30.3 | 173.5 | % |
-| the same, from 50 uA up | | 3.4 | 2.1 | 3.5 | % |
-| dark correction | at most 1 | 1.16 | 3.24 | 17.63 | uA |
-| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -22.4 to 26.9 | | % |
-| reading over 440 to 520 ns of the link run against the DC reading | at most 10 | 4.2 | 7.9 | 12.2 | % |
+| signal-strength error, DC light of 0 to 100 uA, against the light or 10 uA | at most 10 | 3.0 | 3.6 | 3.9 | % |
+| the same, at 50 uA | | 0.10 | -0.01 | 0.49 | % |
+| dark correction (offset bench) | at most 1 | 0.009 | 0.025 | 0.052 | uA |
+| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -20.0 to 23.3 | | % |
+| reading over 440 to 520 ns of the link run against the DC reading | at most 10 | 0.9 | 3.7 | 10.0 | % |
 
-Every figure comes from the CI run of commit 3a515d4 with every block extracted (`rssi` and `link`). All four
-rows stand in the pending list, with three recorded attempts each (`doc/attempts/`, and `doc/design_notes.md`).
+Every figure comes from the CI run of commit 322d873 with every block extracted (`rssi`, `offset` and
+`link`). The mismatch row stands in the pending list with three recorded attempts (`doc/attempts/`). The
+reading over 440 to 520 ns at the fast corner printed 9.970%, 0.03 under its row.
 
 ![signal strength at three corners](rssi_corners.png)
 
-The plot was made by `make doc/rssi_corners.png` (tools/rssi_plot.py) from the `rssi` bench on commit 3a515d4,
+The plot was made by `make doc/rssi_corners.png` (tools/rssi_plot.py) from the `rssi` bench on commit 322d873,
 with every block extracted.
 
 ## Clock-phase window
@@ -97,7 +101,8 @@ The slicer's clock was moved in 100 ps steps from its nominal edge, 1.575 ns int
 bench at tt until bits failed (`make clock-window` on commit 3a515d4, every block extracted). The receiver
 slices with no error from the wake-up on with the edge anywhere from 0.775 to 2.475 ns into the bit, a window
 of 1.7 ns. At 0.675 ns it made 15 errors after 200 ns, and at 2.575 ns one before 200 ns.
-`doc/clock_window.md` has every run.
+`doc/clock_window.md` has every run. That sweep predates the two-stage Gm1 and the wider slicer latch of
+commit 322d873 and was not rerun.
 
 ## Conditions
 
@@ -110,52 +115,52 @@ of 1.7 ns. At 0.675 ns it made 15 errors after 200 ns, and at 2.575 ns one befor
 Rows marked 1.14 V, 125 C run each of these process corners with its passives at 1.14 V and 125 C. The
 crossings of the ranges (ff at 1.14 V and 125 C, tt and ss likewise, ff at 1.32 V and 125 C with high resistance
 and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`, from `make crossed` on commit
-749a473 with every block extracted.
+322d873 with every block extracted.
 
 ## Characteristics
 
 | parameter | limit | slow | tt | fast | crossings, worst | unit |
 |---|---|---|---|---|---|---|
-| transimpedance at 50 MHz | at least 60 | 64.46 | 63.58 | 62.36 | 61.56 | dBohm |
-| transimpedance at 1 MHz | | 64.74 | 63.82 | 62.59 | | dBohm |
-| transimpedance at 16 MHz | | 64.63 | 63.74 | 62.53 | | dBohm |
-| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.47 | 62.58 | 61.65 | | dBohm |
-| -3 dB bandwidth | at least 400 | 524.5 | 563.4 | 573.1 | 449.4 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 449.4 | 480.4 | 519.7 | | MHz |
-| droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0 | dB |
-| flatness, 1 to 50 MHz, either way | | 0.29 | 0.26 | 0.25 | 0.31 | dB |
-| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.335 | 0.393 | 0.464 | 0.437 | uA rms |
-| wake-up, en to the first of 16 good bits | at most 200 | 44.1 | 36.1 | 28.1 | | ns |
+| transimpedance at 50 MHz | at least 60 | 64.44 | 63.56 | 62.36 | 61.52 | dBohm |
+| transimpedance at 1 MHz | | 64.52 | 63.75 | 62.92 | | dBohm |
+| transimpedance at 16 MHz | | 64.78 | 63.87 | 62.63 | | dBohm |
+| transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.40 | 62.54 | 61.64 | | dBohm |
+| -3 dB bandwidth | at least 400 | 520.6 | 561.5 | 575.3 | 450.5 | MHz |
+| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | | MHz |
+| droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0.22 | dB |
+| flatness, 1 to 50 MHz, either way | | 0.45 | 0.46 | 0.60 | 0.60 | dB |
+| input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.359 | 0.414 | 0.478 | 0.449 | uA rms |
+| wake-up, en to the first of 16 good bits | at most 200 | 46.1 | 38.1 | 36.1 | | ns |
 | bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | | |
 | bit errors from the 16 good bits to 200 ns | 0 | 0 | 0 | 0 | | |
 | self-test pass, errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | | |
-| analog power, slicing PRBS7 | at most 8 | 3.39 | 4.57 | 6.73 | | mW |
-| power-down current, clock running | at most 20 | 3.11 | 3.59 | 6.84 | 6.07 | uA |
-| phase margin, shunt feedback | at least 45 | 105.0 | 105.5 | 110.9 | 105.0 | deg |
-| shunt-feedback crossover | | 307 | 323 | 303 | | MHz |
-| phase margin, offset loop, normal mode | at least 45 | 90.1 | 90.3 | 92.0 | 90.0 | deg |
-| phase margin, offset loop, fast mode | at least 45 | 83.1 | 84.0 | 87.4 | 82.6 | deg |
-| offset loop crossover, normal mode | | 88 | 101 | 102 | | kHz |
-| offset loop crossover, fast mode | | 2.26 | 2.35 | 2.15 | | MHz |
+| analog power, slicing PRBS7 | at most 8 | 3.45 | 4.65 | 6.85 | | mW |
+| power-down current, clock running | at most 20 | 6.54 | 7.88 | 12.28 | 10.62 | uA |
+| phase margin, shunt feedback | at least 45 | 106.3 | 106.7 | 111.6 | 106.3 | deg |
+| shunt-feedback crossover | | 304 | 320 | 302 | | MHz |
+| phase margin, offset loop, normal mode | at least 45 | 87.2 | 87.1 | 86.2 | 86.2 | deg |
+| phase margin, offset loop, fast mode | at least 45 | 63.4 | 57.8 | 52.3 | 54.4 | deg |
+| offset loop crossover, normal mode | | 358 | 314 | 209 | | kHz |
+| offset loop crossover, fast mode | | 7.16 | 7.04 | 5.85 | | MHz |
 | phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | 77.4 | deg |
 | bias V/R amplifier crossover | | 29.1 | 30.6 | 31.5 | | MHz |
 | bias start-up to 5% | at most 100 | 4.5 | 3.8 | 5.9 | 7.2 | ns |
 | core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
-| model against transistors, wake-up | at most 15 | 13.6 | 0 | 0 | | % |
+| model against transistors, wake-up | at most 15 | 8.7 | 5.3 | 0 | | % |
 | logic bench failures, unknowns after reset | 0, 0 | | 0, 0 | | | |
 
-Over five mismatch samples at tt the wake-up stayed between 28.1 and 36.1 ns with no bit errors, and over ten
+Over five mismatch samples at tt the wake-up stayed between 36.1 and 40.1 ns with no bit errors, and over ten
 samples at each temperature end the core showed no hysteresis. The shunt-feedback, offset-loop and bias
 margins come from the stab bench (Tian's probe for the first two, Blackman's impedance formula for the bias
 amplifier). Analog power at the slow and fast corners is printed, and only typical is a row. The crossings'
 column is the worst of the five crossings and of the locked slow corner in `doc/crossed_corners.md` (`make
-crossed` on commit 749a473, the same circuits as 3a515d4), which runs the short benches, the power bench and
-the signal-strength bench only. The logic's flow figures are under Self-test logic.
+crossed` on commit 322d873), which runs the short benches, the power bench and the signal-strength bench only.
+The logic's flow figures are under Self-test logic.
 
 ![Zt at three corners](zt_corners.png)
 
 The plot was made by `make plots` (tools/plots.py) from the ac runs of the model bench's block simulations
-(`signoff sim corners/records.toml model_params`) on commit 3a515d4, with every block extracted.
+(`signoff sim corners/records.toml model_params`) on commit 322d873, with every block extracted.
 
 ## Wake-up
 
@@ -163,11 +168,33 @@ The link bench uses the PRBS7 phase whose disparity is largest at the fall of `f
 
 | correction current | slow | tt | fast | unit |
 |---|---|---|---|---|
-| 60 ns after en (fast opens) | 46.4 | 55.4 | 62.5 | uA |
-| 100 ns after en | 52.2 | 60.2 | 65.3 | uA |
-| at the fall of fast | 57.5 | 61.7 | 65.4 | uA |
-| 420 to 500 ns after en, mean | 51.5 | 53.5 | 56.0 | uA |
-| error against the 50.4 uA mean, last line | 1.1 | 3.1 | 5.6 | uA |
+| 60 ns after en (fast opens) | 30.4 | 39.2 | 43.6 | uA |
+| 100 ns after en | 65.6 | 69.6 | 68.5 | uA |
+| at the fall of fast | 59.5 | 61.5 | 64.2 | uA |
+| 420 to 500 ns after en, mean | 49.1 | 47.6 | 44.6 | uA |
+| error against the 50.4 uA mean, last line | -1.3 | -2.8 | -5.8 | uA |
+
+At the fall of fast the correction still follows the pattern's disparity, 9 to 14 uA above the mean, and the
+fading fast tail and the normal loop bring it within 6 uA of the mean by 420 ns.
+
+### Weak burst
+
+The `weak` bench is the link deck with a 0 to 20 uA PRBS7 burst from power-down, at phase 44, the phase whose
+wake-up the model's sweep over all 127 phases puts within a bit of the latest at the three corners (`make
+model-records`), run to 360 ns. Its mean is 10.08 uA.
+
+| figure | slow | tt | fast | unit |
+|---|---|---|---|---|
+| correction when fast opens | 29.0 | 36.9 | 38.9 | uA |
+| correction at the fall of fast against the mean | +2.9 | +3.6 | +2.5 | uA |
+| wake-up, en to the first of 16 good bits (row at most 200) | 118.1 | 118.1 | 108.1 | ns |
+| bit errors from the wake-up to 360 ns (row 0) | 0 | 0 | 0 | |
+| bits compared from the wake-up to 360 ns (row at least 100) | 111 | 111 | 116 | |
+
+Over five mismatch samples at tt the weak burst had no bit error from its wake-up on. It is sliced only once
+fast has brought the correction down from the preset, about 60 ns after fast opens. At the slow corner its 0s
+after a 1 need the slicer's latch sizes of the post-amplifier, which reach dout's valid level within 0.5 ns
+of the clock edge (`doc/design_notes.md`, "Two-stage Gm1 for the dark end").
 
 ## Residual offset
 
@@ -177,16 +204,21 @@ which the loop does not see.
 
 | | slow | tt | fast | unit |
 |---|---|---|---|---|
-| TIA output offset | 0.00 | -0.67 | -1.88 | mV |
-| residual offset at the input | 0.00 | -0.44 | -1.41 | uA |
+| TIA output offset | 0.02 | 0.02 | 0.05 | mV |
+| residual offset at the input | 0.01 | 0.01 | 0.04 | uA |
+| correction against the light, at the 50.4 uA mean | -0.011 | -0.013 | -0.037 | uA |
+| correction with no light (row dark_correction, at most 1) | 0.009 | 0.025 | 0.052 | uA |
 
-Over 30 mismatch samples at tt the residual offset spans -3.58 to 3.33 uA at three sigma about its mean
-(1.15 uA sigma), against the 5 uA of its row.
+Over 30 mismatch samples at tt the residual offset spans -3.04 to 2.87 uA at three sigma about its mean,
+against the 5 uA of its row. The dark point is read at the end of a continuation sweep of the light from the
+mean down to none, and printed only where the loop holds the TIA output within 1 mV of where it held it at
+the mean, 0.03 to 0.13 mV here.
 
 ## Power-down
 
-With `en` low and the clock running, the receiver draws 3.1 to 6.8 uA, most of it the offset loop's
-mid-range divider, which stays on so that the preset needs no settling. At the fast corner the injector
+With `en` low and the clock running, the receiver draws 6.5, 7.9 and 12.3 uA at slow, tt and fast, most of it
+the offset loop's reference divider and the second stage's reference branch and its copy, which stay on so
+that the preset needs no settling (about 2 uA each at tt). At the fast corner the injector
 tail leaks 103 nA, the first CML tail 156 nA and the Gm2 tail 1.8 nA (pd bench, each read from a replica of the
 device biased from the block's labelled nets). In the last run with the core as a schematic (commit 43a1fc2) its
 tail leaked 369 nA and the two follower sinks 280 nA at the fast corner.
@@ -208,21 +240,23 @@ self-test runs. Each is read from a replica of the device, biased from the block
 |---|---|---|---|---|
 | input pair, smallest over 1.14 and 1.32 V, -40 and 125 C | 56.6 | 47.3 | 42.5 | mV |
 | cascode, smallest over the same | 121.4 | 64.7 | 13.1 | mV |
-| pair tail sink | 80.7 | 111.1 | 158.9 | mV |
-| follower sinks, smaller | 114.1 | 126.5 | 129.4 | mV |
-| CML tails, smallest | 58.0 | 88.2 | 170.5 | mV |
-| Gm1 tail | 239.2 | 270.6 | 337.6 | mV |
-| Gm2 tail | 37.8 | 66.8 | 127.8 | mV |
+| pair tail sink | 77.1 | 106.6 | 153.7 | mV |
+| follower sinks, smaller | 96.9 | 105.0 | 107.8 | mV |
+| CML tails, smallest | 57.8 | 88.0 | 170.2 | mV |
+| Gm1 first-stage tail | 255.0 | 316.3 | 435.3 | mV |
+| Gm1 second-stage load | 378.4 | 460.2 | 486.4 | mV |
+| Gm2 tail (pending at slow, row at least 30) | 21.9 | 46.6 | 107.3 | mV |
 | bias V/R amplifier tail | 198.9 | 217.4 | 246.9 | mV |
-| injector tail, during the self-test | 144.4 | 260.4 | 351.1 | mV |
+| injector tail, during the self-test | 143.8 | 259.5 | 348.9 | mV |
 
 The pair and its cascode share one Vgs of the pair, and the lift of the cascode gates is a fixed share of vdda,
 so the cascode has least room at 1.32 V and 125 C. It is saturated there, and at ff with high resistance and
-capacitance its margin falls to 2.3 mV (`doc/crossed_corners.md`). At the crossings the Gm2 tail keeps only
-11.0 mV at ss, 1.14 V and 125 C, and 9.4 mV at ss, 1.14 V and -40 C with low resistance and capacitance, short
-of the 30 mV that every locked corner keeps, and the follower sinks keep 44.0 mV at ss, 1.14 V and 125 C
-(power on `corners/crossed.toml`, `make crossed` on commit 749a473). Three attempts at the hot crossing are
-recorded in `doc/design_notes.md`, and both crossings stand in the pending list.
+capacitance its margin falls to 2.3 mV (`doc/crossed_corners.md`). The Gm2 tail keeps 21.9 mV at the slow
+corner, against the 30 mV of its row, and at the crossings 21.2 mV at tt, 1.14 V, 125 C, 3.0 mV at ss, 1.14 V,
+125 C, and -8.1 mV at ss, -40 C with low resistance and capacitance, where it leaves saturation for a moment
+(power on `corners/crossed.toml`, `make crossed` on commit 322d873). Each is the dip while vint follows the
+PRBS7 pattern after the fall of fast (`doc/design_notes.md`, "Gm2 tail at the slow corner with the 3.3 pF
+integrator"), and all stand in the pending list. The follower sinks keep 37.9 mV at ss, 1.14 V and 125 C.
 
 ## Real-number model
 
@@ -232,59 +266,69 @@ the drive passes a pole near 100 MHz, the 1.5 ns tail of the TIA's step response
 above and below zero holds the output to the TIA's swing. The model's `rssi_ua_o` is the correction current
 times the replica's ratio. in_n starts at vdda and
 settles with its own time constant, and its excess adds to the output that the loop senses. The loop
-integrates the sensed output through its input filter and its normal and fast-settle transconductances into
-a tanh-limited correction current. While pd is high after a wake-up, a triode factor takes current from the
-Gm2 device on pd, and the loop's reference recovers from its kick at `en`. A tanh limiter with a pole and a
-clocked slicer give dout. The model has no mismatch and no noise.
+integrates the sensed output through its input filter and its normal and fast-settle transconductances, the
+normal one limited at its first stage's tail, into vint, a capacitance with the series resistance that the
+nulling resistor leaves. vint starts at the power-down preset, moved by the step that the second stage's
+start-up leaves, and stops at that stage's output limits. Gm2 turns vint - vref into the correction current
+on a tanh whose half-tail point sits at a fitted offset above vref. While pd is high after a wake-up, a triode
+factor takes current from the Gm2 device on pd, and the loop's reference recovers from its kick at `en`. A
+tanh limiter with a pole and a clocked slicer give dout. The model has no mismatch and no noise.
 
 Its parameters come from block simulations that the `model` bench runs at the same corner (`benches/model/`):
 the transimpedance's poles and tail from a step of the light with vint held, its output limits from a DC sweep
 of the input with Gm2 off, the replica's ratio from an operating point at the 50.4 uA mean with the loop
-settled, the input impedance and limiter from an ac run, the loop's transconductances,
-integrator, Gm2 and its fall with the pd level from dc and ac runs of the loop block, the fast tail's fade from
+settled, the input impedance and limiter from an ac run, the loop's transconductances as the current into
+`gm1_out`, the integrator from an ac run of vint against a current into `gm1_out`, vint's range and the
+preset from dc runs, Gm2's curve and its fall with the pd level from dc runs of the loop block, the fast tail's fade from
 a transient of the loop block, the bias start-up, in_n settling, the output that in_n's excess leaves and the
 reference's kick from a dark wake-up, and the slicer's delay from a transient of the post-amplifier. The bench then runs a
 transistor wake-up of its own and the model on the same light and compares the wake-up times.
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| transimpedance of the two-pole fit | 64.64 | 63.74 | 62.52 | dBohm |
-| natural frequency of the fit | 673.1 | 705.3 | 712.2 | MHz |
-| share and pole of the step's tail | 8.99, 97.2 | 9.25, 108.0 | 9.11, 107.0 | %, MHz |
+| transimpedance of the two-pole fit | 64.65 | 63.75 | 62.57 | dBohm |
+| natural frequency of the fit | 673.1 | 706.7 | 712.2 | MHz |
+| share and pole of the step's tail | 8.82, 92.9 | 8.94, 102.7 | 8.95, 103.9 | %, MHz |
 | output limit, light and dark side | 385.2, 563.1 | 435.5, 702.5 | 507.5, 768.0 | mV |
-| in_n time constant | 15.4 | 13.3 | 11.9 | ns |
+| in_n time constant | 15.4 | 13.3 | 12.0 | ns |
 | bias start-up | 5.0 | 4.2 | 3.5 | ns |
-| fade of the fast tail after the fall of fast | 405 | 388 | 349 | ns |
-| replica's ratio, rssi over correction current | 0.1001 | 0.1001 | 0.1008 | |
-| wake-up, transistors | 44.1 | 36.1 | 28.1 | ns |
-| wake-up, model | 38.1 | 36.1 | 28.1 | ns |
-| wake-up error (row model_wakeup, at most 15) | 13.6 | 0 | 0 | % |
-| correction current over the last bit before the fall of fast, transistors | 57.1 | 61.4 | 65.1 | uA |
-| the same, model | 62.9 | 64.0 | 63.8 | uA |
-| run time of the bench in CI | 228 | 201 | 189 | s |
+| fade of the fast tail after the fall of fast | 406 | 386 | 346 | ns |
+| integrator, vint per charge into gm1_out | 3.84 | 3.52 | 3.23 | pF |
+| preset, vint - vref in power-down, and the start-up step | 114, -47 | 120, -52 | 133, -47 | mV |
+| vint's range | 0.013 to 1.140 | 0.023 to 1.200 | 0.041 to 1.317 | V |
+| Gm2's half-tail point above vref | -9.1 | 17.1 | 61.2 | mV |
+| replica's ratio, rssi over correction current | 0.1001 | 0.1000 | 0.1006 | |
+| wake-up, transistors | 46.1 | 38.1 | 36.1 | ns |
+| wake-up, model | 50.1 | 40.1 | 36.1 | ns |
+| wake-up error (row model_wakeup, at most 15) | 8.7 | 5.3 | 0 | % |
+| correction current over the last bit before the fall of fast, transistors | 58.0 | 60.6 | 64.0 | uA |
+| the same, model | 67.9 | 64.3 | 50.4 | uA |
+| run time of the bench in CI, from its files' times | 203 | 170 | 142 | s |
 
-Over the last bit before the fall of `fast` the model's correction current sits 1.3 uA below to 5.8 uA above
-the transistors'. The model's loop has no offsets, and the cause of the rest of the difference was not traced.
+Over the last bit before the fall of `fast` the model's correction current sits 13.5 uA below to 9.9 uA above
+the transistors'. The faster loop follows the pattern's disparity more closely up to the fall, and the model,
+with no offsets and a fitted Gm2 curve, lands on a different point of that ripple; the cause was not traced
+further.
 
 The model and the transistors are judged by the same rule: the first of 16 correctly sliced bits. The
 decisions are 2 ns apart, so the wake-up time moves in steps of one bit, and a bit near the threshold moves it
-by several. At tt and fast the model, with the in_n gain from the dark wake-up, finds its 16 good bits at
-the same bit as the transistors. At slow it finds them three bits earlier, 13.6% against the 15% of the row,
-the narrowest margin of any row at the locked corners.
+by several. At fast the model finds its 16 good bits at the same bit as the transistors, and at tt and slow
+one and two bits later.
 
-The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 3a515d4,
+The long records are make targets on the model (`make model-records`, `doc/model_records.md`, commit 322d873,
 its parameters from the seven extracted blocks). Over all 127 PRBS7 phases of the fall of fast, the correction
-current once the fast tail has faded lies within 2.28, 2.44 and 3.19 uA of the mean light at slow, tt and fast,
+current once the fast tail has faded lies within 2.36, 2.87 and 3.30 uA of the mean light at slow, tt and fast,
 against the 10 uA budget. The model has no offsets, so these figures hold only the pattern-dependent part of
 the error. Over 10,160 bits of PRBS7 at each corner the model makes no bit errors, and the eye of the TIA output
-at the clock edge is open by 144.7, 129.3 and 109.7 mV and over 1968, 1971 and 1969 ps of the 2 ns bit. Over
-5 us of PRBS7 the model's reading, averaged over one PRBS7 period, comes within 10% of the light 235 to 242 ns
-after `en`, and ends 0.2 to 1.3% above it. With a 200 uA peak burst at tt the model wakes at 36.1 ns against
-28.1 ns on the transistors, 28.5% against 15%, which the pending list holds.
+at the clock edge is open by 143.9, 130.8 and 112.5 mV. With the weak burst the model's latest wake-up over the
+127 phases is 108.1, 106.1 and 108.1 ns at slow, tt and fast, and at the weak bench's phase 44 the transistors
+wake at 118.1, 118.1 and 108.1 ns against the model's 104.1, 102.1 and 104.1 ns, within 11.9, 13.6 and 3.7% of
+each other. With a 200 uA peak burst at tt the model wakes at 44.1 ns against 38.1 ns on the transistors,
+15.8% against 15%, which the pending list holds.
 
 ![model eye at tt](model_eye_tt.png)
 
-The plot was made by `make plots` from the long records on commit 3a515d4, the model's parameters coming from
+The plot was made by `make plots` from the long records on commit 322d873, the model's parameters coming from
 the extracted blocks.
 
 ## Self-test logic
@@ -335,9 +379,9 @@ after the clock at the injector's input.
 | pass, errors | 1, 0 | 1, 0 | 1, 0 | |
 | inj's edge after the clock edge, at the injector's input | 0.634 | 0.584 | 0.246 | ns |
 | done, after en | 715.6 | 715.6 | 715.6 | ns |
-| correction current when the checker locks | 44.4 | 61.1 | 82.4 | uA |
-| injector tail Vds - Vdsat, lowest | 144.4 | 260.4 | 351.1 | mV |
-| run time of the bench in CI | 326 | 365 | 324 | s |
+| correction current when the checker locks | 47.3 | 63.2 | 87.0 | uA |
+| injector tail Vds - Vdsat, lowest | 143.8 | 259.5 | 348.9 | mV |
+| run time of the bench in CI, from its files' times | 210 | 208 | 200 | s |
 
 Around the model, the logic's bench (`logic`, `benches/logic_tb.sv`) runs a clean run, a run with `dout` one
 clock later, `dout` stuck at 0, stuck at 1, and one flipped bit, each expecting its result, and the reset test
@@ -349,16 +393,16 @@ the inputs. Both print 0 in the CI run.
 Every block is drawn by one Magic script in `layout/` with the kit's device generators, and the scripts share
 the drawing primitives of `layout/draw.tcl` and the row procedures of `layout/rows.tcl`. `make layout-png` draws
 the pictures. Each block passes the kit's DRC and LVS in its own configuration and meets its row there on its
-extracted netlist (the CI run of commit 3a515d4). The wiring capacitance is the sum of the capacitors in the
+extracted netlist (the CI run of commit 322d873). The wiring capacitance is the sum of the capacitors in the
 merged extracted netlist.
 
 | block | area | width x height | wiring capacitance, extracted | row on the extracted block, three corners |
 |---|---|---|---|---|
 | tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 1.7e-6 mV |
 | tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 dB |
-| offset_loop | 9548 um^2 | 82.8 x 115.3 um | 846 fF | loop_stability, 81.0 to 86.9 deg |
+| offset_loop | 18180 um^2 | 86.1 x 210.5 um | 1272 fF | loop_stability, 50.8 to 57.5 deg |
 | bias | 5462 um^2 | 53.9 x 101.3 um | 411 fF | startup, 3.8 to 5.9 ns |
-| post_amp | 3420 um^2 | 86.3 x 39.6 um | 503 fF | function_typical, 0 bit errors at tt |
+| post_amp | 3420 um^2 | 86.3 x 39.6 um | 512 fF | function_typical, 0 bit errors at tt |
 | injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 3.2 to 6.9 uA |
 | rssi | 1110 um^2 | 29.3 x 37.9 um | 103 fF | powerdown, 3.2 to 7.0 uA |
 
@@ -373,11 +417,16 @@ resistor, with the 2 pF capacitor to its left. About 32 fF of the feedback netwo
 resistor bodies' own capacitance, which the kit's model already holds.
 
 In the offset loop both Gm1 pairs, the normal and the fast one, are two-row common centroids (A B B A over
-B A A B) with dummies, the fast pair's mirror is interdigitated, and the Gm2 pair is interdigitated with
-dummies. Gm1's three output mirrors each sit as a matched pair side by side, and Gm2's tail is two halves of
-25 fingers with a well tie on each side. The vref divider is one array of 50 equal 12.82 um segments, 33 for the upper arm and 17 for the
-lower, with a dummy at each end. The integrator's MIM lies over the transistor rows as two plates of
-81.6 x 40.8 um, since one plate may not exceed 5625 um^2.
+B A A B) with dummies, the fast pair's mirror is interdigitated A B B A with end dummies, and the Gm2 pair is
+interdigitated with dummies. The first stage's mirror and the second stage's reference and its copy are 1u x
+8u units in two rows (R C M1 C R over C R M2 R C), each unit with a dummy at each end, so the mirror's two
+devices sit centred one above the other and the reference and copy share one centroid. The second stage's
+eighty fingers are a block of 16 rows of 5 beside them. Its PMOS load, the reference's PMOS diode and the
+first stage's tail are 2u x 1u fingers of one row with dummies. Gm2's tail is two halves of 25 fingers with a
+well tie on each side. The vref divider is one array of 50 equal 12.82 um segments, 28 for the upper arm, 5
+for the preset tap and 17 for the lower, with a dummy at each end, and the reference branch's 800 um resistor
+is 20 segments of 40 um. The integrator's MIM, 47 x 47 um, lies over the transistor rows, and no signal wire
+crosses a resistor body.
 
 In the bias block the constant-gm devices (1:4) are one row of equal 2 um units with dummies, and so are the two
 degeneration resistors. The V/R amplifier's pair and loads are each in common centroid. The V/R mirror's master
@@ -409,21 +458,23 @@ axis with a dummy at each end.
 
 ## Area
 
-The drawn blocks take 25,948 um^2 (signoff's area figures in the CI run of commit 3a515d4), against 11,475 um^2 for the sum of their
+The drawn blocks take 34,579 um^2 (signoff's area figures in the CI run of commit 322d873), against 8,308 um^2 for the sum of their
 elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/device_area.py blocks/*.sp`).
 
 | block | drawn, um^2 | MOS gates | resistors | capacitors | elements, um^2 | drawn over elements |
 |---|---:|---:|---:|---:|---:|---:|
 | tia_core | 4117 | 261 | 274 | 320 | 855 | 4.8 |
 | tia_feedback | 2028 | 0 | 105 | 1332 | 1437 | 1.4 |
-| offset_loop | 9548 | 479 | 358 | 7335 | 8172 | 1.2 |
+| offset_loop | 18180 | 1338 | 778 | 2885 | 5002 | 3.6 |
 | bias | 5462 | 173 | 354 | 32 | 559 | 9.8 |
-| post_amp | 3420 | 164 | 98 | 0 | 263 | 13.0 |
+| post_amp | 3420 | 168 | 98 | 0 | 266 | 12.9 |
 | injector | 263 | 15 | 0 | 0 | 15 | 17.6 |
 | rssi | 1110 | 74 | 0 | 100 | 174 | 6.4 |
-| total | 25948 | | | | 11475 | 2.3 |
+| total | 34579 | | | | 8308 | 4.2 |
 
-The offset loop's integrator, 10 pF, sets that block's size, and its MIM lies over the loop's transistors. The
+The offset loop's size is set by its rows of transistors and its resistors: the second stage's 640 um^2 of
+gate, the reference branch's 800 um resistor and the divider, with the 3.3 pF MIM over the rows. A second pass
+over its floor plan, which has empty space beside the Gm1 pairs, was not made. The
 small blocks are wiring and spacing for most of their area. The blocks are not placed together yet, so the
 receiver's area with the routing between blocks is not known. The self-test logic takes 5958 um^2 of
 standard cells (the flow bench of the same CI run).

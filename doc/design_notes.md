@@ -555,7 +555,7 @@ from the schematic.
   gain at no current, and the schematic then woke the weak burst at 124 to 128 ns at the three corners.
 - With the blocks extracted, CINT at 5 pF woke it at 148 ns at tt (96 bits) and not at all at slow. CINT went
   to 3.3 pF. Fast mode then had 43.8 degrees at the fast corner, and xrnull went from 3.1 to 5.2 kohm, which
-  moves its zero down to about 9 MHz, for 51.5 to 57.8 degrees (stab, extracted). Normal mode now crosses
+  moves its zero down to about 9 MHz, for 52.3 to 63.4 degrees (stab in the CI run of commit 322d873). Normal mode now crosses
   over at up to 358 kHz (slow), under the specification's 500 kHz.
 - At slow the weak burst still failed, with its 0s after a 1 left undecided. The slicer's input was
   -250 mV there, but dout reached 20% of vddd 0.5 ns after the clock edge or later, where the link checker
@@ -564,7 +564,10 @@ from the schematic.
   and the StrongARM's tail from 12 to 13.5 um, each the widest that the post-amplifier's layout takes
   without a Metal2 spacing error. Each step was run on the weak bench at slow with the blocks extracted:
   19 errors with 3 um pull-downs, 1 error with 8 and 4 um, none with 9 and 4.5 um but a wake-up at 144 ns
-  (98 bits), and with the 13.5 um tail a wake-up at 136 ns with 102 bits.
+  (98 bits), and with the 13.5 um tail a wake-up at 136 ns with 102 bits. The CI run of commit 322d873, with
+  the simulator options of "Convergence of the operating points at the slow corner", woke it at 118 ns with 111
+  bits and no error there; its power-down starting point at slow is still ngspice's transient one, and these
+  runs differ in where that starts.
 - The preset tap moved from four to five divider segments. Six and seven segments woke the weak burst at
   slow at 148 and 56 ns, the latter with 4 errors while the fast loop's ripple carried the threshold near
   the 1s, so five stays.
@@ -583,5 +586,41 @@ at the stage reference. Gm2's balance point moves with the corner (at tt its 50 
 vref, at fast 70 mV), so the preset gives about 25 uA of correction at tt, 15 at slow and 36 at fast. The
 wake-up does not keep it exactly. When `en` rises, the second stage's drain switch closes onto the 0 V that
 xm5's drain held while off, and vint settles 25 to 64 mV lower (the model's fit of that step), so that when
-fast opens the correction stands near 35, 28 and 38 uA at tt, slow and fast with the weak burst (weak bench,
-extracted). The standard 0 to 100 uA burst is sliced before fast opens at tt and fast, and after it at slow.
+fast opens the correction stands at 36.9, 29.0 and 38.9 uA at tt, slow and fast with the weak burst (weak
+bench in the CI run of commit 322d873, extracted). The standard 0 to 100 uA burst then wakes at 38.1, 46.1 and
+36.1 ns at tt, slow and fast, before fast opens, with no error up to 200 ns (link, same run), where the old
+preset of 55 uA gave 36.1, 44.1 and 28.1 ns.
+
+## Gm2 tail at the slow corner with the 3.3 pF integrator
+The CI run of commit 322d873 found the Gm2 tail at 21.9 mV of Vds - Vdsat at its lowest while slicing at the
+slow corner (power bench, extracted), against the 30 mV of its row, which the 10 pF integrator had met with
+37.8 mV. The dip is not a DC one. A copy of the power deck with the Gm2 tail's nodes saved (scratch run,
+extracted blocks) shows vint at 0.28 V just after the fall of fast and 0.445 V at 237 ns, against about 0.38 V
+later on. The faster loop follows a zero-heavy stretch of the PRBS7 pattern while the fast tail is still
+strong, the correction falls to about 30 uA, the vref-side device takes most of the tail's current, and its
+Vsg lifts the tail's drain to 1.014 V. Three changes were run at the slow corner:
+
+- Twice the bleed current that fades the fast tail (xmbleed at 1.2 um), with the offset loop as a schematic
+  and the other blocks extracted: 20.4 mV against 19.1 mV with the loop as built. The early part of the fade
+  is slow whatever the bleed, since the tail's gate ramps and its current falls as a square.
+- A MIM capacitor from fast_b to the fast tail's gate, which kicks the gate up at the fall of fast and cuts the
+  tail to a fraction at once, with the same mixed netlists: 29.9 mV at 24 fF and 46.3 mV at 54 fF. It is not
+  drawn. It also shortens the fade that averages out the ripple frozen at the fall, so the loop error after
+  fast and the weak burst must be run with it.
+- The loop reference at 0.30 of vdda instead of 0.34 (15 of 50 divider segments), drawn and extracted: 61.6 mV,
+  with the bandwidth at 509 MHz (1.14 V, 125 C: 441 MHz). But the weak burst then woke at 144 ns with 98 bits
+  after it, and the signal-strength bench's first operating points fell back to the transient one at slow.
+  Parity rules of the divider's drawing leave no step between 15 and 17 segments without redrawing its taps.
+
+The row stands in the pending list. The kick capacitor is the change to draw next.
+
+## Convergence of the operating points at the slow corner
+With the offset loop extracted, the operating points at the slow corner failed gmin and source stepping and
+fell back to ngspice's transient one in the offset and signal-strength benches and in the model's block
+decks, which `tools/op_check.py` and the model bench reject. The log names the midpoints between two
+segments of an extracted rppd resistor as singular, while the rppd model warned of voltages past its vmax
+during the stepping. A DC sweep's point also gets only ngspice's 50 iterations (itl2). The receiver's
+configuration now runs with `rshunt=1e12`, 1e12 ohm from every node to ground, and `itl2=500`. Every point
+then converged at the slow corner, and at tt the offset bench's figures moved by under 0.5% (0.01292 against
+0.01287 uA of residual offset) and the signal-strength bench's worst error stayed at 3.629%. The rshunt
+current is about 1 pA per node at 1 V, and its noise is far below the TIA's.
