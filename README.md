@@ -27,7 +27,8 @@ current and checks the sliced bits.
 
 All seven blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
 layouts, simulated in ngspice 45 with the kit's models in the CI run (`.ci/run` on a clean clone with an empty
-HOME) of commit 322d873. signoff simulates Magic's extraction of each block, which `make` takes through LVS
+HOME) of commit 322d873, and the CI run of commit 546195d, which changed only documents, printed every figure
+the same. signoff simulates Magic's extraction of each block, which `make` takes through LVS
 against the schematic (`signoff extract`) and then merges the parallel fingers of each device back into one
 instance (`tools/merge_fingers.py`). The wire loads between the blocks are estimates, since the top level is not
 drawn. The column heads are the locked corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high
@@ -104,58 +105,59 @@ checked DC solutions (`doc/design_notes.md`, "Power-down starting point at -40 C
 signal-strength benches reject any such point, and converge with `rshunt` and a higher DC sweep iteration
 limit in the receiver's configuration ("Convergence of the operating points at the slow corner").
 
-The configurations of the seven drawn blocks ended SIGNOFF PASS in that run, and the receiver's SIGNOFF FAIL
-with 44 of its 46 rows met: the tail headroom at slow, which this commit adds to the pending list, and the
-reading's mismatch row, recorded as out of reach. All four of the receiver's planted faults and the feedback
+The configurations of the seven drawn blocks ended SIGNOFF PASS, and the receiver's SIGNOFF OPEN with 44 of its
+46 rows met, in the CI run of commit 546195d (in that of 322d873 it ended SIGNOFF FAIL, since the tail headroom
+at slow was not yet in the pending list). The two rows not met are the tail headroom at slow and the reading's
+mismatch row, recorded as out of reach. All four of the receiver's planted faults and the feedback
 network's are caught. Rows that are not met and parts not built are listed in `signoff/pending`, which CI
 prints: the Gm2 tail's headroom at slow and at two crossings, the reading's mismatch row, and two parts of the
 plan not built yet, the reading from the photodiode's return and the second channel.
 
 ### CI time
 
-`.ci/run` took 15.7 minutes on a clean clone of commit 322d873 on this 8-core machine with nothing beside it,
-with the tests at 225 passed and 0 failed. The eight configurations ran side by side and spent 111.2 CPU
+`.ci/run` took 16.7 minutes on a clean clone of commit 546195d on this 8-core machine with nothing beside it,
+with the tests at 225 passed and 0 failed. The eight configurations ran side by side and spent 119.4 CPU
 minutes, user and system time of every process that each `signoff run` waited for, against the 180 that a
-two-core machine can spend within CI's 120 minutes. `.ci/run` prints both tables below. The second adds up
-each bench's runs from the times of their files, which is wall time, so on a loaded machine it counts more
-than the CPU time.
+two-core machine can spend within CI's 120 minutes (the run of 322d873 took 15.7 minutes and 111.2 CPU
+minutes). `.ci/run` prints both tables below. The second adds up each bench's runs from the times of their
+files, which is wall time, so on a loaded machine it counts more than the CPU time.
 
 | configuration | CPU minutes |
 |---|---|
-| rx | 103.7 |
+| rx | 111.6 |
+| offset_loop | 2.2 |
 | post_amp | 2.1 |
-| offset_loop | 2.0 |
 | injector | 1.0 |
 | rssi | 1.0 |
 | bias | 0.8 |
 | tia_core | 0.4 |
-| tia_feedback | 0.4 |
-| all | 111.2 |
+| tia_feedback | 0.3 |
+| all | 119.4 |
 
 | bench of the receiver | runs | minutes of its runs |
 |---|---|---|
-| link, 3 corners and 5 samples, with the planted faults' runs apart | 16 | 22.6 |
-| rssi, 3 corners and 30 samples | 66 | 17.3 |
-| offset, 3 corners and 30 samples | 66 | 16.1 |
-| weak, 3 corners and 5 samples | 16 | 11.9 |
-| selftest | 3 | 10.3 |
-| model | 3 | 8.6 |
-| stab | 6 | 4.3 |
-| power | 3 | 4.1 |
-| flow | 1 | 2.8 |
+| link, 3 corners and 5 samples, with the planted faults' runs apart | 16 | 23.1 |
+| offset, 3 corners and 30 samples | 66 | 17.6 |
+| rssi, 3 corners and 30 samples | 66 | 17.6 |
+| weak, 3 corners and 5 samples | 16 | 13.5 |
+| selftest | 3 | 11.3 |
+| model | 3 | 10.0 |
+| stab | 6 | 4.5 |
+| power | 3 | 4.4 |
+| flow | 1 | 3.3 |
 | noise | 3 | 2.4 |
-| ac | 6 | 1.6 |
-| core | 38 | 0.9 |
+| ac | 6 | 1.8 |
+| core | 38 | 1.0 |
 | pd | 3 | 0.9 |
 | startup | 3 | 0.6 |
-| planted faults, 4 | 90 | 6.7 |
+| planted faults, 4 | 90 | 6.8 |
 | logic, netlists | 24 | 0.4 |
-| all benches of the receiver | | 111.5 |
+| all benches of the receiver | | 119.2 |
 
 The runs column counts the files that signoff left, two for each run of a deck with a post step (its deck and
 the post), so the link's 16 are its 8 runs. The drawn blocks' configurations added about 21 minutes of runs
-(their row's bench and DRC). The weak bench ends at 360 ns and takes about 1.5 minutes a run, the link bench
-about 2.8.
+(their row's bench and DRC). The weak bench ends at 360 ns and takes about 1.7 minutes a run, the link bench
+about 2.9.
 
 ## Commands
 
