@@ -22,8 +22,9 @@ xrdegen degen degenfoot vssa rppd w=1u l=45.5u m=1 b=0
 xmdegenon degenfoot en vssa vssa sg13_lv_nmos w=10u l=0.13u ng=2
 
 * start-up latch
-* Set while en is low and at power-up, and cleared by the running core. It holds
-* no current in either state, and a slow en edge or a short power-down still starts the core.
+* Set while en is low and at power-up, and cleared by the running core; it holds no current in either state.
+* en sets it directly through xmsetstart, faster than the power-down switches park the core, so the core
+* restarts after a power-down of any width from 0.1 ns up and after a slow en edge.
 * weak, so that xmclear can pull start down against it
 xmlatchp start startbar vdda vdda sg13_lv_pmos w=0.15u l=2u
 xmlatchn start startbar vssa vssa sg13_lv_nmos w=0.3u l=0.13u
@@ -31,6 +32,9 @@ xmlatchbarp startbar start vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xmlatchbarn startbar start vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 * three times the width of xmlatchbarp, so it wins while en is low
 xmset startbar en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
+* Pulls start up from en itself, stronger than xmlatchn, so the latch is set within a fraction of a ns,
+* before the power-down switches have parked the core in its zero-current state. xmlatchp is too weak for that.
+xmsetstart start en vdda vdda sg13_lv_pmos w=2u l=0.13u
 * bring the latch up with start high when vdda ramps with en already high
 xcpowerup vdda start cap_cmim w=4u l=4u m=1
 xcpowerupbar startbar vssa cap_cmim w=4u l=4u m=1

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
 They worked by hand calculation and small nodal models, without circuit simulation. A second reading of
 the plan and the specification added S1 to S3, and the review of the first cut added R11 and S4 to S6.
 The review of the additions beyond the specification gave D1 to D5, and the review of the low-light end gave E2 to E5
-(E1 belongs to the reading from the photodiode's return, not built yet) and, from the built design of commit f03770b, V1 to V5. Each row names the bench or run that now covers the case.
+(E1 belongs to the reading from the photodiode's return, not built yet) and, from the built design of commit f03770b, V1 to V5. Short
+power-downs run on commit 13841b4 gave P1. Each row names the bench or run that now covers the case.
 "Pending" means the covering run does not exist yet and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -295,3 +296,8 @@ The review of the additions beyond the specification gave D1 to D5, and the revi
      - a wrong remedy for the reading's spread
      - the analysis is corrected: a longer pair, not a wider one, would narrow it
      - design notes, "Signal-strength error over mismatch"
+   * - P1
+     - A power-down of 1 to 12 ns left the bias core off.
+     - receiver dead
+     - xmsetstart, 2/0.13 um from en, sets the start-up latch before the core is parked
+     - ``restart`` at every corner, both supply and temperature ends

@@ -20,7 +20,7 @@ set senseon_w 20;  set senseon_ng 4                       ;# xmsenseon
 set latchp_w 0.15; set latchp_l 2                          ;# xmlatchp
 set switch_l 0.13                                         ;# the other switches, the inverter and the latch
 array set switch_w {
-    xmeninvp 1  xmeninvn 0.5  xmset 1  xmlatchn 0.3  xmlatchbarn 0.3  xmlatchbarp 0.3  xmkick 2  xmkickon 4
+    xmeninvp 1  xmeninvn 0.5  xmset 1  xmsetstart 2  xmlatchn 0.3  xmlatchbarn 0.3  xmlatchbarp 0.3  xmkick 2  xmkickon 4
     xmclearon 2  xmtapon 4  xmpgmoff 1  xmpbiasoff 1  xmngmoff 1  xmnbiasoff 1  xmdriveoff 1  xmmirroroff 2
     xmcoreoff 2  xmfollowoff 2  xmcmloff 1  xminjoff 1  xmloopoff 1
 }
@@ -352,7 +352,8 @@ row p4 -18.0 [expr {[row_top n4] + 1.5}] vdda {{ngm nbias pgm pbias} loadgate dr
 # M C F L M C F I F C M L F C M (M master, C core, F follow, L cml, I inj), each unit one finger
 set entries [list tie {at -18.3} \
     [list xmlatchp pmos $latchp_w $latchp_l 1 start startbar vdda top] {at -14.6} \
-    [switch_unit xmlatchbarp pmos startbar start vdda top] {at -11.9} \
+    [switch_unit xmlatchbarp pmos startbar start vdda top] \
+    [switch_unit xmsetstart pmos start en vdda top] {at -11.9} \
     [switch_unit xmeninvp pmos en_b en vdda top] \
     [switch_unit xmmirroroff pmos mirror en vdda top] \
     [switch_unit xmloopoff pmos ploop en vdda top] \
@@ -397,13 +398,15 @@ foreach {inst cx top_net bottom_net sign} [list xcpowerupbar [expr {$vssa_x + 1.
 }
 
 # Metal4 straps
+# start reaches P5's gate bus at the cap's strap, left of the latch, so that the bus stays clear of en's,
+# which xmsetstart takes to the right of xmlatchbarp.
 set straps [list \
     vdda [expr {[pad_x [lindex $tap_pads 1 0]] + 0.6}] {n1 p4 p5} \
     vssa $vssa_x [list n1 n2 n3 n4 $cap_contact] \
     en [beside xmkick] {n1 p4 p5} \
     en_b [beside xmeninvn] {n1 n2 n3 n4 p5} \
     startbar [beside xmset] {n1 p5} \
-    start [beside xmlatchbarn] {n1 p5} \
+    start [beside xmlatchbarn] {n1 p5.lane} \
     pgm [beside xmcorep] {n1 n2 p4} \
     ngm [beside xmrefnbias] {n1 n2} \
     ngm [unit_x xmcoremirror] {n2.lane p4} \
@@ -422,7 +425,7 @@ set straps [list \
     ncml [beside xmcmloff] {n4 p5} \
     ninj [beside xminjoff] {n4 p5} \
     startbar $plate_x(startbar) [list p5.lane $cap_contact] \
-    start $plate_x(start) [list p5.lane $cap_contact] \
+    start $plate_x(start) [list p5 $cap_contact] \
     vdda $plate_x(vdda) [list p5 $cap_contact]]
 foreach {net x stops} $straps { strap $net $x $stops }
 

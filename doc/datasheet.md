@@ -21,7 +21,7 @@ the logic's flow say so where they appear.
 | vdda, vssa | supply | analog supply, 1.14 to 1.32 V |
 | vddd, vssd | supply | self-test logic and the slicer's output stage |
 | pd | analog in | photodiode cathode, 0 to 100 uA drawn out of the node, 400 fF |
-| en | in | high to receive, low to power down |
+| en | in | high to receive, low to power down, for any time: the bias came back after every power-down of 1 to 50 ns (restart bench) and of 0.1 to 1 ns (scratch runs, extracted) |
 | fast | in | fast-settle window of the offset loop |
 | clk | in | 500 MHz sampling clock, gated inside by en |
 | inj, inj_en | in | test-current data and enable from the self-test logic |

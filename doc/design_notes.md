@@ -192,8 +192,9 @@ area at every corner.
   resistors carrying a V/R current. The link slices without error at all three corners across that range.
 - One NAND stage combines clk and en and drives the slicer's reset directly, so reset falls about 35 ps after
   clk even at the slow corner, and the slicer stays in reset in power-down.
-- The start-up latch of the bias block is set while en is low, so a slow en edge or a short power-down still
-  starts the constant-gm core (startup bench, supply ramp and enable step).
+- The start-up latch of the bias block is set from en itself while en is low, so a slow en edge or a power-down
+  of any width from 0.1 ns up starts the constant-gm core again (startup and restart benches; "Bias dead after
+  a short power-down" below).
 - A mirror's copy matches its reference only with the same finger width, because the kit's threshold depends on
   the width of a finger. Every consumer now uses fingers as wide as its reference's.
 
@@ -624,3 +625,27 @@ configuration now runs with `rshunt=1e12`, 1e12 ohm from every node to ground, a
 then converged at the slow corner, and at tt the offset bench's figures moved by under 0.5% (0.01292 against
 0.01287 uA of residual offset) and the signal-strength bench's worst error stayed at 3.629%. The rshunt
 current is about 1 pA per node at 1 V, and its noise is far below the TIA's.
+
+## Bias dead after a short power-down
+The restart bench, added to commit 13841b4 with every block extracted, takes en low for 1, 2, 5, 8, 12, 20 and
+50 ns, each 200 ns after the last rise, and reads the bias lines, the core tail's current and the supply
+current 180 to 200 ns after en rose again. On that commit the bias stayed off after 1 to 8 ns at tt and at
+slow, after 1 to 12 ns at ss, 1.14 V, 125 C and after 1 to 8 ns at tt, 1.14 V, 125 C, with nbias near 0 V and
+the supply at 0.13 to 0.2 mA against 3.1 to 3.7 mA; the fast corner came back every time. While en is low,
+xmset pulls startbar down at once, but start rose only through xmlatchp (0.15/2 um), about 8 ns at tt, while
+the power-down switches park pgm at vdda and ngm at vssa within about 1 ns, which is the core's zero-current
+state. When en returned before start had crossed the latch's threshold, the latch fell back to cleared, the
+kick never fired, and the core stayed off until a longer power-down.
+
+The fix is xmsetstart, a PMOS from vdda to start with its gate on en. At 0.5/0.13 um it brought the bias back
+after 1 to 50 ns at every locked corner and at 1.14 V, 125 C, but a copy of the restart deck with widths of
+0.1 to 1 ns (scratch runs, extracted) still left the core off after 0.3 to 0.5 ns at -40 C on every process
+corner. There start reached only 0.2 V: the device was weaker than xmlatchn, which holds start low until
+startbar has fallen through the enable inverter and xmset, and by then the core was parked. At 2/0.13 um it
+overpowers xmlatchn, and the bias came back after every width from 0.1 to 1 ns at the three process corners
+at both ends of the supply and temperature ranges (15 scratch runs, extracted), and after 1 to 50 ns in the
+restart bench. A copy of the link deck at tt with en low for 5 ns at 250 ns and the fast window repeated 60 ns
+after it woke again: 6 wrong bits from the rise of en at 255 ns to 300 ns, then none in the 150 bits from
+300 to 600 ns (scratch run, extracted). The device holds no
+current: in power-down start sits at vdda, and with en high it is off.
+
