@@ -54,8 +54,8 @@ xrep_copycore xrx.ncore xrx.xbias.mirror vdda vdda replica_pmos w=12u l=0.5u ng=
 .save v(clk) v(dout) v(xrx.tia_p) v(xrx.tia_n) v(xrx.in_n) @n.xrep_gm2.xm.nsg13_lv_pmos[ids] @n.xrep_copycore.xm.nsg13_lv_pmos[ids] i(vdda) i(vrssi)
 
 
-* KLU solves the extracted blocks' wiring capacitance about three times faster than the default solver
-.options klu
+* ngspice's default solver: with KLU the operating point at the mean light failed at a mismatch sample
+* (a singular matrix at a logic node of the offset loop), and the run takes about as long without it
 .control
 * DC reading at the PRBS7 mean (64 ones in 127 bits), enabled and in normal mode
 alterparam dc_point=1

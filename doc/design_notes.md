@@ -649,3 +649,13 @@ after it woke again: 6 wrong bits from the rise of en at 255 ns to 300 ns, then 
 300 to 600 ns (scratch run, extracted). The device holds no
 current: in power-down start sits at vdda, and with en high it is off.
 
+
+## Operating point of a link mismatch sample with KLU
+In the CI run of commit 2132550 the link bench's operating point at the mean light failed at mismatch sample 4
+at tt: gmin and source stepping failed, and ngspice's transient fallback stopped on a singular matrix at the
+internal gate node of an inverter in the offset loop's hold logic, so the wake-up and function mismatch rows
+had no value there. The added start-up device had moved every mismatch draw after it, so the samples were new
+ones. With ngspice's default solver in place of KLU the same point converged by gmin stepping, and the whole
+run of that sample took 3 min 23 s, about as long as the other link runs with KLU, with 0 errors and a wake-up
+of 38.1 ns (scratch run, extracted). The link bench now uses the default solver; at the slow corner its figures
+stayed the same to every printed digit.
