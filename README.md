@@ -27,8 +27,7 @@ current and checks the sliced bits.
 
 All seven blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
 layouts, simulated in ngspice 45 with the kit's models in the CI run (`.ci/run` on a clean clone with an empty
-HOME) of commit 322d873, and the CI run of commit 546195d, which changed only documents, printed every figure
-the same. signoff simulates Magic's extraction of each block, which `make` takes through LVS
+HOME) of commit 1cb9d71. signoff simulates Magic's extraction of each block, which `make` takes through LVS
 against the schematic (`signoff extract`) and then merges the parallel fingers of each device back into one
 instance (`tools/merge_fingers.py`). The wire loads between the blocks are estimates, since the top level is not
 drawn. The column heads are the locked corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high
@@ -53,9 +52,11 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 | phase margin, offset loop, the worse mode | at least 45 | 63.4 | 57.8 | 52.3 | deg |
 | phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | deg |
 | bias start-up | at most 100 | 4.5 | 3.8 | 5.9 | ns |
+| bias not back after a power-down of 1, 2, 5, 8, 12, 20 or 50 ns | 0 | 0 | 0 | 0 | |
+| the same, 1.14 and 1.32 V, -40 and 125 C | 0 | 0 | 0 | 0 | |
 | input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 56.6 | 47.3 | 42.5 | mV |
 | smallest tail Vds - Vdsat while slicing, 200 to 300 ns (pending at slow) | at least 30 | 21.9 | 46.6 | 107.3 | mV |
-| injector tail Vds - Vdsat during the self-test | at least 30 | 143.8 | 259.5 | 348.9 | mV |
+| injector tail Vds - Vdsat during the self-test | at least 30 | 143.8 | 259.5 | 349.2 | mV |
 | residual offset, settled loop | at most 5 | 0.01 | 0.01 | 0.04 | uA |
 | loop error after fast | at most 10 | 1.3 | 2.8 | 5.8 | uA |
 | model against transistors, wake-up (model) | at most 15 | 8.7 | 5.3 | 0 | % |
@@ -73,7 +74,7 @@ corner printed 9.970%, under the row's 10% by 0.03.
 mV, a row that the design met before its integrator went from 10 to 3.3 pF. The faster loop follows the PRBS7
 pattern after the fall of fast, and vint rises about 0.1 V above its mean for some 30 ns, which lifts the
 tail's drain. It stands in the pending list with the attempts so far (`doc/design_notes.md`, "Gm2 tail at the
-slow corner with the 3.3 pF integrator"). The reading's spread over mismatch (-20.0 to 23.3% at three sigma
+slow corner with the 3.3 pF integrator"). The reading's spread over mismatch (-26.1 to 27.0% at three sigma
 against 10%) comes from the TIA's input-pair offset, which the loop turns into correction current, and stays
 out of reach with three recorded attempts (`doc/attempts/`).
 
@@ -85,7 +86,7 @@ dark at every corner, and a 0 to 20 uA burst from power-down is sliced with no e
 
 Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed between 36.1 and 40.1 ns with no bit
 errors, the weak burst (5 samples) had no bit error from its wake-up on, the core (10 samples at each
-temperature end) showed no hysteresis, and the residual offset (30 samples) stayed within -3.04 to 2.87 uA at
+temperature end) showed no hysteresis, and the residual offset (30 samples) stayed within -3.34 to 2.15 uA at
 three sigma. The rows from the pair's headroom down are the project's own, from the plan's budgets and its
 reviews. Each drawn block also passes DRC, LVS and its own row on its extracted netlist in its own
 configuration (`doc/datasheet.md`, Layout). At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed` on commit 322d873) the short benches
@@ -105,9 +106,8 @@ checked DC solutions (`doc/design_notes.md`, "Power-down starting point at -40 C
 signal-strength benches reject any such point, and converge with `rshunt` and a higher DC sweep iteration
 limit in the receiver's configuration ("Convergence of the operating points at the slow corner").
 
-The configurations of the seven drawn blocks ended SIGNOFF PASS, and the receiver's SIGNOFF OPEN with 44 of its
-46 rows met, in the CI run of commit 546195d (in that of 322d873 it ended SIGNOFF FAIL, since the tail headroom
-at slow was not yet in the pending list). The two rows not met are the tail headroom at slow and the reading's
+The configurations of the seven drawn blocks ended SIGNOFF PASS, and the receiver's SIGNOFF OPEN with 46 of its
+48 rows met, in the CI run of commit 1cb9d71. The two rows not met are the tail headroom at slow and the reading's
 mismatch row, recorded as out of reach. All four of the receiver's planted faults and the feedback
 network's are caught. Rows that are not met and parts not built are listed in `signoff/pending`, which CI
 prints: the Gm2 tail's headroom at slow and at two crossings, the reading's mismatch row, and two parts of the
@@ -115,49 +115,52 @@ plan not built yet, the reading from the photodiode's return and the second chan
 
 ### CI time
 
-`.ci/run` took 16.7 minutes on a clean clone of commit 546195d on this 8-core machine with nothing beside it,
-with the tests at 225 passed and 0 failed. The eight configurations ran side by side and spent 119.4 CPU
-minutes, user and system time of every process that each `signoff run` waited for, against the 180 that a
-two-core machine can spend within CI's 120 minutes (the run of 322d873 took 15.7 minutes and 111.2 CPU
-minutes). `.ci/run` prints both tables below. The second adds up each bench's runs from the times of their
-files, which is wall time, so on a loaded machine it counts more than the CPU time.
+`.ci/run` took 22.0 minutes on a clean clone of commit 1cb9d71 on this 8-core machine with nothing else of
+the project running, with the tests at 225 passed and 0 failed. The eight configurations ran side by side and
+spent 160.6 CPU minutes, user and system time of every process that each `signoff run` waited for, against the
+180 that a two-core machine can spend within CI's 120 minutes. Benches whose decks did not change took 9 to
+55% more wall time than in the CI run of commit 546195d, which spent 119.4 CPU minutes (stab 4.9 against 4.5
+minutes, pd 1.4 against 0.9), so the machine ran slower than then; the new restart bench adds 5.4 minutes.
+`.ci/run` prints both tables below. The second adds up each bench's runs from the times of their files, which
+is wall time, so on a loaded machine it counts more than the CPU time.
 
 | configuration | CPU minutes |
 |---|---|
-| rx | 111.6 |
-| offset_loop | 2.2 |
-| post_amp | 2.1 |
-| injector | 1.0 |
-| rssi | 1.0 |
-| bias | 0.8 |
-| tia_core | 0.4 |
-| tia_feedback | 0.3 |
-| all | 119.4 |
+| rx | 149.2 |
+| offset_loop | 3.2 |
+| post_amp | 3.1 |
+| injector | 1.4 |
+| rssi | 1.5 |
+| bias | 1.1 |
+| tia_core | 0.6 |
+| tia_feedback | 0.6 |
+| all | 160.6 |
 
 | bench of the receiver | runs | minutes of its runs |
 |---|---|---|
-| link, 3 corners and 5 samples, with the planted faults' runs apart | 16 | 23.1 |
-| offset, 3 corners and 30 samples | 66 | 17.6 |
-| rssi, 3 corners and 30 samples | 66 | 17.6 |
-| weak, 3 corners and 5 samples | 16 | 13.5 |
-| selftest | 3 | 11.3 |
-| model | 3 | 10.0 |
-| stab | 6 | 4.5 |
-| power | 3 | 4.4 |
-| flow | 1 | 3.3 |
-| noise | 3 | 2.4 |
-| ac | 6 | 1.8 |
-| core | 38 | 1.0 |
-| pd | 3 | 0.9 |
-| startup | 3 | 0.6 |
-| planted faults, 4 | 90 | 6.8 |
-| logic, netlists | 24 | 0.4 |
-| all benches of the receiver | | 119.2 |
+| link, 3 corners and 5 samples, with the planted faults' runs apart | 16 | 34.8 |
+| offset, 3 corners and 30 samples | 66 | 22.5 |
+| rssi, 3 corners and 30 samples | 66 | 21.9 |
+| weak, 3 corners and 5 samples | 16 | 16.6 |
+| selftest | 3 | 15.3 |
+| model | 3 | 11.3 |
+| power | 3 | 6.2 |
+| restart, 3 corners and 12 supply and temperature ends | 15 | 5.4 |
+| stab | 6 | 4.9 |
+| flow | 1 | 3.8 |
+| noise | 3 | 3.0 |
+| ac | 6 | 2.6 |
+| core | 38 | 1.4 |
+| pd | 3 | 1.4 |
+| startup | 3 | 0.8 |
+| planted faults, 4 | 90 | 7.3 |
+| logic, netlists | 24 | 0.5 |
+| all benches of the receiver | | 159.7 |
 
 The runs column counts the files that signoff left, two for each run of a deck with a post step (its deck and
-the post), so the link's 16 are its 8 runs. The drawn blocks' configurations added about 21 minutes of runs
-(their row's bench and DRC). The weak bench ends at 360 ns and takes about 1.7 minutes a run, the link bench
-about 2.9.
+the post), so the link's 16 are its 8 runs. The drawn blocks' configurations added about 32 minutes of runs
+(their row's bench and DRC). The weak bench ends at 360 ns and takes about 2.1 minutes a run, the link bench
+about 4.4.
 
 ## Commands
 

@@ -7,7 +7,7 @@ integrator are held at their preset, so the receiver draws a few uA between burs
 100 uA burst within 90 ns and a 0 to 20 uA burst within 140 ns. A self-test logic block checks the whole path
 through an on-chip test current.
 
-All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 322d873 (`.ci/run`
+All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 1cb9d71 (`.ci/run`
 on a clean clone, `signoff run signoff/rx.toml`) with every block extracted, unless a line names another run.
 The simulated netlist is Magic's extraction, which passes LVS against the schematic, with the parallel fingers
 of each device merged into one instance, simulated with ngspice 45 and the kit's models. Wire loads on the
@@ -83,10 +83,10 @@ the reading over mismatch. With the two-stage Gm1 the loop reaches dark, so with
 | signal-strength error, DC light of 0 to 100 uA, against the light or 10 uA | at most 10 | 3.0 | 3.6 | 3.9 | % |
 | the same, at 50 uA | | 0.10 | -0.01 | 0.49 | % |
 | dark correction (offset bench) | at most 1 | 0.009 | 0.025 | 0.052 | uA |
-| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -20.0 to 23.3 | | % |
+| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -26.1 to 27.0 | | % |
 | reading over 440 to 520 ns of the link run against the DC reading | at most 10 | 0.9 | 3.7 | 10.0 | % |
 
-Every figure comes from the CI run of commit 322d873 with every block extracted (`rssi`, `offset` and
+Every figure comes from the CI run of commit 1cb9d71 with every block extracted (`rssi`, `offset` and
 `link`). The mismatch row stands in the pending list with three recorded attempts (`doc/attempts/`). The
 reading over 440 to 520 ns at the fast corner printed 9.970%, 0.03 under its row.
 
@@ -145,12 +145,18 @@ and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`,
 | phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | 77.4 | deg |
 | bias V/R amplifier crossover | | 29.1 | 30.6 | 31.5 | | MHz |
 | bias start-up to 5% | at most 100 | 4.5 | 3.8 | 5.9 | 7.2 | ns |
+| bias not back after a power-down of 1, 2, 5, 8, 12, 20 or 50 ns | 0 | 0 | 0 | 0 | | |
+| the same, at 1.14 and 1.32 V, -40 and 125 C on each process corner | 0 | 0 | 0 | 0 | | |
 | core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
 | model against transistors, wake-up | at most 15 | 8.7 | 5.3 | 0 | | % |
 | logic bench failures, unknowns after reset | 0, 0 | | 0, 0 | | | |
 
 Over five mismatch samples at tt the wake-up stayed between 36.1 and 40.1 ns with no bit errors, and over ten
-samples at each temperature end the core showed no hysteresis. The shunt-feedback, offset-loop and bias
+samples at each temperature end the core showed no hysteresis. The restart bench wakes the receiver with 50 uA
+of DC light and the clock held low, then takes en low for each width, 200 ns after it last rose, and reads the
+six bias lines, the core tail's current and the supply current 180 to 200 ns after en rose again; a width
+fails when a line is more than 5 mV or a current more than 5% from the normal wake's. The largest departure
+was 0.06 mV and 0.53% of the supply current. The shunt-feedback, offset-loop and bias
 margins come from the stab bench (Tian's probe for the first two, Blackman's impedance formula for the bias
 amplifier). Analog power at the slow and fast corners is printed, and only typical is a row. The crossings'
 column is the worst of the five crossings and of the locked slow corner in `doc/crossed_corners.md` (`make
@@ -209,7 +215,7 @@ which the loop does not see.
 | correction against the light, at the 50.4 uA mean | -0.011 | -0.013 | -0.037 | uA |
 | correction with no light (row dark_correction, at most 1) | 0.009 | 0.025 | 0.052 | uA |
 
-Over 30 mismatch samples at tt the residual offset spans -3.04 to 2.87 uA at three sigma about its mean,
+Over 30 mismatch samples at tt the residual offset spans -3.34 to 2.15 uA at three sigma about its mean,
 against the 5 uA of its row. The dark point is read at the end of a continuation sweep of the light from the
 mean down to none, and printed only where the loop holds the TIA output within 1 mV of where it held it at
 the mean, 0.03 to 0.13 mV here.
@@ -240,14 +246,14 @@ self-test runs. Each is read from a replica of the device, biased from the block
 |---|---|---|---|---|
 | input pair, smallest over 1.14 and 1.32 V, -40 and 125 C | 56.6 | 47.3 | 42.5 | mV |
 | cascode, smallest over the same | 121.4 | 64.7 | 13.1 | mV |
-| pair tail sink | 77.1 | 106.6 | 153.7 | mV |
+| pair tail sink | 77.1 | 106.6 | 153.8 | mV |
 | follower sinks, smaller | 96.9 | 105.0 | 107.8 | mV |
 | CML tails, smallest | 57.8 | 88.0 | 170.2 | mV |
 | Gm1 first-stage tail | 255.0 | 316.3 | 435.3 | mV |
 | Gm1 second-stage load | 378.4 | 460.2 | 486.4 | mV |
 | Gm2 tail (pending at slow, row at least 30) | 21.9 | 46.6 | 107.3 | mV |
 | bias V/R amplifier tail | 198.9 | 217.4 | 246.9 | mV |
-| injector tail, during the self-test | 143.8 | 259.5 | 348.9 | mV |
+| injector tail, during the self-test | 143.8 | 259.5 | 349.2 | mV |
 
 The pair and its cascode share one Vgs of the pair, and the lift of the cascode gates is a fixed share of vdda,
 so the cascode has least room at 1.32 V and 125 C. It is saturated there, and at ff with high resistance and
@@ -291,7 +297,7 @@ transistor wake-up of its own and the model on the same light and compares the w
 | share and pole of the step's tail | 8.82, 92.9 | 8.94, 102.7 | 8.95, 103.9 | %, MHz |
 | output limit, light and dark side | 385.2, 563.1 | 435.5, 702.5 | 507.5, 768.0 | mV |
 | in_n time constant | 15.4 | 13.3 | 12.0 | ns |
-| bias start-up | 5.0 | 4.2 | 3.5 | ns |
+| bias start-up | 4.9 | 4.2 | 3.5 | ns |
 | fade of the fast tail after the fall of fast | 406 | 386 | 346 | ns |
 | integrator, vint per charge into gm1_out | 3.84 | 3.52 | 3.23 | pF |
 | preset, vint - vref in power-down, and the start-up step | 114, -47 | 120, -52 | 133, -47 | mV |
@@ -303,9 +309,9 @@ transistor wake-up of its own and the model on the same light and compares the w
 | wake-up error (row model_wakeup, at most 15) | 8.7 | 5.3 | 0 | % |
 | correction current over the last bit before the fall of fast, transistors | 58.0 | 60.6 | 64.0 | uA |
 | the same, model | 67.9 | 64.3 | 50.4 | uA |
-| run time of the bench in CI, from its files' times | 203 | 170 | 142 | s |
+| run time of the bench in CI, from its files' times | 248 | 230 | 203 | s |
 
-Over the last bit before the fall of `fast` the model's correction current sits 13.5 uA below to 9.9 uA above
+Over the last bit before the fall of `fast` the model's correction current sits 13.5 uA below to 10.0 uA above
 the transistors'. The faster loop follows the pattern's disparity more closely up to the fall, and the model,
 with no offsets and a fitted Gm2 curve, lands on a different point of that ripple; the cause was not traced
 further.
@@ -377,11 +383,11 @@ after the clock at the injector's input.
 | figure (selftest) | slow | tt | fast | unit |
 |---|---|---|---|---|
 | pass, errors | 1, 0 | 1, 0 | 1, 0 | |
-| inj's edge after the clock edge, at the injector's input | 0.634 | 0.584 | 0.246 | ns |
+| inj's edge after the clock edge, at the injector's input | 0.633 | 0.583 | 0.245 | ns |
 | done, after en | 715.6 | 715.6 | 715.6 | ns |
 | correction current when the checker locks | 47.3 | 63.2 | 87.0 | uA |
-| injector tail Vds - Vdsat, lowest | 143.8 | 259.5 | 348.9 | mV |
-| run time of the bench in CI, from its files' times | 210 | 208 | 200 | s |
+| injector tail Vds - Vdsat, lowest | 143.8 | 259.5 | 349.2 | mV |
+| run time of the bench in CI, from its files' times | 288 | 301 | 327 | s |
 
 Around the model, the logic's bench (`logic`, `benches/logic_tb.sv`) runs a clean run, a run with `dout` one
 clock later, `dout` stuck at 0, stuck at 1, and one flipped bit, each expecting its result, and the reset test
@@ -393,18 +399,18 @@ the inputs. Both print 0 in the CI run.
 Every block is drawn by one Magic script in `layout/` with the kit's device generators, and the scripts share
 the drawing primitives of `layout/draw.tcl` and the row procedures of `layout/rows.tcl`. `make layout-png` draws
 the pictures. Each block passes the kit's DRC and LVS in its own configuration and meets its row there on its
-extracted netlist (the CI run of commit 322d873). The wiring capacitance is the sum of the capacitors in the
+extracted netlist (the CI run of commit 1cb9d71). The wiring capacitance is the sum of the capacitors in the
 merged extracted netlist.
 
 | block | area | width x height | wiring capacitance, extracted | row on the extracted block, three corners |
 |---|---|---|---|---|
-| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 1.7e-6 mV |
-| tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 dB |
+| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 6.8e-7 mV |
+| tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 to 0.01 dB |
 | offset_loop | 18180 um^2 | 86.1 x 210.5 um | 1272 fF | loop_stability, 50.8 to 57.5 deg |
-| bias | 5462 um^2 | 53.9 x 101.3 um | 411 fF | startup, 3.8 to 5.9 ns |
+| bias | 5462 um^2 | 53.9 x 101.3 um | 413 fF | startup, 3.8 to 6.0 ns |
 | post_amp | 3420 um^2 | 86.3 x 39.6 um | 512 fF | function_typical, 0 bit errors at tt |
-| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 3.2 to 6.9 uA |
-| rssi | 1110 um^2 | 29.3 x 37.9 um | 103 fF | powerdown, 3.2 to 7.0 uA |
+| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 6.7 to 12.4 uA |
+| rssi | 1110 um^2 | 29.3 x 37.9 um | 103 fF | powerdown, 6.7 to 12.4 uA |
 
 In its own configuration each block is the only one extracted, and the row's deck takes the other blocks from
 their schematics.
@@ -458,7 +464,7 @@ axis with a dummy at each end.
 
 ## Area
 
-The drawn blocks take 34,579 um^2 (signoff's area figures in the CI run of commit 322d873), against 8,308 um^2 for the sum of their
+The drawn blocks take 34,579 um^2 (signoff's area figures in the CI run of commit 1cb9d71), against 8,309 um^2 for the sum of their
 elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/device_area.py blocks/*.sp`).
 
 | block | drawn, um^2 | MOS gates | resistors | capacitors | elements, um^2 | drawn over elements |
@@ -466,11 +472,11 @@ elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/devic
 | tia_core | 4117 | 261 | 274 | 320 | 855 | 4.8 |
 | tia_feedback | 2028 | 0 | 105 | 1332 | 1437 | 1.4 |
 | offset_loop | 18180 | 1338 | 778 | 2885 | 5002 | 3.6 |
-| bias | 5462 | 173 | 354 | 32 | 559 | 9.8 |
+| bias | 5462 | 173 | 354 | 32 | 560 | 9.8 |
 | post_amp | 3420 | 168 | 98 | 0 | 266 | 12.9 |
 | injector | 263 | 15 | 0 | 0 | 15 | 17.6 |
 | rssi | 1110 | 74 | 0 | 100 | 174 | 6.4 |
-| total | 34579 | | | | 8308 | 4.2 |
+| total | 34579 | | | | 8309 | 4.2 |
 
 The offset loop's size is set by its rows of transistors and its resistors: the second stage's 640 um^2 of
 gate, the reference branch's 800 um resistor and the divider, with the 3.3 pF MIM over the rows. A second pass
