@@ -38,9 +38,9 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 |---|---|---|---|---|---|
 | transimpedance at 50 MHz | at least 60 | 64.44 | 63.56 | 62.36 | dBohm |
 | transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.40 | 62.54 | 61.64 | dBohm |
-| -3 dB bandwidth | at least 400 | 520.6 | 561.5 | 575.3 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | MHz |
-| droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
+| -3 dB bandwidth, against Zt at 50 MHz | at least 400 | 520.6 | 561.5 | 575.3 | MHz |
+| -3 dB bandwidth, against Zt at 50 MHz, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | MHz |
+| droop, largest drop below Zt at 50 MHz, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
 | input noise (estimate from .noise) | at most 1.5 | 0.36 | 0.41 | 0.48 | uA rms |
 | wake-up from power-down | at most 200 | 46.1 | 38.1 | 36.1 | ns |
 | bit errors, 149 bits after 200 ns | 0 | 0 | 0 | 0 | |
@@ -67,8 +67,10 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 | signal-strength error, 0 to 100 uA DC | at most 10 | 3.0 | 3.6 | 3.9 | % |
 | signal-strength settling, 440 to 520 ns against DC | at most 10 | 0.9 | 3.7 | 10.0 | % |
 
-The signal-strength error is taken against the light, or against 10 uA below 10 uA. The settling at the fast
-corner printed 9.970%, under the row's 10% by 0.03.
+The small-signal rows (transimpedance, bandwidth, droop and noise) are taken at 50 uA of DC light, the mean of
+the 0 to 100 uA burst, with the offset loop in normal mode. The signal-strength error is taken against the
+light, or against 10 uA below 10 uA. The settling at the fast corner printed 9.970%, under the row's 10% by
+0.03.
 
 **Not met.** The smallest tail headroom while slicing is 21.9 mV at the slow corner, the Gm2 tail's, against 30
 mV, a row that the design met before its integrator went from 10 to 3.3 pF. The faster loop follows the PRBS7

@@ -125,10 +125,10 @@ and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`,
 | transimpedance at 1 MHz | | 64.52 | 63.75 | 62.92 | | dBohm |
 | transimpedance at 16 MHz | | 64.78 | 63.87 | 62.63 | | dBohm |
 | transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.40 | 62.54 | 61.64 | | dBohm |
-| -3 dB bandwidth | at least 400 | 520.6 | 561.5 | 575.3 | 450.5 | MHz |
-| -3 dB bandwidth, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | | MHz |
-| droop, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0.22 | dB |
-| flatness, 1 to 50 MHz, either way | | 0.45 | 0.46 | 0.60 | 0.60 | dB |
+| -3 dB bandwidth, against Zt at 50 MHz | at least 400 | 520.6 | 561.5 | 575.3 | 450.5 | MHz |
+| -3 dB bandwidth, against Zt at 50 MHz, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | | MHz |
+| droop, largest drop below Zt at 50 MHz, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0.22 | dB |
+| flatness, 1 to 50 MHz, either way about Zt at 50 MHz | | 0.45 | 0.46 | 0.60 | 0.60 | dB |
 | input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.359 | 0.414 | 0.478 | 0.449 | uA rms |
 | wake-up, en to the first of 16 good bits | at most 200 | 46.1 | 38.1 | 36.1 | | ns |
 | bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | | |
@@ -150,6 +150,10 @@ and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`,
 | core hysteresis, -40 and 125 C | at most 1 | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | mV |
 | model against transistors, wake-up | at most 15 | 8.7 | 5.3 | 0 | | % |
 | logic bench failures, unknowns after reset | 0, 0 | | 0, 0 | | | |
+
+The small-signal rows (transimpedance, bandwidth, droop, flatness and noise) are taken at 50 uA of DC light, the
+mean of the 0 to 100 uA burst, with the offset loop in normal mode. The bandwidth's -3 dB and the droop are
+counted from Zt at 50 MHz, the frequency at which the specification states the transimpedance.
 
 Over five mismatch samples at tt the wake-up stayed between 36.1 and 40.1 ns with no bit errors, and over ten
 samples at each temperature end the core showed no hysteresis. The restart bench wakes the receiver with 50 uA
