@@ -33,7 +33,7 @@ build/self_test_tb.vvp: rtl/self_test.sv tests/self_test_tb.sv | build
 	iverilog -g2012 -o $@ tests/self_test_tb.sv rtl/self_test.sv
 
 # drawn blocks; Magic writes rppd without its EXTBlock layer, which finish_gds.py adds
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.ties)
 
 build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	mkdir -p build/layout
@@ -42,6 +42,13 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	@# Magic exits 0 after an error in the script, which then leaves no GDS or a part of one
 	@if grep -q '^Error' build/layout/$*.log; then cat build/layout/$*.log; exit 1; fi
 	$(PYTHON) layout/finish_gds.py $@
+
+# every part of each MOS diffusion within 20 um of its well's tie (the kit's LU.a and LU.b); the kit's
+# deck flags a diffusion only when all of it is farther
+build/layout/%.ties: build/layout/%.gds tools/tie_reach.py
+	$(PYTHON) tools/tie_reach.py $< $* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+	cat $@
 
 # Extracted netlists that every bench simulates: signoff's extraction with the parallel fingers merged
 merged: $(DRAWN:%=build/merged/%.spice)

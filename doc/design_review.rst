@@ -6,7 +6,8 @@ They worked by hand calculation and small nodal models, without circuit simulati
 the plan and the specification added S1 to S3, and the review of the first cut added R11 and S4 to S6.
 The review of the additions beyond the specification gave D1 to D5, and the review of the low-light end gave E2 to E5
 (E1 belongs to the reading from the photodiode's return, not built yet) and, from the built design of commit f03770b, V1 to V5. Short
-power-downs run on commit 13841b4 gave P1. Each row names the bench or run that now covers the case.
+power-downs run on commit 13841b4 gave P1, and a latch-up reading of every part of the drawn offset loop's diffusion
+on commit c86c601 gave L6. Each row names the bench or run that now covers the case.
 "Pending" means the covering run does not exist yet and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -231,6 +232,15 @@ power-downs run on commit 13841b4 gave P1. Each row names the bench or run that 
        125 C and 9.4 mV at ss, 1.14 V, -40 C with low resistance, against 30 mV, so both stand in the
        pending list
      - ``make crossed`` on commit 749a473 (``doc/crossed_corners.md``). Pending: ``tail_headroom_crossing``
+   * - L6
+     - Offset-loop layout. The second stage's stack of sixteen rows and the two rows of its reference and copy
+       left N+ diffusion up to 33 um from a substrate tie, against 20 um (LU.b). The kit's deck passed it, since
+       it flags a diffusion only when no part of it is within 20 um of a tie.
+     - latch-up
+     - a substrate tie across the middle of the stack with Metal2 jumpers for the gate, and a tie at each side
+       of every unit of the two rows
+     - ``tools/tie_reach.py`` on every drawn block in ``make layout`` (``tests/test_tie_reach.py``); ``lvs``
+       and ``drc`` of ``signoff/offset_loop.toml``
    * - E2
      - Two-stage integrator in fast mode. A Miller second stage at Gm1's 1 uA puts its right-half-plane zero at
        0.48 MHz, 82 degrees of lag at the 3.4 MHz fast crossover, and the fast Gm's current, up to 60 uA at the

@@ -121,28 +121,58 @@ set x_start 2.0
 
 # Row N3: the second stage xm5, sixteen rows of five 1u x 8u fingers, each with a dummy at both ends
 # The rows share their drain and source columns on Metal2 and their gates on Metal1, so they
-# stack 2.2 um apart with no lanes between.
+# stack 2.2 um apart with no lanes between. The end ties are 66 um apart, so a substrate tie across the
+# middle, 3.2 um between rows 7 and 8, keeps every part of the diffusion within 20 um of a tie (LU.b);
+# Metal2 jumpers at the finger centres take the gate over it.
 set stage_rows 16
 set stage_fingers 5
 set stage_pitch 2.2
+set tap_pitch 3.2
+set tap_row [expr {$stage_rows / 2}]
 if {$stage_rows * $stage_fingers != [lindex $size(xm5) 2]} { error "xm5 is drawn as $stage_rows rows of $stage_fingers fingers" }
+set stack_height [expr {($stage_rows - 2) * $stage_pitch + $tap_pitch}]
 set cursor $x_start
-row n3 nmos [expr {($stage_rows - 1) * $stage_pitch / 2.0 + [half_height 1]}] {vssa en} {drain5 gm1_out vint}
+row n3 nmos [expr {$stack_height / 2.0 + [half_height 1]}] {vssa en} {drain5 gm1_out vint}
 row_tie
 set stage_center $row(y)
 set stage_left $cursor
+proc stage_y {k} {
+    global stage_center stage_pitch tap_pitch tap_row stack_height
+    set y [expr {$stage_center - $stack_height / 2.0 + $k * $stage_pitch}]
+    expr {$k >= $tap_row ? $y + $tap_pitch - $stage_pitch : $y}
+}
 for {set k 0} {$k < $stage_rows} {incr k} {
-    set row(y) [expr {$stage_center + ($k - ($stage_rows - 1) / 2.0) * $stage_pitch}]
+    set row(y) [stage_y $k]
     set cursor $stage_left
     dummy xm5_dl_$k xm5 vssa
     unit xm5_$k xm5 $stage_fingers drain5 vssa 0.5
     dummy xm5_dr_$k xm5 vssa
     terminals xm5_$k up down
-    if {$k > 0} {
-        lassign $units(xm5_$k) x y w l nf
-        set span [expr {$nf * [pitch $l] / 2.0}]
+    lassign $units(xm5_$k) x y w l nf
+    set span [expr {$nf * [pitch $l] / 2.0}]
+    if {$k > 0 && $k != $tap_row} {
         rect metal1 [expr {$x - $span}] [expr {$y - $stage_pitch + 0.64}] [expr {$x + $span}] [expr {$y - 0.64}]
     }
+}
+# the tie, joined to the row tie at the left, and the jumpers: Metal1 pads off the gate contacts
+# of rows 7 and 8, 0.3 um from the tie's Metal1 (M1.b), a Metal2 strip between their vias
+set below [stage_y [expr {$tap_row - 1}]]
+set above [stage_y $tap_row]
+set tap_y [expr {($below + $above) / 2.0}]
+set tap_right [expr {[unit_right xm5_dr_$tap_row] - 0.15}]
+rect psd [expr {$stage_left - 0.6}] [expr {$tap_y - 0.3}] $tap_right [expr {$tap_y + 0.3}]
+rect psc [expr {$stage_left - 0.45}] [expr {$tap_y - 0.08}] [expr {$tap_right - 0.15}] [expr {$tap_y + 0.08}]
+rect metal1 [expr {$stage_left - 0.55}] [expr {$tap_y - 0.25}] $tap_right [expr {$tap_y + 0.25}]
+lassign $units(xm5_$tap_row) x y w l nf
+set span [expr {$nf * [pitch $l] / 2.0}]
+rect metal1 [expr {$x - $span}] [expr {$below + 0.64}] [expr {$x + $span}] [expr {$tap_y - 0.55}]
+rect metal1 [expr {$x - $span}] [expr {$tap_y + 0.55}] [expr {$x + $span}] [expr {$above - 0.64}]
+for {set j 0} {$j < $nf} {incr j} {
+    set xj [expr {$x + ($j - ($nf - 1) / 2.0) * [pitch $l]}]
+    foreach yv [list [expr {$tap_y - 0.7}] [expr {$tap_y + 0.7}]] {
+        rect via1 [expr {$xj - 0.15}] [expr {$yv - 0.15}] [expr {$xj + 0.15}] [expr {$yv + 0.15}]
+    }
+    rect metal2 [expr {$xj - 0.15}] [expr {$tap_y - 0.85}] [expr {$xj + 0.15}] [expr {$tap_y + 0.85}]
 }
 set stack_x [expr {$cursor + 0.4}]
 gate gm1_out up [list xm5_[expr {$stage_rows - 1}]] $stack_x
@@ -153,9 +183,20 @@ gate en down {xm5sw}
 terminals xm5sw up up
 row_tie
 
+# substrate contact column 0.3 um from the last unit, to the supply lane below
+proc gap_tie {} {
+    global cursor row
+    set x [expr {$cursor + 0.6}]
+    tie $x [expr {$row(y) - $row(half)}] [expr {$row(y) + $row(half)}]
+    rect via1 [expr {$x - 0.15}] [expr {$row(y) - 0.15}] [expr {$x + 0.15}] [expr {$row(y) + 0.15}]
+    stub $row(down) vssa $x $row(y) 0.3
+    set cursor [expr {$x + 0.3}]
+}
+
 # Rows N2a and N2b: Gm1 mirror and the stage reference and its copy from the same 1u x 8u unit
-# Row N2a is R C M1 C R and row N2b C R M2 R C, each unit alone on its diffusion with a dummy at
-# each end, so every unit sees the same neighbours; the reference (R) and copy (C) share one centroid.
+# Row N2a is R C M1 C R and row N2b C R M2 R C, each unit alone on its diffusion with a substrate tie
+# at each side and a dummy at each end, so every unit sees the same neighbours and no part of a row
+# is 20 um from a tie (LU.b); the reference (R) and copy (C) share one centroid.
 foreach name {n2a n2b} order {{r c m1 c r} {c r m2 r c}} drain_mirror {mirror gm1_out} {
     set cursor $x_start
     row $name nmos [half_height 1] {vssa mirror} [list stage_ref stage_pdio $drain_mirror]
@@ -163,16 +204,18 @@ foreach name {n2a n2b} order {{r c m1 c r} {c r m2 r c}} drain_mirror {mirror gm
     dummy ${name}_xdl xmm1 vssa 0.9
     set stage_units {}
     foreach side $order {
+        gap_tie
         switch $side {
             r  { set unit xmstage_ref_[incr count(r)]; set device xmstage_ref; set drain stage_ref; lappend stage_units $unit }
             c  { set unit xmstage_copy_[incr count(c)]; set device xmstage_copy; set drain stage_pdio; lappend stage_units $unit }
             m1 { set unit xmm1; set device xmm1; set drain mirror; set mirror_unit $unit }
             m2 { set unit xmm2; set device xmm2; set drain gm1_out; set mirror_unit $unit }
         }
-        unit $unit $device 1 $drain vssa 0.5
+        unit $unit $device 1 $drain vssa 0.3
         terminals $unit up down
     }
-    dummy ${name}_xdr xmm1 vssa
+    gap_tie
+    dummy ${name}_xdr xmm1 vssa 0.3
     set stack_x [expr {$cursor + 0.4}]
     gate stage_ref up $stage_units $stack_x
     gate mirror down [list $mirror_unit] $stack_x

@@ -234,6 +234,14 @@ area at every corner.
   that device is drawn without joined gates.
 - The Gm2 tail's 48 fingers in one row put fingers more than 20 um from a well tie (LU.a). The row is split
   into two halves with a tie on each side, and the bias's mirror row has a tie in its middle.
+- In the offset loop, the second stage xm5 (sixteen rows of five 8 um fingers and two dummies) and the two
+  rows of its reference and copy each had 66 um between their end ties, and left N+ diffusion up to
+  33 um from a substrate tie, against 20 um (LU.b; `tools/tie_reach.py` on the layout of commit c86c601,
+  19 parts). The kit's deck passed it, because it flags a diffusion only when no part of it is within 20 um
+  of a tie. A substrate tie now runs across the middle of the stack, 3.2 um between its rows 7 and 8, with
+  Metal2 jumpers at the finger centres that take the gate over it, and every unit of the two rows has a tie
+  at each side, so that each still sees the same neighbours. `make layout` runs `tools/tie_reach.py` on
+  every drawn block and fails on a part past 20 um.
 - The post-amplifier's output NMOS had its body on vssd, which one substrate can't give without shorting vssd
   to vssa. Its body is now vssa, the substrate, and its source stays on vssd.
 
