@@ -42,7 +42,6 @@ ipd pd 0 dc {100u * 64 / 127}
 * minute and could fall back to a transient one. tools/op_check.py fails the run on any such fallback
 * in the log.
 save all @n.xrep_gm2.xm.nsg13_lv_pmos[ids]
-op
 dc ipd 50u 0 -5u
 let reading_down = 10 * abs(i(vrssi)) * 1e6
 let icor_down = @n.xrep_gm2.xm.nsg13_lv_pmos[ids] * 1e6

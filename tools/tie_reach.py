@@ -43,9 +43,12 @@ def layers(path, top):
     units = round(1.0 / layout.dbu)
 
     def region(spec):
-        # merged() copies the shapes out, since a region read off a layer is lost with its layout
+        # the polygons are copied out, since a region read off a layer, even a merged one, is lost with its
+        # layout in some KLayout versions (0.30.8)
         index = layout.find_layer(*spec)
-        return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(list(kdb.Region(cell.begin_shapes_rec(index)).merged().each()))
 
     activ, psd, nsd_block = region(ACTIV), region(PSD), region(NSD_BLOCK)
     nwell, pwell_block = region(NWELL), region(PWELL_BLOCK)

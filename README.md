@@ -91,7 +91,9 @@ errors, the weak burst (5 samples) had no bit error from its wake-up on, the cor
 temperature end) showed no hysteresis, and the residual offset (30 samples) stayed within -3.34 to 2.15 uA at
 three sigma. The rows from the pair's headroom down are the project's own, from the plan's budgets and its
 reviews. Each drawn block also passes DRC, LVS and its own row on its extracted netlist in its own
-configuration (`doc/datasheet.md`, Layout). At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed` on commit 322d873) the short benches
+configuration (`doc/datasheet.md`, Layout), and `make layout` holds every part of each block's MOS diffusion
+within the kit's 20 um of its well's tie (`tools/tie_reach.py`), which the kit's deck checks for the substrate
+only per diffusion. At the crossings of the ranges (`doc/crossed_corners.md`, `make crossed` on commit 322d873) the short benches
 meet every row they print except two. The Gm2 tail's headroom dips to 21.2 mV at tt, 1.14 V, 125 C, 3.0 mV at
 ss, 1.14 V, 125 C and -8.1 mV at ss, -40 C with low resistance and capacitance, the same dip as at slow, and the
 signal-strength bench finds the loop short of 100 uA of correction at the four hot crossings with 1.14 V or
@@ -206,7 +208,7 @@ Targets outside CI, whose results are committed:
 | `model/` | the real-number model of the receiver and its bench |
 | `rtl/` | the self-test logic and its co-simulation wrapper |
 | `flow/` | the OpenROAD flow script, configuration and constraints of the self-test logic |
-| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report, the merging of extracted fingers, the clock-phase sweep, the signal-strength plot, the operating-point check and the bench minutes |
+| `tools/` | PRBS7 stimulus, link checker, loop-gain measurement, model fits, long model records, plots, element area sum, the crossed-corner report, the merging of extracted fingers, the clock-phase sweep, the signal-strength plot, the operating-point check, the bench minutes and the layouts' tie reach |
 | `tests/` | unit tests of the tools, the Icarus bench of the logic, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `corners/` | the configurations of the crossed corners and of the model records, outside CI |

@@ -503,6 +503,14 @@ to five digits (1.1597, 3.2354 and 17.634 uA; 10.704, 30.262 and 173.47%, scratc
 every block extracted). `tools/op_check.py` reads the run's log after it and fails the run on any
 "Transient op started".
 
+A lone operating point at 50 uA ahead of the sweeps, whose result no figure used, failed gmin and source
+stepping at the slow corner once the substrate ties of the offset loop's layout moved its extracted netlist,
+and fell back to the transient one, so the run gave no value (CI run of commit 620a127). The first point of
+each sweep converged by source stepping on its own. The lone point is gone: at slow the worst error was
+3.00125% against 3.00126% with it (scratch runs of that run's deck), and a run takes about 17 s less there.
+At slow, 11 of 30 mismatch samples still fell back at the first point of both sweeps (`signoff sim rssi
+--corner slow`, outside CI, which draws mismatch at tt only).
+
 ## Gm2 tail at the cold crossing with low resistance
 `make crossed` now runs the power bench too. On commit 749a473, with every block extracted, the Gm2 tail
 keeps 11.0 mV at ss, 1.14 V and 125 C (the 16.5 mV quoted before came from commit d08e63e, when the tail
