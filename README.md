@@ -27,7 +27,7 @@ current and checks the sliced bits.
 
 All seven blocks are drawn in Magic (`layout/`), and every transistor figure below comes from their extracted
 layouts, simulated in ngspice 45 with the kit's models in the CI run (`.ci/run` on a clean clone with an empty
-HOME) of commit 1cb9d71. signoff simulates Magic's extraction of each block, which `make` takes through LVS
+HOME) of commit 22d0f2f. signoff simulates Magic's extraction of each block, which `make` takes through LVS
 against the schematic (`signoff extract`) and then merges the parallel fingers of each device back into one
 instance (`tools/merge_fingers.py`). The wire loads between the blocks are estimates, since the top level is not
 drawn. The column heads are the locked corners. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.14 V, -40 C with high
@@ -38,7 +38,7 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 |---|---|---|---|---|---|
 | transimpedance at 50 MHz | at least 60 | 64.44 | 63.56 | 62.36 | dBohm |
 | transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.40 | 62.54 | 61.64 | dBohm |
-| -3 dB bandwidth, against Zt at 50 MHz | at least 400 | 520.6 | 561.5 | 575.3 | MHz |
+| -3 dB bandwidth, against Zt at 50 MHz | at least 400 | 520.7 | 561.6 | 575.4 | MHz |
 | -3 dB bandwidth, against Zt at 50 MHz, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | MHz |
 | droop, largest drop below Zt at 50 MHz, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | dB |
 | input noise (estimate from .noise) | at most 1.5 | 0.36 | 0.41 | 0.48 | uA rms |
@@ -49,18 +49,18 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 | analog power | at most 8 | | 4.65 | | mW |
 | power-down current | at most 20 | 6.54 | 7.88 | 12.28 | uA |
 | phase margin, shunt feedback | at least 45 | 106.3 | 106.7 | 111.6 | deg |
-| phase margin, offset loop, the worse mode | at least 45 | 63.4 | 57.8 | 52.3 | deg |
+| phase margin, offset loop, the worse mode | at least 45 | 63.4 | 57.7 | 52.3 | deg |
 | phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | deg |
 | bias start-up | at most 100 | 4.5 | 3.8 | 5.9 | ns |
 | bias not back after a power-down of 1, 2, 5, 8, 12, 20 or 50 ns | 0 | 0 | 0 | 0 | |
 | the same, 1.14 and 1.32 V, -40 and 125 C | 0 | 0 | 0 | 0 | |
 | input pair Vds - Vdsat, 1.14 and 1.32 V, -40 and 125 C | at least 40 | 56.6 | 47.3 | 42.5 | mV |
 | smallest tail Vds - Vdsat while slicing, 200 to 300 ns (pending at slow) | at least 30 | 21.9 | 46.6 | 107.3 | mV |
-| injector tail Vds - Vdsat during the self-test | at least 30 | 143.8 | 259.5 | 349.2 | mV |
+| injector tail Vds - Vdsat during the self-test | at least 30 | 143.8 | 259.5 | 348.9 | mV |
 | residual offset, settled loop | at most 5 | 0.01 | 0.01 | 0.04 | uA |
 | loop error after fast | at most 10 | 1.3 | 2.8 | 5.8 | uA |
 | model against transistors, wake-up (model) | at most 15 | 8.7 | 5.3 | 0 | % |
-| dark correction | at most 1 | 0.009 | 0.025 | 0.052 | uA |
+| dark correction | at most 1 | 0.008 | 0.025 | 0.052 | uA |
 | weak burst (0 to 20 uA) wake-up | at most 200 | 118.1 | 118.1 | 108.1 | ns |
 | weak burst, bit errors from the wake-up to 360 ns | 0 | 0 | 0 | 0 | |
 | weak burst, bits compared from the wake-up to 360 ns | at least 100 | 111 | 111 | 116 | |
@@ -69,14 +69,14 @@ resistance and capacitance, and fast is ff, 1.32 V, 125 C with low resistance an
 
 The small-signal rows (transimpedance, bandwidth, droop and noise) are taken at 50 uA of DC light, the mean of
 the 0 to 100 uA burst, with the offset loop in normal mode. The signal-strength error is taken against the
-light, or against 10 uA below 10 uA. The settling at the fast corner printed 9.970%, under the row's 10% by
-0.03.
+light, or against 10 uA below 10 uA. The settling at the fast corner printed 9.963%, under the row's 10% by
+0.04.
 
 **Not met.** The smallest tail headroom while slicing is 21.9 mV at the slow corner, the Gm2 tail's, against 30
 mV, a row that the design met before its integrator went from 10 to 3.3 pF. The faster loop follows the PRBS7
 pattern after the fall of fast, and vint rises about 0.1 V above its mean for some 30 ns, which lifts the
 tail's drain. It stands in the pending list with the attempts so far (`doc/design_notes.md`, "Gm2 tail at the
-slow corner with the 3.3 pF integrator"). The reading's spread over mismatch (-26.1 to 27.0% at three sigma
+slow corner with the 3.3 pF integrator"). The reading's spread over mismatch (-24.7 to 25.6% at three sigma
 against 10%) comes from the TIA's input-pair offset, which the loop turns into correction current, and stays
 out of reach with three recorded attempts (`doc/attempts/`).
 
@@ -88,7 +88,7 @@ dark at every corner, and a 0 to 20 uA burst from power-down is sliced with no e
 
 Over fixed-seed mismatch samples at tt, the wake-up (5 samples) stayed between 36.1 and 40.1 ns with no bit
 errors, the weak burst (5 samples) had no bit error from its wake-up on, the core (10 samples at each
-temperature end) showed no hysteresis, and the residual offset (30 samples) stayed within -3.34 to 2.15 uA at
+temperature end) showed no hysteresis, and the residual offset (30 samples) stayed within -3.41 to 2.44 uA at
 three sigma. The rows from the pair's headroom down are the project's own, from the plan's budgets and its
 reviews. Each drawn block also passes DRC, LVS and its own row on its extracted netlist in its own
 configuration (`doc/datasheet.md`, Layout), and `make layout` holds every part of each block's MOS diffusion
@@ -111,7 +111,7 @@ signal-strength benches reject any such point, and converge with `rshunt` and a 
 limit in the receiver's configuration ("Convergence of the operating points at the slow corner").
 
 The configurations of the seven drawn blocks ended SIGNOFF PASS, and the receiver's SIGNOFF OPEN with 46 of its
-48 rows met, in the CI run of commit 1cb9d71. The two rows not met are the tail headroom at slow and the reading's
+48 rows met, in the CI run of commit 22d0f2f. The two rows not met are the tail headroom at slow and the reading's
 mismatch row, recorded as out of reach. All four of the receiver's planted faults and the feedback
 network's are caught. Rows that are not met and parts not built are listed in `signoff/pending`, which CI
 prints: the Gm2 tail's headroom at slow and at two crossings, the reading's mismatch row, and two parts of the
@@ -119,52 +119,50 @@ plan not built yet, the reading from the photodiode's return and the second chan
 
 ### CI time
 
-`.ci/run` took 22.0 minutes on a clean clone of commit 1cb9d71 on this 8-core machine with nothing else of
-the project running, with the tests at 225 passed and 0 failed. The eight configurations ran side by side and
-spent 160.6 CPU minutes, user and system time of every process that each `signoff run` waited for, against the
-180 that a two-core machine can spend within CI's 120 minutes. Benches whose decks did not change took 9 to
-55% more wall time than in the CI run of commit 546195d, which spent 119.4 CPU minutes (stab 4.9 against 4.5
-minutes, pd 1.4 against 0.9), so the machine ran slower than then; the new restart bench adds 5.4 minutes.
-`.ci/run` prints both tables below. The second adds up each bench's runs from the times of their files, which
-is wall time, so on a loaded machine it counts more than the CPU time.
+`.ci/run` took 19.8 minutes on a clean clone of commit 22d0f2f on this 8-core machine with nothing else of
+the project running, with the tests at 238 passed and 0 failed. The eight configurations ran side by side and
+spent 147.0 CPU minutes, user and system time of every process that each `signoff run` waited for, against the
+180 that a two-core machine can spend within CI's 120 minutes. `.ci/run` prints both tables below. The second
+adds up each bench's runs from the times of their files, which is wall time, so on a loaded machine it counts
+more than the CPU time.
 
 | configuration | CPU minutes |
 |---|---|
-| rx | 149.2 |
-| offset_loop | 3.2 |
-| post_amp | 3.1 |
-| injector | 1.4 |
-| rssi | 1.5 |
-| bias | 1.1 |
-| tia_core | 0.6 |
-| tia_feedback | 0.6 |
-| all | 160.6 |
+| rx | 137.3 |
+| offset_loop | 2.4 |
+| post_amp | 2.7 |
+| injector | 1.3 |
+| rssi | 1.3 |
+| bias | 1.0 |
+| tia_core | 0.5 |
+| tia_feedback | 0.5 |
+| all | 147.0 |
 
 | bench of the receiver | runs | minutes of its runs |
 |---|---|---|
-| link, 3 corners and 5 samples, with the planted faults' runs apart | 16 | 34.8 |
-| offset, 3 corners and 30 samples | 66 | 22.5 |
-| rssi, 3 corners and 30 samples | 66 | 21.9 |
-| weak, 3 corners and 5 samples | 16 | 16.6 |
-| selftest | 3 | 15.3 |
-| model | 3 | 11.3 |
-| power | 3 | 6.2 |
-| restart, 3 corners and 12 supply and temperature ends | 15 | 5.4 |
-| stab | 6 | 4.9 |
+| link, 3 corners and 5 samples, with the planted faults' runs apart | 16 | 32.1 |
+| offset, 3 corners and 30 samples | 66 | 23.9 |
+| weak, 3 corners and 5 samples | 16 | 15.2 |
+| selftest | 3 | 15.1 |
+| rssi, 3 corners and 30 samples | 66 | 14.0 |
+| model | 3 | 12.4 |
+| restart, 3 corners and 12 supply and temperature ends | 15 | 5.9 |
+| power | 3 | 5.5 |
 | flow | 1 | 3.8 |
-| noise | 3 | 3.0 |
-| ac | 6 | 2.6 |
+| stab | 6 | 3.3 |
+| noise | 3 | 2.7 |
+| ac | 6 | 2.1 |
 | core | 38 | 1.4 |
-| pd | 3 | 1.4 |
-| startup | 3 | 0.8 |
-| planted faults, 4 | 90 | 7.3 |
+| pd | 3 | 1.2 |
+| startup | 3 | 0.7 |
+| planted faults, 4 | 90 | 5.8 |
 | logic, netlists | 24 | 0.5 |
-| all benches of the receiver | | 159.7 |
+| all benches of the receiver | | 145.6 |
 
 The runs column counts the files that signoff left, two for each run of a deck with a post step (its deck and
-the post), so the link's 16 are its 8 runs. The drawn blocks' configurations added about 32 minutes of runs
-(their row's bench and DRC). The weak bench ends at 360 ns and takes about 2.1 minutes a run, the link bench
-about 4.4.
+the post), so the link's 16 are its 8 runs. The drawn blocks' configurations added about 27 minutes of runs
+(their row's bench and DRC). The weak bench ends at 360 ns and takes about 1.9 minutes a run, the link bench
+about 4.0.
 
 ## Commands
 

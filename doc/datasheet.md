@@ -7,7 +7,7 @@ integrator are held at their preset, so the receiver draws a few uA between burs
 100 uA burst within 90 ns and a 0 to 20 uA burst within 140 ns. A self-test logic block checks the whole path
 through an on-chip test current.
 
-All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 1cb9d71 (`.ci/run`
+All seven blocks are drawn in Magic. Every transistor figure comes from the CI run of commit 22d0f2f (`.ci/run`
 on a clean clone, `signoff run signoff/rx.toml`) with every block extracted, unless a line names another run.
 The simulated netlist is Magic's extraction, which passes LVS against the schematic, with the parallel fingers
 of each device merged into one instance, simulated with ngspice 45 and the kit's models. Wire loads on the
@@ -82,13 +82,13 @@ the reading over mismatch. With the two-stage Gm1 the loop reaches dark, so with
 |---|---|---|---|---|---|
 | signal-strength error, DC light of 0 to 100 uA, against the light or 10 uA | at most 10 | 3.0 | 3.6 | 3.9 | % |
 | the same, at 50 uA | | 0.10 | -0.01 | 0.49 | % |
-| dark correction (offset bench) | at most 1 | 0.009 | 0.025 | 0.052 | uA |
-| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -26.1 to 27.0 | | % |
+| dark correction (offset bench) | at most 1 | 0.008 | 0.025 | 0.052 | uA |
+| signal-strength error at 50 uA, three sigma of 30 samples at tt | at most 10 | | -24.7 to 25.6 | | % |
 | reading over 440 to 520 ns of the link run against the DC reading | at most 10 | 0.9 | 3.7 | 10.0 | % |
 
-Every figure comes from the CI run of commit 1cb9d71 with every block extracted (`rssi`, `offset` and
+Every figure comes from the CI run of commit 22d0f2f with every block extracted (`rssi`, `offset` and
 `link`). The mismatch row stands in the pending list with three recorded attempts (`doc/attempts/`). The
-reading over 440 to 520 ns at the fast corner printed 9.970%, 0.03 under its row.
+reading over 440 to 520 ns at the fast corner printed 9.963%, 0.04 under its row.
 
 ![signal strength at three corners](rssi_corners.png)
 
@@ -125,10 +125,10 @@ and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`,
 | transimpedance at 1 MHz | | 64.52 | 63.75 | 62.92 | | dBohm |
 | transimpedance at 16 MHz | | 64.78 | 63.87 | 62.63 | | dBohm |
 | transimpedance at 50 MHz, 1.14 V, 125 C | at least 60 | 63.40 | 62.54 | 61.64 | | dBohm |
-| -3 dB bandwidth, against Zt at 50 MHz | at least 400 | 520.6 | 561.5 | 575.3 | 450.5 | MHz |
+| -3 dB bandwidth, against Zt at 50 MHz | at least 400 | 520.7 | 561.6 | 575.4 | 450.5 | MHz |
 | -3 dB bandwidth, against Zt at 50 MHz, 1.14 V, 125 C | at least 400 | 450.5 | 481.6 | 521.3 | | MHz |
 | droop, largest drop below Zt at 50 MHz, 1 to 50 MHz | at most 1 | 0 | 0 | 0 | 0.22 | dB |
-| flatness, 1 to 50 MHz, either way about Zt at 50 MHz | | 0.45 | 0.46 | 0.60 | 0.60 | dB |
+| flatness, 1 to 50 MHz, either way about Zt at 50 MHz | | 0.45 | 0.46 | 0.61 | 0.60 | dB |
 | input noise, 1 MHz to 1 GHz (estimate from .noise) | at most 1.5 | 0.359 | 0.414 | 0.478 | 0.449 | uA rms |
 | wake-up, en to the first of 16 good bits | at most 200 | 46.1 | 38.1 | 36.1 | | ns |
 | bit errors after 200 ns, 149 bits | 0 | 0 | 0 | 0 | | |
@@ -139,9 +139,9 @@ and capacitance, and ss at -40 C with low ones) are in `doc/crossed_corners.md`,
 | phase margin, shunt feedback | at least 45 | 106.3 | 106.7 | 111.6 | 106.3 | deg |
 | shunt-feedback crossover | | 304 | 320 | 302 | | MHz |
 | phase margin, offset loop, normal mode | at least 45 | 87.2 | 87.1 | 86.2 | 86.2 | deg |
-| phase margin, offset loop, fast mode | at least 45 | 63.4 | 57.8 | 52.3 | 54.4 | deg |
+| phase margin, offset loop, fast mode | at least 45 | 63.4 | 57.7 | 52.3 | 54.4 | deg |
 | offset loop crossover, normal mode | | 358 | 314 | 209 | | kHz |
-| offset loop crossover, fast mode | | 7.16 | 7.04 | 5.85 | | MHz |
+| offset loop crossover, fast mode | | 7.16 | 7.03 | 5.85 | | MHz |
 | phase margin, bias V/R amplifier | at least 45 | 77.4 | 78.2 | 79.7 | 77.4 | deg |
 | bias V/R amplifier crossover | | 29.1 | 30.6 | 31.5 | | MHz |
 | bias start-up to 5% | at most 100 | 4.5 | 3.8 | 5.9 | 7.2 | ns |
@@ -178,9 +178,9 @@ The link bench uses the PRBS7 phase whose disparity is largest at the fall of `f
 
 | correction current | slow | tt | fast | unit |
 |---|---|---|---|---|
-| 60 ns after en (fast opens) | 30.4 | 39.2 | 43.6 | uA |
-| 100 ns after en | 65.6 | 69.6 | 68.5 | uA |
-| at the fall of fast | 59.5 | 61.5 | 64.2 | uA |
+| 60 ns after en (fast opens) | 30.4 | 39.2 | 43.5 | uA |
+| 100 ns after en | 65.6 | 69.5 | 68.5 | uA |
+| at the fall of fast | 59.5 | 61.5 | 64.3 | uA |
 | 420 to 500 ns after en, mean | 49.1 | 47.6 | 44.6 | uA |
 | error against the 50.4 uA mean, last line | -1.3 | -2.8 | -5.8 | uA |
 
@@ -196,7 +196,7 @@ model-records`), run to 360 ns. Its mean is 10.08 uA.
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
 | correction when fast opens | 29.0 | 36.9 | 38.9 | uA |
-| correction at the fall of fast against the mean | +2.9 | +3.6 | +2.5 | uA |
+| correction at the fall of fast against the mean | +3.0 | +3.7 | +2.5 | uA |
 | wake-up, en to the first of 16 good bits (row at most 200) | 118.1 | 118.1 | 108.1 | ns |
 | bit errors from the wake-up to 360 ns (row 0) | 0 | 0 | 0 | |
 | bits compared from the wake-up to 360 ns (row at least 100) | 111 | 111 | 116 | |
@@ -217,9 +217,9 @@ which the loop does not see.
 | TIA output offset | 0.02 | 0.02 | 0.05 | mV |
 | residual offset at the input | 0.01 | 0.01 | 0.04 | uA |
 | correction against the light, at the 50.4 uA mean | -0.011 | -0.013 | -0.037 | uA |
-| correction with no light (row dark_correction, at most 1) | 0.009 | 0.025 | 0.052 | uA |
+| correction with no light (row dark_correction, at most 1) | 0.008 | 0.025 | 0.052 | uA |
 
-Over 30 mismatch samples at tt the residual offset spans -3.34 to 2.15 uA at three sigma about its mean,
+Over 30 mismatch samples at tt the residual offset spans -3.41 to 2.44 uA at three sigma about its mean,
 against the 5 uA of its row. The dark point is read at the end of a continuation sweep of the light from the
 mean down to none, and printed only where the loop holds the TIA output within 1 mV of where it held it at
 the mean, 0.03 to 0.13 mV here.
@@ -254,10 +254,10 @@ self-test runs. Each is read from a replica of the device, biased from the block
 | follower sinks, smaller | 96.9 | 105.0 | 107.8 | mV |
 | CML tails, smallest | 57.8 | 88.0 | 170.2 | mV |
 | Gm1 first-stage tail | 255.0 | 316.3 | 435.3 | mV |
-| Gm1 second-stage load | 378.4 | 460.2 | 486.4 | mV |
+| Gm1 second-stage load | 378.4 | 460.2 | 486.6 | mV |
 | Gm2 tail (pending at slow, row at least 30) | 21.9 | 46.6 | 107.3 | mV |
 | bias V/R amplifier tail | 198.9 | 217.4 | 246.9 | mV |
-| injector tail, during the self-test | 143.8 | 259.5 | 349.2 | mV |
+| injector tail, during the self-test | 143.8 | 259.5 | 348.9 | mV |
 
 The pair and its cascode share one Vgs of the pair, and the lift of the cascode gates is a fixed share of vdda,
 so the cascode has least room at 1.32 V and 125 C. It is saturated there, and at ff with high resistance and
@@ -298,7 +298,7 @@ transistor wake-up of its own and the model on the same light and compares the w
 |---|---|---|---|---|
 | transimpedance of the two-pole fit | 64.65 | 63.75 | 62.57 | dBohm |
 | natural frequency of the fit | 673.1 | 706.7 | 712.2 | MHz |
-| share and pole of the step's tail | 8.82, 92.9 | 8.94, 102.7 | 8.95, 103.9 | %, MHz |
+| share and pole of the step's tail | 8.82, 92.9 | 8.95, 102.7 | 8.95, 103.9 | %, MHz |
 | output limit, light and dark side | 385.2, 563.1 | 435.5, 702.5 | 507.5, 768.0 | mV |
 | in_n time constant | 15.4 | 13.3 | 12.0 | ns |
 | bias start-up | 4.9 | 4.2 | 3.5 | ns |
@@ -313,9 +313,9 @@ transistor wake-up of its own and the model on the same light and compares the w
 | wake-up error (row model_wakeup, at most 15) | 8.7 | 5.3 | 0 | % |
 | correction current over the last bit before the fall of fast, transistors | 58.0 | 60.6 | 64.0 | uA |
 | the same, model | 67.9 | 64.3 | 50.4 | uA |
-| run time of the bench in CI, from its files' times | 248 | 230 | 203 | s |
+| run time of the bench in CI, from its files' times | 262 | 251 | 230 | s |
 
-Over the last bit before the fall of `fast` the model's correction current sits 13.5 uA below to 10.0 uA above
+Over the last bit before the fall of `fast` the model's correction current sits 13.6 uA below to 10.0 uA above
 the transistors'. The faster loop follows the pattern's disparity more closely up to the fall, and the model,
 with no offsets and a fitted Gm2 curve, lands on a different point of that ripple; the cause was not traced
 further.
@@ -387,11 +387,11 @@ after the clock at the injector's input.
 | figure (selftest) | slow | tt | fast | unit |
 |---|---|---|---|---|
 | pass, errors | 1, 0 | 1, 0 | 1, 0 | |
-| inj's edge after the clock edge, at the injector's input | 0.633 | 0.583 | 0.245 | ns |
+| inj's edge after the clock edge, at the injector's input | 0.634 | 0.583 | 0.245 | ns |
 | done, after en | 715.6 | 715.6 | 715.6 | ns |
-| correction current when the checker locks | 47.3 | 63.2 | 87.0 | uA |
-| injector tail Vds - Vdsat, lowest | 143.8 | 259.5 | 349.2 | mV |
-| run time of the bench in CI, from its files' times | 288 | 301 | 327 | s |
+| correction current when the checker locks | 47.4 | 63.2 | 87.0 | uA |
+| injector tail Vds - Vdsat, lowest | 143.8 | 259.5 | 348.9 | mV |
+| run time of the bench in CI, from its files' times | 308 | 314 | 286 | s |
 
 Around the model, the logic's bench (`logic`, `benches/logic_tb.sv`) runs a clean run, a run with `dout` one
 clock later, `dout` stuck at 0, stuck at 1, and one flipped bit, each expecting its result, and the reset test
@@ -403,18 +403,22 @@ the inputs. Both print 0 in the CI run.
 Every block is drawn by one Magic script in `layout/` with the kit's device generators, and the scripts share
 the drawing primitives of `layout/draw.tcl` and the row procedures of `layout/rows.tcl`. `make layout-png` draws
 the pictures. Each block passes the kit's DRC and LVS in its own configuration and meets its row there on its
-extracted netlist (the CI run of commit 1cb9d71). The wiring capacitance is the sum of the capacitors in the
-merged extracted netlist.
+extracted netlist (the CI run of commit 22d0f2f). The wiring capacitance is the sum of the capacitors in the
+merged extracted netlist. `make layout` measures how far every part of each MOS diffusion lies from a tie of
+its well (`tools/tie_reach.py`, in 0.5 um steps), against the kit's 20 um: LU.a for P+ diffusion in an n-well,
+LU.b for N+ diffusion in the substrate. The kit's deck flags a diffusion under LU.b only when no part of it
+comes within 20 um of a tie. The last column gives the farthest part, and "none" a block without such
+diffusion; the offset loop's Gm1 pairs reach the 20 um of LU.a, which the kit's LU.a also passes.
 
-| block | area | width x height | wiring capacitance, extracted | row on the extracted block, three corners |
-|---|---|---|---|---|
-| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 6.8e-7 mV |
-| tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 to 0.01 dB |
-| offset_loop | 18180 um^2 | 86.1 x 210.5 um | 1272 fF | loop_stability, 50.8 to 57.5 deg |
-| bias | 5462 um^2 | 53.9 x 101.3 um | 413 fF | startup, 3.8 to 6.0 ns |
-| post_amp | 3420 um^2 | 86.3 x 39.6 um | 512 fF | function_typical, 0 bit errors at tt |
-| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 6.7 to 12.4 uA |
-| rssi | 1110 um^2 | 29.3 x 37.9 um | 103 fF | powerdown, 6.7 to 12.4 uA |
+| block | area | width x height | wiring capacitance, extracted | row on the extracted block, three corners | farthest diffusion from a tie, n-well and substrate |
+|---|---|---|---|---|---|
+| tia_core | 4117 um^2 | 43.8 x 94.1 um | 451 fF | core_latch, hysteresis below 6.8e-7 mV | none, 18.5 um |
+| tia_feedback | 2028 um^2 | 53.8 x 37.7 um | 42 fF | droop, 0 to 0.01 dB | none, none |
+| offset_loop | 18267 um^2 | 86.3 x 211.7 um | 1290 fF | loop_stability, 50.7 to 57.4 deg | 20.0, 17.5 um |
+| bias | 5462 um^2 | 53.9 x 101.3 um | 413 fF | startup, 3.8 to 6.0 ns | 14.5, 11.0 um |
+| post_amp | 3420 um^2 | 86.3 x 39.6 um | 512 fF | function_typical, 0 bit errors at tt | 9.5, 17.0 um |
+| injector | 263 um^2 | 11.4 x 23.2 um | 39 fF | powerdown, 6.7 to 12.4 uA | 1.5, 5.5 um |
+| rssi | 1110 um^2 | 29.3 x 37.9 um | 103 fF | powerdown, 6.7 to 12.4 uA | 7.0, 13.5 um |
 
 In its own configuration each block is the only one extracted, and the row's deck takes the other blocks from
 their schematics.
@@ -429,9 +433,10 @@ resistor bodies' own capacitance, which the kit's model already holds.
 In the offset loop both Gm1 pairs, the normal and the fast one, are two-row common centroids (A B B A over
 B A A B) with dummies, the fast pair's mirror is interdigitated A B B A with end dummies, and the Gm2 pair is
 interdigitated with dummies. The first stage's mirror and the second stage's reference and its copy are 1u x
-8u units in two rows (R C M1 C R over C R M2 R C), each unit with a dummy at each end, so the mirror's two
-devices sit centred one above the other and the reference and copy share one centroid. The second stage's
-eighty fingers are a block of 16 rows of 5 beside them. Its PMOS load, the reference's PMOS diode and the
+8u units in two rows (R C M1 C R over C R M2 R C), each unit on its own diffusion between two substrate ties
+and each row with a dummy at each end, so the mirror's two devices sit centred one above the other and the
+reference and copy share one centroid. The second stage's eighty fingers are a block of 16 rows of 5 below
+them, with a substrate tie across its middle that Metal2 jumpers carry the gate over. Its PMOS load, the reference's PMOS diode and the
 first stage's tail are 2u x 1u fingers of one row with dummies. Gm2's tail is two halves of 25 fingers with a
 well tie on each side. The vref divider is one array of 50 equal 12.82 um segments, 28 for the upper arm, 5
 for the preset tap and 17 for the lower, with a dummy at each end, and the reference branch's 800 um resistor
@@ -468,19 +473,19 @@ axis with a dummy at each end.
 
 ## Area
 
-The drawn blocks take 34,579 um^2 (signoff's area figures in the CI run of commit 1cb9d71), against 8,309 um^2 for the sum of their
+The drawn blocks take 34,666 um^2 (signoff's area figures in the CI run of commit 22d0f2f), against 8,309 um^2 for the sum of their
 elements' areas (MOS gates, resistor bodies, capacitor plates, from `tools/device_area.py blocks/*.sp`).
 
 | block | drawn, um^2 | MOS gates | resistors | capacitors | elements, um^2 | drawn over elements |
 |---|---:|---:|---:|---:|---:|---:|
 | tia_core | 4117 | 261 | 274 | 320 | 855 | 4.8 |
 | tia_feedback | 2028 | 0 | 105 | 1332 | 1437 | 1.4 |
-| offset_loop | 18180 | 1338 | 778 | 2885 | 5002 | 3.6 |
+| offset_loop | 18267 | 1338 | 778 | 2885 | 5002 | 3.7 |
 | bias | 5462 | 173 | 354 | 32 | 560 | 9.8 |
 | post_amp | 3420 | 168 | 98 | 0 | 266 | 12.9 |
 | injector | 263 | 15 | 0 | 0 | 15 | 17.6 |
 | rssi | 1110 | 74 | 0 | 100 | 174 | 6.4 |
-| total | 34579 | | | | 8309 | 4.2 |
+| total | 34666 | | | | 8309 | 4.2 |
 
 The offset loop's size is set by its rows of transistors and its resistors: the second stage's 640 um^2 of
 gate, the reference branch's 800 um resistor and the divider, with the 3.3 pF MIM over the rows. A second pass
