@@ -130,7 +130,7 @@ class Reach(unittest.TestCase):
 
     def test_garbled_file_fails(self):
         with self.assertRaises(tie_reach.ReachError):
-            tie_reach.check(os.path.join(HERE, "cases", "garbled.gds"), "cell")
+            tie_reach.check(os.path.join(HERE, "cases", "tie_reach_garbled.txt"), "cell")
 
     def test_missing_cell_fails(self):
         write_cell(self.path, substrate_tie(0, 0, 1, 1))
